@@ -1,0 +1,47 @@
+* ac.sp: MAIRA gain at 10 kHz and -3 dB bandwidth
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.75
+
+* ----------------------------------------------------------------------------
+* Supply, reference and control
+* ----------------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {ctrl*vdd}
+rctl  ctl   vctrl 10k
+
+* ----------------------------------------------------------------------------
+* Input through 1 kohm from the LNA common mode
+* ----------------------------------------------------------------------------
+vinp  sp    0     dc 0.35 ac 0.5
+vinn  sn    0     dc 0.35 ac -0.5
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+* The hold timer capacitor has no DC path, so the operating point is given
+* its state after power-up.
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+op
+ac dec 40 100 10meg
+let vod = v(outp) - v(outn)
+meas ac gain_db find vdb(vod) at=10k
+let gref = gain_db - 3
+meas ac bw_hz when vdb(vod)=gref fall=last
+let bw_khz = bw_hz / 1000
+print bw_khz
+.endc
+.end

@@ -1,0 +1,49 @@
+* range.sp: MAIRA gain range between the control ends
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2
+
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {0.25*vdd}
+rctl  ctl   vctrl 10k
+
+vinp  sp    0     dc 0.35 ac 0.5
+vinn  sn    0     dc 0.35 ac -0.5
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+
+* minimum gain
+op
+let vmax = 0.75 * v(vdd)
+set vmax = $&vmax
+ac lin 1 10k 10k
+let vod = v(outp) - v(outn)
+let gain_db = vdb(vod)
+set gain_min = $&gain_db
+
+* maximum gain
+alter vctl = $vmax
+op
+ac lin 1 10k 10k
+let vod = v(outp) - v(outn)
+let gain_max_db = vdb(vod)
+let range_db = gain_max_db - $gain_min
+print range_db
+.endc
+.end

@@ -1,0 +1,70 @@
+* ============================================================================
+* maira_bias.spice      bias mirrors, control network and power-up hold
+* ============================================================================
+.subckt maira_bias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold
+
+* ----------------------------------------------------------------------------
+* Reference mirrors
+* ----------------------------------------------------------------------------
+xnd   iref vbn  vss  vss  sg13_lv_nmos w=2u  l=4u   $ 1 uA diode, vbn
+xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=2u  l=4u
+xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u   $ 1 uA diode, vbp
+xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u   $ 0.5 uA, longer for the narrow-width gain
+xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u   $ one finger of the TI NMOS
+
+* The diode closes through a filter so that bench noise on iref stays out of
+* every NMOS current source.
+xrfl  iref vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
+xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 50 MHz corner
+
+* ----------------------------------------------------------------------------
+* vsteer and vmid string
+* ----------------------------------------------------------------------------
+* 5 Mohm in all, 0.24 uA at 1.2 V. vsteer sits at 0.55 vdd.
+xs1   vdd  s1   vss  rhigh w=0.5u l=254u            $ 0.75 Mohm
+xs2   s1   s2   vss  rhigh w=0.5u l=254u
+xs3   s2   vsteer vss rhigh w=0.5u l=254u
+xs4   vsteer vmid vss rhigh w=0.5u l=84.4u          $ 0.25 Mohm
+xs5   vmid s5   vss  rhigh w=0.5u l=423u            $ 1.25 Mohm
+xs6   s5   vss  vss  rhigh w=0.5u l=423u
+
+* ----------------------------------------------------------------------------
+* vgc network
+* ----------------------------------------------------------------------------
+* vgc = 0.25 vdd + 0.6 vctrl from 1, 2.4 and 4 Mohm. The input sees 2.5 Mohm
+* to 0.625 vdd.
+xg1   vctrl g1  vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
+xg2   g1   vgc  vss  rhigh w=0.5u l=169u
+xg3   vdd  g3   vss  rhigh w=0.5u l=169u
+xg4   g3   g4   vss  rhigh w=0.5u l=169u
+xg5   g4   g5   vss  rhigh w=0.5u l=169u
+xg6   g5   g6   vss  rhigh w=0.5u l=169u
+xg7   g6   vgc  vss  rhigh w=0.5u l=135u            $ 0.4 Mohm
+xg8   vgc  g8   vss  rhigh w=0.5u l=169u
+xg9   g8   g9   vss  rhigh w=0.5u l=169u
+xg10  g9   g10  vss  rhigh w=0.5u l=169u
+xg11  g10  g11  vss  rhigh w=0.5u l=169u
+xg12  g11  g12  vss  rhigh w=0.5u l=169u
+xg13  g12  g13  vss  rhigh w=0.5u l=169u
+xg14  g13  g14  vss  rhigh w=0.5u l=169u
+xg15  g14  vss  vss  rhigh w=0.5u l=169u
+
+* ----------------------------------------------------------------------------
+* Power-up hold
+* ----------------------------------------------------------------------------
+* A 15 nA copy of the vbp branch charges hc, so the delay starts only once
+* the mirrors conduct. hold falls when hc crosses the first inverter.
+xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=20u $ about 15 nA
+xch   hc   vss  cap_cmim w=32u l=32u                $ 1.5 pF, about 100 us
+xi1p  h1   hc   vdd  vdd  sg13_lv_pmos w=0.15u l=4u $ long devices limit crossover current
+xi1n  h1   hc   vss  vss  sg13_lv_nmos w=0.15u l=4u
+xi2p  h2   h1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u
+xi2n  h2   h1   vss  vss  sg13_lv_nmos w=0.3u l=1u
+xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u
+xi3n  hold h2   vss  vss  sg13_lv_nmos w=0.3u l=1u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xchb  hc   vss  cparasitic c=200f                   $ hold cap bottom plate
+.ends maira_bias
