@@ -1,0 +1,72 @@
+* thd.sp: MAIRA distortion at 400 mVpp differential output
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.75
+.param vout_pp=0.4 amp=1m
+
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {ctrl*vdd}
+rctl  ctl   vctrl 10k
+
+* ----------------------------------------------------------------------------
+* Tone, amplitude set from the measured gain
+* ----------------------------------------------------------------------------
+vcm   cm    0     0.35
+vtp   sp    cm    dc 0 ac 0.5  sin(0 {amp} 10k 0)
+vtn   sn    cm    dc 0 ac -0.5 sin(0 {-amp} 10k 0)
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Gain at 10 kHz, then the input for vout_pp
+* ----------------------------------------------------------------------------
+op
+ac lin 1 10k 10k
+let vod = v(outp) - v(outn)
+let gain = mag(vod)
+let amp = 0.25 * 0.4 / gain
+set amp = $&amp
+alterparam amp = $amp
+reset
+
+* ----------------------------------------------------------------------------
+* Five periods after 300 us of settling
+* ----------------------------------------------------------------------------
+tran 0.1u 800u 0 0.2u
+linearize v(outp) v(outn)
+let t = time
+let window = (t ge 300u) & (t lt 800u)
+let phase = 2 * pi * 10k * t
+let vod = (v(outp) - v(outn)) * window
+let fraction = mean(window)
+let power = 0
+let k = 2
+while k le 9
+  let re = mean(vod * cos(k * phase)) / fraction
+  let im = mean(vod * sin(k * phase)) / fraction
+  let power = power + re^2 + im^2
+  let k = k + 1
+end
+let re1 = mean(vod * cos(phase)) / fraction
+let im1 = mean(vod * sin(phase)) / fraction
+let thd_db = 10 * log10(power / (re1^2 + im1^2))
+let vout_mvpp = 4000 * sqrt(re1^2 + im1^2)
+print thd_db vout_mvpp
+.endc
+.end
