@@ -34,38 +34,19 @@ con   outn  0     2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.2u 1000u 0 0.5u uic
-
-* ----------------------------------------------------------------------------
-* Common-mode excursion after the control step
-* ----------------------------------------------------------------------------
-let vocm = (v(outp) + v(outn)) / 2
-meas tran vocm_before avg vocm from=380u to=400u
-meas tran vocm_high max vocm from=400u to=600u
-meas tran vocm_low min vocm from=400u to=600u
-let step_up = vocm_high - vocm_before
-let step_down = vocm_before - vocm_low
-let vocm_step_mv = 1000 * step_up
-if step_down > step_up
-  let vocm_step_mv = 1000 * step_down
-end
-echo "vocm_step_mv = $&vocm_step_mv"
-
-* ----------------------------------------------------------------------------
-* Tone gain over three periods and output common mode
-* ----------------------------------------------------------------------------
-meas tran vocm_v avg vocm from=700u to=1000u
 linearize v(outp) v(outn) v(inp) v(inn)
-let t = time
-let window = (t ge 700u) & (t lt 1000u)
-let phase = 2 * pi * 10k * t
-let vod = (v(outp) - v(outn)) * window
-let vid = (v(inp) - v(inn)) * window
-let od_re = mean(vod * cos(phase))
-let od_im = mean(vod * sin(phase))
-let id_re = mean(vid * cos(phase))
-let id_im = mean(vid * sin(phase))
-let gain_db = 10 * log10((od_re^2 + od_im^2) / (id_re^2 + id_im^2))
-print gain_db
+wrdata startup.txt v(outp) v(outn) v(inp) v(inn)
+
+* ----------------------------------------------------------------------------
+* Windows of the common-mode step and the tone
+* ----------------------------------------------------------------------------
+* measure.py reads the settled common mode, its excursion after the control
+* step and three whole periods of the tone in these windows, in seconds.
+echo settled 380e-6 400e-6 > windows.txt
+echo step 400e-6 600e-6 >> windows.txt
+echo tone 700e-6 1000e-6 >> windows.txt
 .endc
 .end

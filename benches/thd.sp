@@ -32,6 +32,8 @@ con   outn  0     2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ----------------------------------------------------------------------------
 * Gain at 10 kHz, then the input for vout_pp
@@ -48,25 +50,9 @@ reset
 * ----------------------------------------------------------------------------
 * Five periods after 300 us of settling
 * ----------------------------------------------------------------------------
-tran 0.1u 800u 0 0.2u
+tran 0.1u 800u 300u 0.2u
 linearize v(outp) v(outn)
-let t = time
-let window = (t ge 300u) & (t lt 800u)
-let phase = 2 * pi * 10k * t
-let vod = (v(outp) - v(outn)) * window
-let fraction = mean(window)
-let power = 0
-let k = 2
-while k le 9
-  let re = mean(vod * cos(k * phase)) / fraction
-  let im = mean(vod * sin(k * phase)) / fraction
-  let power = power + re^2 + im^2
-  let k = k + 1
-end
-let re1 = mean(vod * cos(phase)) / fraction
-let im1 = mean(vod * sin(phase)) / fraction
-let thd_db = 10 * log10(power / (re1^2 + im1^2))
-let vout_mvpp = 4000 * sqrt(re1^2 + im1^2)
-print thd_db vout_mvpp
+let vod = v(outp) - v(outn)
+wrdata thd.txt vod
 .endc
 .end

@@ -6,8 +6,8 @@
 * ----------------------------------------------------------------------------
 * Reference mirrors
 * ----------------------------------------------------------------------------
-xnd   iref vbn  vss  vss  sg13_lv_nmos w=2u  l=4u   $ 1 uA diode, vbn
-xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=2u  l=4u
+xnd   iref vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ 1 uA diode, vbn, long for matching
+xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=6u  l=12u
 xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u   $ 1 uA diode, vbp
 xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u   $ 0.5 uA, longer for the narrow-width gain
 xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u   $ one finger of the TI NMOS

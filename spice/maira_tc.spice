@@ -8,14 +8,14 @@
 * ----------------------------------------------------------------------------
 * Follower bulk is tied to its source: with the well at vdd the body effect
 * lifts X past the IB1 headroom at ss_cold.
-xfp   yp   inp  xp   xp   sg13_lv_pmos w=8u  l=1u   $ weak inversion, Vsg 0.45 V at 1 uA
-xfn   yn   inn  xn   xn   sg13_lv_pmos w=8u  l=1u
+xfp   yp   inp  xp   xp   sg13_lv_pmos w=32u l=2u   $ weak inversion at 1 uA, 64 um2 for input offset
+xfn   yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u
 xib1p xp   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u   $ IB1 4 uA, 4x the vbp diode
 xib1n xn   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u
-xib2p yp   vbn  vss  vss  sg13_lv_nmos w=2u  l=4u   $ IB2 1 uA, equal to the vbn diode
-xib2n yn   vbn  vss  vss  sg13_lv_nmos w=2u  l=4u
-xshp  xp   yp   vss  vss  sg13_lv_nmos w=6u  l=6u   $ shunt, I0 3 uA at gm/ID 20, area for 1% match
-xshn  xn   yn   vss  vss  sg13_lv_nmos w=6u  l=6u
+xib2p yp   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ IB2 1 uA, W/L of the vbn diode, 72 um2 for offset
+xib2n yn   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u
+xshp  xp   yp   vss  vss  sg13_lv_nmos w=8u  l=16u  $ shunt, I0 3 uA at gm/ID 15, 128 um2 for 0.5% match
+xshn  xn   yn   vss  vss  sg13_lv_nmos w=8u  l=16u
 
 * ----------------------------------------------------------------------------
 * Degeneration
@@ -25,8 +25,8 @@ xr    xp   xn   vss  rppd w=1u l=76u                $ 20 kohm, 76 squares
 * ----------------------------------------------------------------------------
 * Mirrors K and steering pairs
 * ----------------------------------------------------------------------------
-xmkp  sp   yp   vss  vss  sg13_lv_nmos w=6u  l=6u   $ K = 1, copy of the shunt device
-xmkn  sn   yn   vss  vss  sg13_lv_nmos w=6u  l=6u
+xmkp  sp   yp   vss  vss  sg13_lv_nmos w=8u  l=16u  $ K = 1, copy of the shunt device
+xmkn  sn   yn   vss  vss  sg13_lv_nmos w=8u  l=16u
 xsgp  ap   vgc    sp vss  sg13_lv_nmos w=15u l=0.5u $ weak inversion at 3 uA, low Vgs for TI headroom
 xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u
 xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u
@@ -35,12 +35,12 @@ xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u
 * ----------------------------------------------------------------------------
 * Replica steering pair and DC return
 * ----------------------------------------------------------------------------
-xrt   sr   vbn  vss  vss  sg13_lv_nmos w=2u  l=4u   $ 1 uA, one third of K I0
+xrt   sr   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ 1 uA, one third of K I0
 xrg   pd   vgc    sr vss  sg13_lv_nmos w=5u  l=0.5u $ one third of the main pair, same density
 xrd   vdd  vsteer sr vss  sg13_lv_nmos w=5u  l=0.5u
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=4u  l=2u   $ diode, gm/ID near 18
-xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=12u l=2u   $ copy 3x, saturated at 0.35 V VSD
-xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=12u l=2u
+xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=8u  l=4u   $ diode, gm/ID near 15
+xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u   $ copy 3x, saturated at 0.35 V VSD, 96 um2
+xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -25,7 +25,7 @@ xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch
 * Feedback
 * ----------------------------------------------------------------------------
 xrf   out  fb   vss  rhigh w=0.5u l=406u            $ 1.2 Mohm
-xcf   out  fb   cap_cmim w=20u l=20u                $ 0.6 pF, 220 kHz with Rf
+xcf   out  fb   cap_cmim w=19u l=19u                $ 0.54 pF, 245 kHz with Rf, 190 kHz with the follower poles
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -1,0 +1,274 @@
+# ============================================================================
+# measure.py                Figures from MAIRA bench waveforms
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TONE_HZ = 10e3
+THD_PERIODS = 5
+HARMONICS = range(2, 10)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector fills two columns under one name and is returned complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+
+    columns = {header[0]: data[:, 0]}
+    k = 1
+    while k < len(header):
+        if k + 1 < len(header) and header[k + 1] == header[k]:
+            columns[header[k]] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            columns[header[k]] = data[:, k]
+            k += 1
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return [columns[name] for name in names]
+
+
+def read_windows(path):
+    """Named time windows, one "name start stop" line each, in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    windows = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            name, start, stop = fields[0], float(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number}: expected name, start and stop") from None
+        if len(fields) != 3 or not start < stop:
+            raise MeasureError(f"{path}:{number}: expected name, start and stop")
+        windows[name] = (start, stop)
+    return windows
+
+
+# ----------------------------------------------------------------------------
+# Tones
+# ----------------------------------------------------------------------------
+
+def uniform_step(t):
+    step = np.diff(t)
+    if len(t) < 2 or np.any(step <= 0) or np.ptp(step) > 1e-3 * step.mean():
+        raise MeasureError("time is not uniformly sampled")
+    return step.mean()
+
+
+def whole_periods(t, freq):
+    """Samples and periods of a uniform record that holds whole periods.
+
+    linearize can end the record on the sample that closes the last period,
+    so that sample is dropped when the rest holds whole periods.
+    """
+    step = uniform_step(t)
+    for count in (len(t), len(t) - 1):
+        periods = count * step * freq
+        if round(periods) >= 1 and abs(periods - round(periods)) < 0.1 * step * freq:
+            return count, round(periods)
+    raise MeasureError(f"record of {len(t) * step:.4g} s holds no whole number of periods")
+
+
+def fourier(t, v, freq):
+    return np.mean(v * np.exp(-2j * np.pi * freq * t))
+
+
+def window(t, start, stop):
+    half = uniform_step(t) / 2
+    selected = (t >= start - half) & (t < stop - half)
+    if not selected.any():
+        raise MeasureError(f"no samples from {start:.4g} s to {stop:.4g} s")
+    return selected
+
+
+def thd(t, vod, freq=TONE_HZ):
+    """THD in dB over harmonics 2 to 9, and the fundamental in mVpp."""
+    count, periods = whole_periods(t, freq)
+    if periods != THD_PERIODS:
+        raise MeasureError(f"record holds {periods} periods, expected {THD_PERIODS}")
+    t, vod = t[:count], vod[:count]
+
+    fundamental = abs(fourier(t, vod, freq))
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(fourier(t, vod, k * freq)) ** 2 for k in HARMONICS)
+    return 10 * math.log10(power / fundamental ** 2), 4000 * fundamental
+
+
+def startup(t, outp, outn, inp, inn, windows, freq=TONE_HZ):
+    """Tone gain in dB, output common mode and its control-step excursion."""
+    vocm = (outp + outn) / 2
+
+    tone = window(t, *windows["tone"])
+    whole_periods(t[tone], freq)
+    output = abs(fourier(t[tone], (outp - outn)[tone], freq))
+    source = abs(fourier(t[tone], (inp - inn)[tone], freq))
+    if output == 0 or source == 0:
+        raise MeasureError("no tone in the window")
+    gain_db = 20 * math.log10(output / source)
+
+    before = vocm[window(t, *windows["settled"])].mean()
+    after = vocm[window(t, *windows["step"])]
+    excursion = max(after.max() - before, before - after.min())
+    return gain_db, vocm[tone].mean(), 1000 * excursion
+
+
+# ----------------------------------------------------------------------------
+# Loops
+# ----------------------------------------------------------------------------
+
+def loop_gain(tv, ti):
+    """Middlebrook double injection, Tv = -vy/vx and Ti = -iy/ix."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and unity-gain frequency in Hz."""
+    if not np.all(np.isfinite(gain)) or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("loop gain not finite or frequency not ascending")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    below = np.flatnonzero(magnitude < 1)
+    if not below.size:
+        raise MeasureError("no unity-gain crossing")
+
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    level = np.log(magnitude[k - 1 : k + 1])
+    fraction = level[0] / (level[0] - level[1])
+    log_freq = np.log(freq[k - 1 : k + 1])
+    crossing = math.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
+    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180 + phase_at, crossing
+
+
+def loop_margin(voltage_path, current_path, side=""):
+    freq, vx, vy = read_wrdata(voltage_path, ("frequency", "vx" + side, "vy" + side))
+    freq_i, ix, iy = read_wrdata(current_path, ("frequency", "ix" + side, "iy" + side))
+    if not np.array_equal(freq, freq_i):
+        raise MeasureError(f"{voltage_path} and {current_path}: frequencies differ")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return phase_margin(freq, loop_gain(-vy / vx, -iy / ix))
+
+
+def overshoot(t, stimulus, response):
+    """Overshoot in percent of a step response that settles by the end."""
+    change = stimulus - stimulus[0]
+    moved = np.flatnonzero(np.abs(change) > np.abs(change[-1]) / 2)
+    if change[-1] == 0 or moved[0] == 0:
+        raise MeasureError("no step in the stimulus")
+    k = moved[0]
+    initial = response[k - 1]
+
+    tail = response[t >= t[-1] - (t[-1] - t[k]) / 10]
+    final = tail.mean()
+    swing = final - initial
+    if swing == 0 or np.ptp(tail) > 0.01 * abs(swing):
+        raise MeasureError("step response not settled")
+    peak = np.max((response[k:] - initial) / swing)
+    return 100 * max(peak - 1, 0)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def measure_thd(run):
+    t, vod = read_wrdata(run / "thd.txt", ("time", "vod"))
+    thd_db, vout_mvpp = thd(t, vod)
+    return [("thd_db", thd_db), ("vout_mvpp", vout_mvpp)]
+
+
+def measure_startup(run):
+    names = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+    columns = read_wrdata(run / "startup.txt", names)
+    windows = read_windows(run / "windows.txt")
+    missing = {"settled", "step", "tone"} - windows.keys()
+    if missing:
+        raise MeasureError(f"windows.txt: no window {', '.join(sorted(missing))}")
+    gain_db, vocm_v, vocm_step_mv = startup(*columns, windows)
+    return [("gain_db", gain_db), ("vocm_v", vocm_v), ("vocm_step_mv", vocm_step_mv)]
+
+
+def measure_stability(run):
+    figures = []
+    for side in ("p", "n"):
+        pm, fu = loop_margin(run / "ti_v.txt", run / "ti_i.txt", side)
+        figures += [("pm_ti_deg", pm), ("fu_ti_khz", fu / 1e3)]
+    pm, fu = loop_margin(run / "cm_v.txt", run / "cm_i.txt")
+    figures += [("pm_cm_deg", pm), ("fu_cm_khz", fu / 1e3)]
+    t, stimulus, xp = read_wrdata(run / "ssf.txt", ("time", "input", "xp"))
+    figures.append(("ssf_overshoot_pct", overshoot(t, stimulus, xp)))
+    return figures
+
+
+MEASUREMENTS = {
+    "thd":       measure_thd,
+    "startup":   measure_startup,
+    "stability": measure_stability,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MEASUREMENTS:
+        print(f"usage: measure.py {'|'.join(MEASUREMENTS)}", file=sys.stderr)
+        return 2
+    if "SIGNOFF_DIR" not in os.environ:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        figures = MEASUREMENTS[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,37 @@
+* noise.sp: MAIRA input-referred noise density at 10 kHz
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.75
+
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {ctrl*vdd}
+rctl  ctl   vctrl 10k
+
+* Noiseless split of one differential source, then the 1 kohm source resistors
+vdm   dm    0     dc 0 ac 1
+ep    sp    0     value={0.35 + 0.5*v(dm)}
+en    sn    0     value={0.35 - 0.5*v(dm)}
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+noise v(outp,outn) vdm lin 1 10k 10k
+setplot noise1
+let vn_nv = 1e9 * inoise_spectrum
+print vn_nv
+.endc
+.end

@@ -1,0 +1,45 @@
+* offset.sp: MAIRA input-referred offset at DC
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.75
+
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {ctrl*vdd}
+rctl  ctl   vctrl 10k
+
+vinp  sp    0     0.35
+vinn  sn    0     0.35
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Output offset, then gain from a 1 mV differential step
+* ----------------------------------------------------------------------------
+op
+let vod_zero = v(outp) - v(outn)
+set vod_zero = $&vod_zero
+alter vinp = 0.3505
+alter vinn = 0.3495
+op
+let vod_step = v(outp) - v(outn)
+let gain = (vod_step - $vod_zero) / 1m
+let offset_mv = 1000 * $vod_zero / gain
+print gain offset_mv
+.endc
+.end

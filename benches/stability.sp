@@ -1,0 +1,133 @@
+* stability.sp: MAIRA loop phase margins and follower step
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.param vdd=1.2 ctrl=0.75
+
+* ----------------------------------------------------------------------------
+* Top level with the loops brought out
+* ----------------------------------------------------------------------------
+* The cells are connected as in spice/maira.spice, except that each TI
+* feedback port and each sense input of the common-mode loop has its own pin.
+.subckt maira_loops vdd vss inp inn outp outn vctrl iref ap an fbp fbn sensep sensen
+xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
+xtip  vdd vss ap fbp outn vbq hold maira_ti
+xtin  vdd vss an fbn outp vbq hold maira_ti
+xcmfb vdd vss sensep sensen vmid vbn ap an maira_cmfb
+xcap  ap   vss  cparasitic c=20f
+xcan  an   vss  cparasitic c=20f
+.ends maira_loops
+
+* ----------------------------------------------------------------------------
+* Supply, reference and control
+* ----------------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+iref  0     iref  1u
+vctl  ctl   0     {ctrl*vdd}
+rctl  ctl   vctrl 10k
+
+* ----------------------------------------------------------------------------
+* Inputs through 1 kohm, 1 mV step on inp for the follower
+* ----------------------------------------------------------------------------
+vinp  sp    0     dc 0.35 pulse(0.35 0.351 20n 10p 10p 1 2)
+vinn  sn    0     0.35
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref ap an fbp fbn sensep sensen maira_loops
+cop   outp  0     2p
+con   outn  0     2p
+
+* ----------------------------------------------------------------------------
+* Break points
+* ----------------------------------------------------------------------------
+* Each break runs from the return side through a zero-volt ammeter (vy*) to
+* the injection node j*, then through the injection source (vx*) to the
+* forward side. Both ammeters then read current in the direction of the loop.
+vytp  fbp   jtp    0
+vxtp  jtp   ap     dc 0 ac 0
+iitp  0     jtp    dc 0 ac 0
+
+vytn  fbn   jtn    0
+vxtn  jtn   an     dc 0 ac 0
+iitn  0     jtn    dc 0 ac 0
+
+vycp  outp  jcp    0
+vxcp  jcp   sensep dc 0 ac 0
+iicp  0     jcp    dc 0 ac 0
+
+vycn  outn  jcn    0
+vxcn  jcn   sensen dc 0 ac 0
+iicn  0     jcn    dc 0 ac 0
+
+.nodeset v(xdut.xbias.hc)={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ----------------------------------------------------------------------------
+* TI loops, driven in antiphase
+* ----------------------------------------------------------------------------
+* Both TI loops are injected at once with opposite signs so that the
+* common-mode loop stays at rest. Injected on one side alone, the
+* common-mode loop closes through the open TI and oscillates, so that the
+* return ratio there has right-half-plane poles and no phase margin.
+alter @vxtp[acmag] = 1
+alter @vxtn[acmag] = -1
+ac dec 40 1k 100meg
+let vxp = v(ap)
+let vyp = v(fbp)
+let vxn = v(an)
+let vyn = v(fbn)
+wrdata ti_v.txt vxp vyp vxn vyn
+alter @vxtp[acmag] = 0
+alter @vxtn[acmag] = 0
+
+alter @iitp[acmag] = 1
+alter @iitn[acmag] = -1
+ac dec 40 1k 100meg
+let ixp = i(vxtp)
+let iyp = i(vytp)
+let ixn = i(vxtn)
+let iyn = i(vytn)
+wrdata ti_i.txt ixp iyp ixn iyn
+alter @iitp[acmag] = 0
+alter @iitn[acmag] = 0
+
+* ----------------------------------------------------------------------------
+* Common-mode loop, both sides driven alike
+* ----------------------------------------------------------------------------
+alter @vxcp[acmag] = 1
+alter @vxcn[acmag] = 1
+ac dec 40 1k 100meg
+let vx = v(sensep) + v(sensen)
+let vy = v(outp) + v(outn)
+wrdata cm_v.txt vx vy
+alter @vxcp[acmag] = 0
+alter @vxcn[acmag] = 0
+
+alter @iicp[acmag] = 1
+alter @iicn[acmag] = 1
+ac dec 40 1k 100meg
+let ix = i(vxcp) + i(vxcn)
+let iy = i(vycp) + i(vycn)
+wrdata cm_i.txt ix iy
+alter @iicp[acmag] = 0
+alter @iicn[acmag] = 0
+
+* ----------------------------------------------------------------------------
+* Follower step
+* ----------------------------------------------------------------------------
+tran 0.1n 1u 0 0.5n
+let input = v(sp)
+let xp = v(xdut.xtc.xp)
+wrdata ssf.txt input xp
+.endc
+.end
