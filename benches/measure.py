@@ -12,6 +12,7 @@ import numpy as np
 TONE_HZ = 10e3
 THD_PERIODS = 5
 HARMONICS = range(2, 10)
+SAMPLES_PER_PERIOD = 1000
 
 
 class MeasureError(Exception):
@@ -84,7 +85,7 @@ def read_windows(path):
 
 
 # ----------------------------------------------------------------------------
-# Tones
+# Tones and windows
 # ----------------------------------------------------------------------------
 
 def uniform_step(t):
@@ -112,14 +113,6 @@ def fourier(t, v, freq):
     return np.mean(v * np.exp(-2j * np.pi * freq * t))
 
 
-def window(t, start, stop):
-    half = uniform_step(t) / 2
-    selected = (t >= start - half) & (t < stop - half)
-    if not selected.any():
-        raise MeasureError(f"no samples from {start:.4g} s to {stop:.4g} s")
-    return selected
-
-
 def thd(t, vod, freq=TONE_HZ):
     """THD in dB over harmonics 2 to 9, and the fundamental in mVpp."""
     count, periods = whole_periods(t, freq)
@@ -134,22 +127,50 @@ def thd(t, vod, freq=TONE_HZ):
     return 10 * math.log10(power / fundamental ** 2), 4000 * fundamental
 
 
+def segment(t, v, start, stop):
+    """Samples from start to stop, with values interpolated at both ends."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s outside the record")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    return grid, np.interp(grid, t, v)
+
+
+def average(t, v, start, stop):
+    grid, values = segment(t, v, start, stop)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def tone(t, v, start, stop, freq):
+    """Fourier coefficient over whole periods, resampled uniformly."""
+    periods = (stop - start) * freq
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s holds no whole number of periods")
+    segment(t, v, start, stop)
+    grid = start + np.arange(round(periods) * SAMPLES_PER_PERIOD) / (SAMPLES_PER_PERIOD * freq)
+    return fourier(grid, np.interp(grid, t, v), freq)
+
+
 def startup(t, outp, outn, inp, inn, windows, freq=TONE_HZ):
-    """Tone gain in dB, output common mode and its control-step excursion."""
+    """Tone gain in dB, output common mode and its control-step excursion.
+
+    The record keeps the simulator's own time steps, so that the sharp
+    common-mode excursion after the step is not smoothed away.
+    """
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
     vocm = (outp + outn) / 2
 
-    tone = window(t, *windows["tone"])
-    whole_periods(t[tone], freq)
-    output = abs(fourier(t[tone], (outp - outn)[tone], freq))
-    source = abs(fourier(t[tone], (inp - inn)[tone], freq))
+    output = abs(tone(t, outp - outn, *windows["tone"], freq))
+    source = abs(tone(t, inp - inn, *windows["tone"], freq))
     if output == 0 or source == 0:
         raise MeasureError("no tone in the window")
     gain_db = 20 * math.log10(output / source)
 
-    before = vocm[window(t, *windows["settled"])].mean()
-    after = vocm[window(t, *windows["step"])]
+    before = average(t, vocm, *windows["settled"])
+    _, after = segment(t, vocm, *windows["step"])
     excursion = max(after.max() - before, before - after.min())
-    return gain_db, vocm[tone].mean(), 1000 * excursion
+    return gain_db, average(t, vocm, *windows["tone"]), 1000 * excursion
 
 
 # ----------------------------------------------------------------------------
@@ -157,7 +178,11 @@ def startup(t, outp, outn, inp, inn, windows, freq=TONE_HZ):
 # ----------------------------------------------------------------------------
 
 def loop_gain(tv, ti):
-    """Middlebrook double injection, Tv = -vy/vx and Ti = -iy/ix."""
+    """Middlebrook double injection, Tv = -vy/vx and Ti = -iy/ix.
+
+    x is the forward side of the break and y the return side, and both
+    currents are taken in the direction of the loop.
+    """
     return (tv * ti - 1) / (tv + ti + 2)
 
 
@@ -188,7 +213,11 @@ def loop_margin(voltage_path, current_path, side=""):
     if not np.array_equal(freq, freq_i):
         raise MeasureError(f"{voltage_path} and {current_path}: frequencies differ")
     with np.errstate(divide="ignore", invalid="ignore"):
-        return phase_margin(freq, loop_gain(-vy / vx, -iy / ix))
+        gain = loop_gain(-vy / vx, -iy / ix)
+    try:
+        return phase_margin(freq, gain)
+    except MeasureError as error:
+        raise MeasureError(f"{voltage_path}: {error}") from None
 
 
 def overshoot(t, stimulus, response):
@@ -201,7 +230,7 @@ def overshoot(t, stimulus, response):
     initial = response[k - 1]
 
     tail = response[t >= t[-1] - (t[-1] - t[k]) / 10]
-    final = tail.mean()
+    final = response[-1]
     swing = final - initial
     if swing == 0 or np.ptp(tail) > 0.01 * abs(swing):
         raise MeasureError("step response not settled")

@@ -40,6 +40,7 @@ op
 let vod_step = v(outp) - v(outn)
 let gain = (vod_step - $vod_zero) / 1m
 let offset_mv = 1000 * $vod_zero / gain
-print gain offset_mv
+let output_shift_mv = 500 * $vod_zero
+print gain offset_mv output_shift_mv
 .endc
 .end

@@ -48,7 +48,8 @@ con   outn  0     2p
 * ----------------------------------------------------------------------------
 * Each break runs from the return side through a zero-volt ammeter (vy*) to
 * the injection node j*, then through the injection source (vx*) to the
-* forward side. Both ammeters then read current in the direction of the loop.
+* forward side, so that both sources read current in the direction of the
+* loop. The shunt source (ii*) drives j*.
 vytp  fbp   jtp    0
 vxtp  jtp   ap     dc 0 ac 0
 iitp  0     jtp    dc 0 ac 0
@@ -75,10 +76,10 @@ set wr_vecnames
 * ----------------------------------------------------------------------------
 * TI loops, driven in antiphase
 * ----------------------------------------------------------------------------
-* Both TI loops are injected at once with opposite signs so that the
-* common-mode loop stays at rest. Injected on one side alone, the
-* common-mode loop closes through the open TI and oscillates, so that the
-* return ratio there has right-half-plane poles and no phase margin.
+* Both TI loops are injected together in antiphase, which leaves the
+* common-mode loop at rest. With one TI open on its own, the common-mode loop
+* closes through that TI's open-loop gain and oscillates, so the return ratio
+* of a single break has right-half-plane poles and no phase margin.
 alter @vxtp[acmag] = 1
 alter @vxtn[acmag] = -1
 ac dec 40 1k 100meg
@@ -125,7 +126,7 @@ alter @iicn[acmag] = 0
 * ----------------------------------------------------------------------------
 * Follower step
 * ----------------------------------------------------------------------------
-tran 0.1n 1u 0 0.5n
+tran 0.1n 5u 0 1n
 let input = v(sp)
 let xp = v(xdut.xtc.xp)
 wrdata ssf.txt input xp

@@ -37,7 +37,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.2u 1000u 0 0.5u uic
-linearize v(outp) v(outn) v(inp) v(inn)
 wrdata startup.txt v(outp) v(outn) v(inp) v(inn)
 
 * ----------------------------------------------------------------------------

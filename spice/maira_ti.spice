@@ -13,12 +13,17 @@ xcb   in   gq   cap_cmim w=18u l=18u                $ Cbat 0.49 pF, 0.9 of the s
 * ----------------------------------------------------------------------------
 * Biased pseudo-resistor
 * ----------------------------------------------------------------------------
-* A 1/270 copy of the PMOS feeds a diode whose Vgs biases a narrow NMOS in
-* weak inversion. Its resistance is UT/I times the W/L ratio, about 1 Gohm,
-* so the gate settles in about a millisecond at every corner.
-xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=10u $ about 10 nA
-xmr   pb   pb   vbq  vss  sg13_lv_nmos w=4u  l=0.5u  $ replica diode
-xmq   gq   pb   vbq  vss  sg13_lv_nmos w=0.15u l=10u $ pseudo-resistor, W/L 1/530 of the replica
+* A small copy of the PMOS current feeds a diode whose Vgs biases a stack of
+* narrow NMOS in weak inversion. Their resistance is UT/I times the W/L ratio,
+* about 2 Gohm, so the gate settles in about a millisecond at every corner.
+* Replica and stack share L and finger width, because long and narrow
+* devices of this kit do not scale with W/L.
+xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=40u $ about 5 nA
+xmr   pb   pb   vbq  vss  sg13_lv_nmos w=30u  l=12u ng=100 $ replica diode, 100 fingers of the stack device
+xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u   $ pseudo-resistor, four in series, 1/400 of the replica
+xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u
+xmq3  q2   pb   q3   vss  sg13_lv_nmos w=0.3u l=12u
+xmq4  q3   pb   vbq  vss  sg13_lv_nmos w=0.3u l=12u
 xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch
 
 * ----------------------------------------------------------------------------

@@ -1,0 +1,38 @@
+* supplystep.sp: MAIRA after a slow supply ramp and a supply step
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.75
+.param vhigh=1.32 vlow=1.08
+
+* ----------------------------------------------------------------------------
+* 5 ms ramp to 1.32 V, fall to 1.08 V at 8 ms
+* ----------------------------------------------------------------------------
+vdd   vdd   0     pwl(0 0 5m {vhigh} 8m {vhigh} 8.01m {vlow})
+iref  0     iref  1u
+bctl  ctl   0     v = {ctrl} * v(vdd)
+rctl  ctl   vctrl 10k
+
+* 1 mV peak differential tone throughout
+vcm   cm    0     pwl(0 0 1m 0.35)
+vtp   sp    cm    sin(0  0.5m 10k 0)
+vtn   sn    cm    sin(0 -0.5m 10k 0)
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref maira
+cop   outp  0     2p
+con   outn  0     2p
+
+.control
+set num_threads=1
+tran 0.5u 10m 0 1u uic
+let idd = -i(vdd)
+wrdata supplystep.dat v(outp) v(outn) v(inp) v(inn) idd v(xdut.xtip.gq) v(xdut.vbq) v(xdut.hold)
+.endc
+.end

@@ -1,0 +1,97 @@
+.. ===========================================================================
+.. design_review.rst     MAIRA design review findings and their cover
+.. ===========================================================================
+
+=====================
+MAIRA design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. The table below lists each fault that was shown with a failing case, its severity, the fix and the bench, row or make target that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With `vsteer` at `vdd/2` and a weak-inversion pair, alpha at ctrl 0.25 is 1e-4 and the tails fall at 260 dB/V, so a logistic model misses the five control points by 1 to 1.65 dB.
+     - blocks model_gain
+     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, and the model will use the EKV pair law fitted to a dense sweep of `maira_tc` alone.
+     - bench ``tc`` (rows ``steering_max``, ``steering_min``); row ``model_gain`` once the model exists
+   * - R2
+     - At ctrl 0.375 the steering input moves 30 mV between 1.08 V and 1.32 V, which is 5 to 8 dB of gain, so the control is not ratiometric.
+     - false datasheet claim
+     - The claim is dropped. The datasheet will state the law's supply dependence.
+     - bench ``ac`` with ``--at vdd=1.08,1.32`` for the datasheet (not run yet)
+   * - R3
+     - The common-mode loop has negative phase margin with 5 pF and no zero.
+     - blocks pm_cm
+     - An integrating error amplifier whose rhigh and cap_cmim zero tracks Rf Cf, with degenerated pair and trim sources.
+     - row ``pm_cm`` at every corner and ctrl (bench ``stability``)
+   * - R4
+     - A control step from 0.25 to 0.75 adds 2.9 uA at each TI input and drives both outputs to `vdd` for up to 18 us.
+     - loses margin
+     - A replica steering pair returns the steered DC to each TI input.
+     - row ``ctrl_step_cm`` (bench ``startup``)
+   * - R5
+     - The mirror near gm/ID 18 makes the offset 2.0 mV at tt and 2.2 mV at ss_cold, so a 30-sample sigma can exceed 2.5 mV.
+     - loses margin
+     - Mirror and sink areas raised (see the offset note), 0.8 mV sigma at tt and ss_cold.
+     - row ``offset`` (bench ``offset``, 30 samples at tt and ss_cold)
+   * - R6
+     - A 1.6 mV offset at 43 dB leaves a 2-sigma part 0.21 V of swing beside 400 mVpp, and no CI row combines mismatch and swing.
+     - loses margin
+     - Offset target 1.3 mV at ss_cold, met with 0.8 mV.
+     - ``make thd-mismatch`` (30 samples at ss_cold, results kept in ``doc/runs``)
+   * - R7
+     - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
+     - loses margin
+     - Biased pseudo-resistor with a corner between 190 Hz and 320 Hz at tt and ss_cold, and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is open.
+     - rows ``function``, ``function_typ`` (bench ``startup``), ``supply_current``
+   * - R8
+     - A fixed 3.3 mVpp input gives 277 mVpp to 466 mVpp out, so THD is judged at the wrong level.
+     - blocks thd
+     - The THD bench measures the 10 kHz gain first and scales its input.
+     - row ``thd_level`` (bench ``thd``)
+   * - R9
+     - Trim and copy sources at the TI input fall into triode at ff_hot at gm/ID 8.
+     - loses margin
+     - Copies and trim sources run at gm/ID 15 or more, and the TI PMOS keeps Vsg near 0.4 V at ff_hot.
+     - row ``gain_max`` at ff_hot
+   * - R10
+     - The DC current through Rf was missing from the current table.
+     - cosmetic
+     - Counted within the trim source current.
+     - row ``supply_current``
+
+2 Second review
+===============
+
+Two further cases were found by reading the plan. Each was simulated at the corner that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - After `hold` releases on a slow supply ramp, or after a supply step from 1.32 V to 1.08 V, each TI stays wrongly biased until the pseudo-resistor settles, which takes seconds with an unbiased pseudo-resistor.
+     - loses margin
+     - The biased pseudo-resistor settles within 0.2 ms after the step at tt (supplystep bench), and the gain stays within 0.3 dB of its settled value.
+     - bench ``supplystep`` (rows ``supply_step_gain``, ``supply_step_current``)
+   * - C2
+     - Steering-pair mismatch at ctrl 0.5 moves the outputs by 39 mV per mV of pair offset at ss_cold and may clip them.
+     - loses margin
+     - The steering pairs were kept at 7.5 um2, because the 30-sample run gives a 3-sigma output shift of about 125 mV at ss_cold, within the 0.29 V beside the signal.
+     - row ``offset_mid_swing`` (bench ``offset`` at ctrl 0.5, 30 samples at tt and ss_cold)
