@@ -221,7 +221,11 @@ def loop_margin(voltage_path, current_path, side=""):
 
 
 def overshoot(t, stimulus, response):
-    """Overshoot in percent of a step response that settles by the end."""
+    """Overshoot of a step response that settles by the end, in percent.
+
+    It is rounded to 0.01 %, because the last samples of a settled response
+    still wander by a few ppm of the step.
+    """
     change = stimulus - stimulus[0]
     moved = np.flatnonzero(np.abs(change) > np.abs(change[-1]) / 2)
     if change[-1] == 0 or moved[0] == 0:
@@ -235,7 +239,7 @@ def overshoot(t, stimulus, response):
     if swing == 0 or np.ptp(tail) > 0.01 * abs(swing):
         raise MeasureError("step response not settled")
     peak = np.max((response[k:] - initial) / swing)
-    return 100 * max(peak - 1, 0)
+    return round(100 * max(peak - 1, 0), 2)
 
 
 # ----------------------------------------------------------------------------

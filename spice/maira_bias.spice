@@ -50,6 +50,15 @@ xg14  g13  g14  vss  rhigh w=0.5u l=169u
 xg15  g14  vss  vss  rhigh w=0.5u l=169u
 
 * ----------------------------------------------------------------------------
+* Steering gate filters
+* ----------------------------------------------------------------------------
+* About 1 us on vgc, so that a control step reaches the main and replica
+* pairs slower than the replica diode can follow. The same capacitor on
+* vsteer keeps both gates equally quiet.
+xcg   vgc    vss  cap_cmim w=36u l=36u              $ 1.9 pF, 0.6 Mohm source
+xcs   vsteer vss  cap_cmim w=36u l=36u
+
+* ----------------------------------------------------------------------------
 * Power-up hold
 * ----------------------------------------------------------------------------
 * A 15 nA copy of the vbp branch charges hc, so the delay starts only once
@@ -67,4 +76,6 @@ xi3n  hold h2   vss  vss  sg13_lv_nmos w=0.3u l=1u
 * Wire loads
 * ----------------------------------------------------------------------------
 xchb  hc   vss  cparasitic c=200f                   $ hold cap bottom plate
+xcgb  vgc  vss  cparasitic c=250f                   $ filter bottom plates
+xcsb  vsteer vss cparasitic c=250f
 .ends maira_bias

@@ -10,8 +10,8 @@
 * lifts X past the IB1 headroom at ss_cold.
 xfp   yp   inp  xp   xp   sg13_lv_pmos w=32u l=2u   $ weak inversion at 1 uA, 64 um2 for input offset
 xfn   yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u
-xib1p xp   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u   $ IB1 4 uA, 4x the vbp diode
-xib1n xn   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u
+xib1p xp   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=4 $ IB1 4 uA, 4x the vbp diode
+xib1n xn   vbp  vdd  vdd  sg13_lv_pmos w=8u  l=4u ng=4
 xib2p yp   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ IB2 1 uA, W/L of the vbn diode, 72 um2 for offset
 xib2n yn   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u
 xshp  xp   yp   vss  vss  sg13_lv_nmos w=8u  l=16u  $ shunt, I0 3 uA at gm/ID 15, 128 um2 for 0.5% match
@@ -27,20 +27,23 @@ xr    xp   xn   vss  rppd w=1u l=76u                $ 20 kohm, 76 squares
 * ----------------------------------------------------------------------------
 xmkp  sp   yp   vss  vss  sg13_lv_nmos w=8u  l=16u  $ K = 1, copy of the shunt device
 xmkn  sn   yn   vss  vss  sg13_lv_nmos w=8u  l=16u
-xsgp  ap   vgc    sp vss  sg13_lv_nmos w=15u l=0.5u $ weak inversion at 3 uA, low Vgs for TI headroom
-xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u
-xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u
-xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u
+xsgp  ap   vgc    sp vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ weak inversion at 3 uA, low Vgs for TI headroom
+xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u ng=3
+xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u ng=3
+xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3
 
 * ----------------------------------------------------------------------------
 * Replica steering pair and DC return
 * ----------------------------------------------------------------------------
-xrt   sr   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ 1 uA, one third of K I0
-xrg   pd   vgc    sr vss  sg13_lv_nmos w=5u  l=0.5u $ one third of the main pair, same density
-xrd   vdd  vsteer sr vss  sg13_lv_nmos w=5u  l=0.5u
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=8u  l=4u   $ diode, gm/ID near 15
-xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u   $ copy 3x, saturated at 0.35 V VSD, 96 um2
-xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u
+* The replica carries the full K I0 so that the diode node follows a control
+* step as fast as the main pairs. At a third of the current the copies lagged
+* by 0.5 us and the outputs jumped by 0.5 V.
+xrt   sr   vbn  vss  vss  sg13_lv_nmos w=18u l=12u ng=3 $ 3 uA, equal to K I0
+xrg   pd   vgc    sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ equal to the main pair
+xrd   vdd  vsteer sr vss  sg13_lv_nmos w=15u l=0.5u ng=3
+xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3 $ diode, gm/ID near 15
+xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3 $ copy 1x, saturated at 0.35 V VSD, 96 um2
+xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3
 
 * ----------------------------------------------------------------------------
 * Wire loads

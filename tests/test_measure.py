@@ -113,20 +113,23 @@ def windows(tmp_path, text=WINDOWS):
     (0.05, -0.03), (-0.03, 0.05), (-0.05, 0.03), (0.03, -0.05),
 ])
 def test_startup_known_answer(tmp_path, first, second):
-    gain_db, vocm_v, vocm_step_mv = measure.startup(*startup_record(first, second), windows(tmp_path))
+    record = startup_record(first, second)
+    gain_db, vocm_v, vocm_step_mv = measure.startup(*record, windows(tmp_path))
     assert gain_db == pytest.approx(40, abs=0.01)
     assert vocm_v == pytest.approx(0.61, abs=1e-6)
     assert vocm_step_mv == pytest.approx(50, abs=1e-6)
 
 
 def test_startup_tone_window_not_whole(tmp_path):
+    short = windows(tmp_path, WINDOWS.replace("1000e-6", "950e-6"))
     with pytest.raises(measure.MeasureError, match="whole number"):
-        measure.startup(*startup_record(0.05, -0.03), windows(tmp_path, WINDOWS.replace("1000e-6", "950e-6")))
+        measure.startup(*startup_record(0.05, -0.03), short)
 
 
 def test_startup_window_outside_record(tmp_path):
+    late = windows(tmp_path, WINDOWS.replace("700e-6", "800e-6").replace("1000e-6", "1100e-6"))
     with pytest.raises(measure.MeasureError, match="outside"):
-        measure.startup(*startup_record(0.05, -0.03), windows(tmp_path, WINDOWS.replace("700e-6", "800e-6").replace("1000e-6", "1100e-6")))
+        measure.startup(*startup_record(0.05, -0.03), late)
 
 
 def test_windows_reversed(tmp_path):
@@ -150,8 +153,11 @@ def two_pole(gain, f1, f2):
 
 
 def injections(target):
-    """Vx, vy, ix, iy of a loop with gain target broken between a 5 kohm
-    driver and a 10 kohm, 3 MHz load, solved from the two injection circuits."""
+    """Injection responses vx, vy, ix and iy of a loop with the given gain.
+
+    The break sits between a 5 kohm driver and a 10 kohm load with a 3 MHz
+    pole, and each response is solved from its own injection circuit.
+    """
     zy = 5e3
     zx = 10e3 / (1 + 1j * FREQ / 3e6)
     drive = target * (zx + zy) / zx           # driver EMF is -drive * vx
@@ -175,6 +181,7 @@ def test_loop_known_margin(tmp_path, gain, f1, f2):
     assert pm == pytest.approx(margin, abs=0.5)
     assert crossing == pytest.approx(fu, rel=0.01)
 
+    # the loading must matter, or the test could not tell Tv from T
     vx, vy, _, _ = injections(target)
     assert abs(measure.phase_margin(FREQ, -vy / vx)[0] - margin) > 2
 
@@ -288,6 +295,9 @@ def test_wrong_column(tmp_path):
 # Command line
 # ----------------------------------------------------------------------------
 
+LOOPS = {"ti_p": (1000, 1e3, 1e6), "ti_n": (300, 3e3, 5e6), "cm": (50, 20e3, 2e6)}
+
+
 def write_run(directory, kind):
     """Valid input for one bench, returned with the names of its files."""
     if kind == "thd":
@@ -299,11 +309,14 @@ def write_run(directory, kind):
         write_wrdata(directory / "startup.txt", "time", t, dict(zip(names, signals)))
         (directory / "windows.txt").write_text(WINDOWS)
     else:
-        vx, vy, ix, iy = injections(two_pole(1000, 1e3, 1e6)[0])
-        vx_n, vy_n, ix_n, iy_n = injections(two_pole(300, 3e3, 5e6)[0])
-        write_wrdata(directory / "ti_v.txt", "frequency", FREQ, {"vxp": vx, "vyp": vy, "vxn": vx_n, "vyn": vy_n})
-        write_wrdata(directory / "ti_i.txt", "frequency", FREQ, {"ixp": ix, "iyp": iy, "ixn": ix_n, "iyn": iy_n})
-        write_loop(directory, "cm", two_pole(50, 20e3, 2e6)[0])
+        voltages, currents = {}, {}
+        for side in ("p", "n"):
+            vx, vy, ix, iy = injections(two_pole(*LOOPS["ti_" + side])[0])
+            voltages.update({"vx" + side: vx, "vy" + side: vy})
+            currents.update({"ix" + side: ix, "iy" + side: iy})
+        write_wrdata(directory / "ti_v.txt", "frequency", FREQ, voltages)
+        write_wrdata(directory / "ti_i.txt", "frequency", FREQ, currents)
+        write_loop(directory, "cm", two_pole(*LOOPS["cm"])[0])
         t, stimulus, xp = step_record(0.6)
         write_wrdata(directory / "ssf.txt", "time", t, {"input": stimulus, "xp": xp})
     return sorted(path.name for path in directory.iterdir())
@@ -321,13 +334,14 @@ def figures(output):
 
 
 def test_cli_figures(tmp_path):
+    loops = []
+    for loop, kind in (("ti_p", "ti"), ("ti_n", "ti"), ("cm", "cm")):
+        _, margin, fu = two_pole(*LOOPS[loop])
+        loops += [(f"pm_{kind}_deg", margin), (f"fu_{kind}_khz", fu / 1e3)]
     expected = {
         "thd": [("thd_db", -59.03), ("vout_mvpp", 400)],
         "startup": [("gain_db", 40), ("vocm_v", 0.61), ("vocm_step_mv", 50)],
-        "stability": [("pm_ti_deg", two_pole(1000, 1e3, 1e6)[1]), ("fu_ti_khz", two_pole(1000, 1e3, 1e6)[2] / 1e3),
-                      ("pm_ti_deg", two_pole(300, 3e3, 5e6)[1]), ("fu_ti_khz", two_pole(300, 3e3, 5e6)[2] / 1e3),
-                      ("pm_cm_deg", two_pole(50, 20e3, 2e6)[1]), ("fu_cm_khz", two_pole(50, 20e3, 2e6)[2] / 1e3),
-                      ("ssf_overshoot_pct", 100 * math.exp(-math.pi * 0.6 / 0.8))],
+        "stability": loops + [("ssf_overshoot_pct", 100 * math.exp(-math.pi * 0.6 / 0.8))],
     }
     for kind, pairs in expected.items():
         directory = tmp_path / kind
