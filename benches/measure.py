@@ -275,10 +275,28 @@ def measure_stability(run):
     return figures
 
 
+def measure_supplystep(run):
+    names = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "idd")
+    t, outp, outn, inp, inn, idd = read_wrdata(run / "supplystep.txt", names)
+    windows = read_windows(run / "windows.txt")
+    figures = []
+    for level in ("high", "low"):
+        if level not in windows:
+            raise MeasureError(f"windows.txt: no window {level}")
+        output = abs(tone(t, outp - outn, *windows[level], TONE_HZ))
+        source = abs(tone(t, inp - inn, *windows[level], TONE_HZ))
+        if output == 0 or source == 0:
+            raise MeasureError("no tone in the window")
+        figures.append(("step_gain_db", 20 * math.log10(output / source)))
+        figures.append(("step_idd_ua", 1e6 * average(t, idd, *windows[level])))
+    return figures
+
+
 MEASUREMENTS = {
-    "thd":       measure_thd,
-    "startup":   measure_startup,
-    "stability": measure_stability,
+    "thd":        measure_thd,
+    "startup":    measure_startup,
+    "stability":  measure_stability,
+    "supplystep": measure_supplystep,
 }
 
 

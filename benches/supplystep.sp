@@ -31,8 +31,14 @@ con   outn  0     2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.5u 10m 0 1u uic
 let idd = -i(vdd)
-wrdata supplystep.dat v(outp) v(outn) v(inp) v(inn) idd v(xdut.xtip.gq) v(xdut.vbq) v(xdut.hold)
+wrdata supplystep.txt v(outp) v(outn) v(inp) v(inn) idd
+
+* Ten periods of the tone before and after the supply fall
+echo high 7e-3 8e-3 > windows.txt
+echo low 9e-3 10e-3 >> windows.txt
 .endc
 .end
