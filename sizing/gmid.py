@@ -1,42 +1,11 @@
 # ============================================================================
 # gmid.py                   gm/ID sizing tables for sg13_lv MOS devices
 # ============================================================================
-"""Build and query gm/ID sizing tables for the IHP SG13G2 sg13_lv devices.
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice sweeps.
 
-Each (device, corner, length) is one batch ngspice run. The deck sweeps the
-gate-source voltage magnitude 0 .. 1.2 V in 10 mV steps at each requested
-drain-source voltage magnitude (VSB = 0, W fixed) and writes, with `wrdata`,
-the operating-point values of the PSP instance that the kit subcircuit
-creates (`n.xm.nsg13_lv_nmos` / `n.xm.nsg13_lv_pmos`): ids, gm, gds, vth,
-vdss, plus the drain terminal current of the bench.
-
-The PSP model reports ids, gm, gds, vth and vdss of the PMOS in the same
-positive convention as the NMOS, so every one of them must be positive; a
-non-positive value stops the build as a sign error. Two further checks run on
-every sweep before any table is written:
-
-* ids agrees with the drain current of the bench wherever ID/W is at least
-  0.1 A/m (above that, leakage is negligible);
-* gm/ID from the model agrees with the numeric log-derivative
-  d ln(ids) / d VGS (central difference, exact for an exponential) wherever
-  ids is the drain current; near |VGS| = 0 in the slow corner, gate and
-  junction leakage are comparable to ids and gm/ID means little there.
-
-Output: one CSV per device and corner, <out>/<device>_<corner>.csv, written
-only after every run of the whole build has passed; a failed build removes
-the tables it would have written, so no stale table passes for a new one.
-ID/W is in A/m, which is numerically equal to uA/um.
-
-Use as a script:
-
-    python3 sizing/gmid.py --out build/gmid
-    python3 sizing/gmid.py --out build/gmid --lookup nmos tt 1 15
-
-or from Python, with sizing/ on sys.path:
-
-    from gmid import load_table, lookup
-    row = lookup("build/gmid", "nmos", "tt", 1.0, 15.0)
-    row["id_w"], row["vgs"], row["vdsat"], row["gm_gds"]
+ID/W is in A/m, the same number as uA/um. Near |VGS| = 0 the channel current
+is comparable to gate and junction leakage, so gm/ID means little there and
+the lookup uses only the side of the curve above its peak.
 """
 
 from __future__ import annotations
