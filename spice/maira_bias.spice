@@ -1,16 +1,17 @@
 * ============================================================================
 * maira_bias.spice      bias mirrors, control network and power-up hold
 * ============================================================================
+* Sizes note the operating point at tt, 1.2 V, 27 C and ctrl 0.75.
 .subckt maira_bias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold
 
 * ----------------------------------------------------------------------------
 * Reference mirrors
 * ----------------------------------------------------------------------------
-xnd   iref vbn  vss  vss  sg13_lv_nmos w=6u  l=12u  $ 1 uA diode, vbn, long for matching
+xnd   iref vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ 1 uA, gm/ID 15, long for matching
 xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=6u  l=12u
-xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u   $ 1 uA diode, vbp
-xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u   $ 0.5 uA, longer for the narrow-width gain
-xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u   $ one finger of the TI NMOS
+xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u      $ 1.1 uA, gm/ID 8
+xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u      $ 0.47 uA, longer for the narrow-width gain
+xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u      $ gm/ID 18, one finger of the TI NMOS
 
 * The diode closes through a filter so that bench noise on iref stays out of
 * every NMOS current source.
