@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
 
-.PHONY: all gmid vga test signoff thd-mismatch crossings clean
+.PHONY: all deps gmid vga test signoff thd-mismatch crossings clean
 
 all: vga
 
@@ -24,7 +24,10 @@ vga:
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
@@ -37,14 +40,19 @@ signoff:
 # THD of 30 mismatch samples at ss_cold. The log is kept, failures too.
 thd-mismatch:
 	mkdir -p doc/runs
+	echo "# Made by make thd-mismatch: thd at ss_cold, ctrl 0.75, 30 mismatch samples" > doc/runs/thd_mismatch_ss_cold.txt
 	signoff sim $(CONFIG) thd --corner ss_cold --samples 30 --out build/thd-mismatch \
-	  2>&1 | tee doc/runs/thd_mismatch_ss_cold.txt
+	  2>&1 | tee -a doc/runs/thd_mismatch_ss_cold.txt
+	for run in build/thd-mismatch/spec/thd/ss_cold_sample_*; do \
+	  echo "$${run##*/}: $$(tr '\n' ' ' < $$run/post.log)"; \
+	done | sort -V >> doc/runs/thd_mismatch_ss_cold.txt
 
 # Shortest benches at the crossings of the ranges: slow-cold, fast-hot at
 # 1.08 V, and fast-hot with slow passives.
 crossings:
 	mkdir -p doc/runs
-	sh tools/crossings.sh 2>&1 | tee doc/runs/crossings.txt
+	echo "# Made by make crossings (tools/crossings.sh)" > doc/runs/crossings.txt
+	sh tools/crossings.sh 2>&1 | tee -a doc/runs/crossings.txt
 
 clean:
 	rm -rf build
