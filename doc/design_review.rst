@@ -43,12 +43,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R5
      - The mirror near gm/ID 18 makes the offset 2.0 mV at tt and 2.2 mV at ss_cold, so a 30-sample sigma can exceed 2.5 mV.
      - loses margin
-     - Mirror and sink areas raised (see the offset note), 0.8 mV sigma at tt and ss_cold.
+     - Mirror and sink areas raised, 0.71 mV sigma at tt and 0.73 mV at ss_cold.
      - row ``offset`` (bench ``offset``, 30 samples at tt and ss_cold)
    * - R6
      - A 1.6 mV offset at 43 dB leaves a 2-sigma part 0.21 V of swing beside 400 mVpp, and no CI row combines mismatch and swing.
      - loses margin
-     - Offset target 1.3 mV at ss_cold, met with 0.8 mV.
+     - Offset target 1.3 mV at ss_cold, met with 0.73 mV. The 30-sample THD run at ss_cold gives -69.4 dB at worst.
      - ``make thd-mismatch`` (30 samples at ss_cold, results kept in ``doc/runs``)
    * - R7
      - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
@@ -88,10 +88,10 @@ Two further cases were found by reading the plan. Each was simulated at the corn
    * - C1
      - After `hold` releases on a slow supply ramp, or after a supply step from 1.32 V to 1.08 V, each TI stays wrongly biased until the pseudo-resistor settles, which takes seconds with an unbiased pseudo-resistor.
      - loses margin
-     - The biased pseudo-resistor settles within 0.2 ms after the step at tt (supplystep bench), and the gain stays within 0.3 dB of its settled value.
+     - The pseudo-resistor is biased from a replica, so that the gate settles within 0.2 ms after the step at tt. The gain stays above 37.9 dB and the current between 25.5 uA and 41 uA at every corner (supplystep bench).
      - bench ``supplystep`` (rows ``supply_step_gain``, ``supply_step_current``)
    * - C2
      - Steering-pair mismatch at ctrl 0.5 moves the outputs by 39 mV per mV of pair offset at ss_cold and may clip them.
      - loses margin
-     - The steering pairs were kept at 7.5 um2, because the 30-sample run gives a 3-sigma output shift of about 125 mV at ss_cold, within the 0.29 V beside the signal.
+     - The steering pairs were kept at 7.5 um2, because the 30-sample run gives a 3-sigma output shift of 156 mV at ss_cold, within the 0.29 V beside the signal.
      - row ``offset_mid_swing`` (bench ``offset`` at ctrl 0.5, 30 samples at tt and ss_cold)
