@@ -53,7 +53,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R7
      - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
      - loses margin
-     - Biased pseudo-resistor with a corner between 190 Hz and 320 Hz at tt and ss_cold, and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is open.
+     - Biased pseudo-resistor with a corner of 320 Hz at tt and 190 Hz at ss_cold, and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is listed as open.
      - rows ``function``, ``function_typ`` (bench ``startup``), ``supply_current``
    * - R8
      - A fixed 3.3 mVpp input gives 277 mVpp to 466 mVpp out, so THD is judged at the wrong level.
@@ -63,7 +63,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - Trim and copy sources at the TI input fall into triode at ff_hot at gm/ID 8.
      - loses margin
-     - Copies and trim sources run at gm/ID 15 or more, and the TI PMOS keeps Vsg near 0.4 V at ff_hot.
+     - The copies run at gm/ID 14 and the degenerated trim sources at gm/ID 12, and the TI PMOS keeps Vsg near 0.38 V at ff_hot, so the copies keep 0.35 V.
      - row ``gain_max`` at ff_hot
    * - R10
      - The DC current through Rf was missing from the current table.
