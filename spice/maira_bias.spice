@@ -64,7 +64,7 @@ xcs   vsteer vss  cap_cmim w=36u l=36u
 * ----------------------------------------------------------------------------
 * A 15 nA copy of the vbp branch charges hc, so the delay starts only once
 * the mirrors conduct. hold falls when hc crosses the first inverter.
-xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=20u $ about 15 nA
+xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=60u $ about 5 nA
 xch   hc   vss  cap_cmim w=32u l=32u                $ 1.5 pF, about 100 us
 xi1p  h1   hc   vdd  vdd  sg13_lv_pmos w=0.15u l=4u $ long devices limit crossover current
 xi1n  h1   hc   vss  vss  sg13_lv_nmos w=0.15u l=4u
