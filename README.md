@@ -1,6 +1,6 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -9 dB to above 38 dB with a bandwidth that does not depend on the gain. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 29.5 uA.
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -9 dB to above 38 dB with a bandwidth that does not depend on the gain. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 29.6 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
@@ -48,17 +48,17 @@ The figures below come from `signoff run signoff/maira.toml` on the schematic, a
 | Minimum gain at 10 kHz | at most 8 dB | -9.3 dB | ff_hot |
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 145 kHz | ss_cold |
 | Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.73 mV | ss_cold |
-| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -85.3 dB | ff_hot |
+| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -85.4 dB | ff_hot |
 | Phase margin of each TI loop | at least 50 deg | 92.6 deg | tt |
-| Phase margin of the common-mode loop | at least 50 deg | 59.1 deg | ff_hot |
-| Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
+| Phase margin of the common-mode loop | at least 50 deg | 59.2 deg | ff_hot |
+| Gain of a tone after power-up | at least 36 dB | 38.3 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.605 V | tt |
-| Supply current, reference excluded | at most 35 uA | 29.5 uA | tt |
+| Supply current, reference excluded | at most 35 uA | 29.6 uA | tt |
 | Model gain against transistors | at most 0.5 dB | not built | |
 | Gain range (stretch) | at least 40 dB | 47.6 dB | ff_hot |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 87.2 nV/rtHz, missed | ff_hot |
 
-The verdict of that run is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows (output level of the THD run, steering law of `maira_tc`, common-mode excursion after a control step, output shift by offset at middle gain, and behaviour after a supply ramp and step) are met in the same run.
+The verdict of that run is SIGNOFF OPEN, and `.ci/run` on a clean clone took 90 s on 8 cores. The verdict is OPEN because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows (output level of the THD run, steering law of `maira_tc`, common-mode excursion after a control step, output shift by offset at middle gain, and behaviour after a supply ramp and step) are met in the same run.
 
 ## 4 Tools
 
