@@ -8,7 +8,7 @@
 * Reference mirrors
 * ----------------------------------------------------------------------------
 xnd   iref vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ 1 uA, gm/ID 15, long for matching
-xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=6u  l=12u
+xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ copy of the diode, feeds the vbp diode
 xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u      $ 1.1 uA, gm/ID 8
 xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u      $ 0.47 uA, longer for the narrow-width gain
 xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u      $ gm/ID 18, one finger of the TI NMOS
@@ -62,15 +62,15 @@ xcs   vsteer vss  cap_cmim w=36u l=36u
 * ----------------------------------------------------------------------------
 * Power-up hold
 * ----------------------------------------------------------------------------
-* A 15 nA copy of the vbp branch charges hc, so the delay starts only once
+* A 5 nA copy of the vbp branch charges hc, so the delay starts only once
 * the mirrors conduct. hold falls when hc crosses the first inverter.
 xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=60u $ about 5 nA
 xch   hc   vss  cap_cmim w=32u l=32u                $ 1.5 pF, about 100 us
 xi1p  h1   hc   vdd  vdd  sg13_lv_pmos w=0.15u l=4u $ long devices limit crossover current
 xi1n  h1   hc   vss  vss  sg13_lv_nmos w=0.15u l=4u
-xi2p  h2   h1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u
+xi2p  h2   h1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ small buffer, sharpens the slow edge of h1
 xi2n  h2   h1   vss  vss  sg13_lv_nmos w=0.3u l=1u
-xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u
+xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ drives the two hold switch gates
 xi3n  hold h2   vss  vss  sg13_lv_nmos w=0.3u l=1u
 
 * ----------------------------------------------------------------------------
