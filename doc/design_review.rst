@@ -9,7 +9,7 @@ MAIRA design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. The table below lists each fault that was shown with a failing case, its severity, the fix and the bench, row or make target that covers it.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. The table below lists each fault that was shown with a failing case, its severity, the fix and the bench, row or make target that covers it. Figures come from ``signoff run signoff/maira.toml`` on the schematic unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R7
      - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
      - loses margin
-     - Biased pseudo-resistor with a corner of 320 Hz at tt and 190 Hz at ss_cold, and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is listed as open.
+     - Biased pseudo-resistor with a corner of 320 Hz at tt and 190 Hz at ss_cold (ac bench operating deck, run by hand), and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is listed as open.
      - rows ``function``, ``function_typ`` (bench ``startup``), ``supply_current``
    * - R8
      - A fixed 3.3 mVpp input gives 277 mVpp to 466 mVpp out, so THD is judged at the wrong level.
@@ -88,7 +88,7 @@ Two further cases were found by reading the plan. Each was simulated at the corn
    * - C1
      - After `hold` releases on a slow supply ramp, or after a supply step from 1.32 V to 1.08 V, each TI stays wrongly biased until the pseudo-resistor settles, which takes seconds with an unbiased pseudo-resistor.
      - loses margin
-     - The pseudo-resistor is biased from a replica, so that the gate settles within 0.2 ms after the step at tt. The gain stays above 37.9 dB and the current between 25.5 uA and 41 uA at every corner (supplystep bench).
+     - Partly fixed. The pseudo-resistor is biased from a replica, so the gate settles in milliseconds instead of seconds: a time constant of about 3.6 ms at tt and 8 ms at ss_cold (supplystep deck run by hand). The gain stays above 37.9 dB and the current between 25.5 uA and 41 uA at every corner (signoff run). `hold` is still released by its timer and not once `vdd` has settled, which is listed as open.
      - bench ``supplystep`` (rows ``supply_step_gain``, ``supply_step_current``)
    * - C2
      - Steering-pair mismatch at ctrl 0.5 moves the outputs by 39 mV per mV of pair offset at ss_cold and may clip them.

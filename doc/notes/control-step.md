@@ -2,4 +2,4 @@
 
 With a 1 uA replica and 1:3 PMOS copies, a control step from 0.25 to 0.75 in 1 us moved the output common mode by up to 0.55 V for about 2 us. The replica diode starts from a few nA at minimum gain and its node lagged the main steering pairs by about 0.5 us, so the steered current reached each TI input before its copy.
 
-The replica now carries the full K I0 with 1:1 copies, and 1.9 pF on `vgc` and `vsteer` slows the steering input to about 1 us. The largest excursion is 67 mV (startup bench, ff_hot), against the row `ctrl_step_cm` at 150 mV.
+The replica now carries the full K I0 with 1:1 copies, and 1.9 pF on `vgc` and `vsteer` slows the steering input to about 1 us. The largest excursion is 85 mV (signoff run, startup bench, ff_hot), against the row `ctrl_step_cm` at 150 mV.

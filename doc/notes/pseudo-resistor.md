@@ -4,6 +4,6 @@ The plain pseudo-resistor settles in seconds at ss_cold, so each NMOS gate is bi
 
 The first version used a 4 um by 0.5 um replica for a 0.15 um by 10 um device and gave 33 Mohm instead of 1 Gohm, with the coupling corner at 12 kHz. Long and narrow devices of this kit have a much lower threshold than short ones, so a W/L ratio across lengths does not hold. Replica and stack now share L (12 um) and finger width (0.3 um).
 
-The corner of the gate coupling is 320 Hz at tt and 190 Hz at ss_cold, but 2.8 kHz at ff_hot (ac bench operating point, ctrl 0.75, transfer from `an` to the gate). At 85 C the replica conducts its 5 nA at zero Vgs, so the stack cannot be biased further off. The row is open in the pending list. After a 1.32 V to 1.08 V supply step the gate settles within 0.2 ms (supplystep bench, tt).
+The corner of the gate coupling is 320 Hz at tt and 190 Hz at ss_cold, but 2.8 kHz at ff_hot (ac bench operating point, ctrl 0.75, transfer from `an` to the gate). At 85 C the replica conducts its 5 nA at zero Vgs, so the stack cannot be biased further off. The row is open in the pending list. After the supply falls from 1.32 V to 1.08 V, the gate offset from `vbq` decays with a time constant of about 3.6 ms at tt, 8 ms at ss_cold and well under 1 ms at ff_hot (supplystep deck run by hand with the gate saved). After the 5 ms ramp, with `hold` released at about 3 ms, the gate is still 53 mV above `vbq` at 7.5 ms at tt and 70 mV at ss_cold. The rows `supply_step_gain` and `supply_step_current` hold at every corner all the same.
 
 A stack of sixteen devices with Cbat at 0.6 pF brought the ff_hot corner to 0.6 kHz, but the gate then took several milliseconds to settle at ss_cold: the supply current read 56 uA 1 ms after the supply step (row `supply_step_current`, at most 45 uA), and several slow-cold operating points and transients failed to converge. The corners of the pseudo-resistor span about twenty times between ss_cold and ff_hot, so the four-device stack was kept and the ff_hot corner stays open.
