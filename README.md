@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/maira.toml` on the schematic, a
 | Gain range (stretch) | at least 40 dB | 47.6 dB | ff_hot |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 87.2 nV/rtHz, missed | ff_hot |
 
-The verdict of that run is SIGNOFF OPEN, and `.ci/run` on a clean clone took 74 s on 8 cores. The verdict is OPEN because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows (output level of the THD run, steering law of `maira_tc`, common-mode excursion after a control step, output shift by offset at middle gain, and behaviour after a supply ramp and step) are met in the same run.
+The verdict of that run is SIGNOFF OPEN, and `.ci/run` on a clean clone took 72 s on 8 cores. The verdict is OPEN because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows (output level of the THD run, steering law of `maira_tc`, common-mode excursion after a control step, output shift by offset at middle gain, and behaviour after a supply ramp and step) are met in the same run.
 
 ## 4 Tools
 
