@@ -13,6 +13,7 @@ TONE_HZ = 10e3
 THD_PERIODS = 5
 HARMONICS = range(2, 10)
 SAMPLES_PER_PERIOD = 1000
+CM_BAND_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -242,6 +243,39 @@ def overshoot(t, stimulus, response):
     return round(100 * max(peak - 1, 0), 2)
 
 
+def common_mode_step(t, stimulus, vocm, band=CM_BAND_V):
+    """Peak and overshoot in mV and settling time in us of a closed-loop step.
+
+    The peak is the largest distance from the final value after the step,
+    the overshoot the largest distance past the final value on the other
+    side, after the peak. Settling ends where the response last leaves the
+    band around the final value. The figures are rounded to 0.01 mV and
+    0.01 us, because a settled output still wanders by a few microvolts.
+    """
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not ascend")
+    change = stimulus - stimulus[0]
+    if change[-1] == 0:
+        raise MeasureError("no step in the stimulus")
+    moved = np.flatnonzero(np.abs(change) > np.abs(change[-1]) / 2)
+    k = moved[0]
+    if k == 0:
+        raise MeasureError("no step in the stimulus")
+
+    tail = vocm[t >= t[-1] - (t[-1] - t[k]) / 10]
+    final = tail.mean()
+    if np.ptp(tail) > band / 10:
+        raise MeasureError("common-mode step not settled")
+    deviation = vocm[k:] - final
+    worst = np.argmax(np.abs(deviation))
+    peak = deviation[worst]
+    overshoot = max((-np.sign(peak) * deviation[worst:]).max(), 0.0)
+
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    settle = t[k + outside[-1] + 1] - t[k] if outside.size else 0.0
+    return round(1000 * abs(peak), 2), round(1000 * overshoot, 2), round(1e6 * settle, 2)
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -272,6 +306,10 @@ def measure_stability(run):
     figures += [("pm_cm_deg", pm), ("fu_cm_khz", fu / 1e3)]
     t, stimulus, xp = read_wrdata(run / "ssf.txt", ("time", "input", "xp"))
     figures.append(("ssf_overshoot_pct", overshoot(t, stimulus, xp)))
+    t, stimulus, vocm = read_wrdata(run / "cm_step.txt", ("time", "input", "vocm"))
+    peak, over, settle = common_mode_step(t, stimulus, vocm)
+    figures += [("cm_step_peak_mv", peak), ("cm_step_overshoot_mv", over),
+                ("cm_step_settle_us", settle)]
     return figures
 
 

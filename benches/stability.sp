@@ -34,8 +34,10 @@ rctl  ctl   vctrl 10k
 * ----------------------------------------------------------------------------
 * Inputs through 1 kohm, 1 mV step on inp for the follower
 * ----------------------------------------------------------------------------
-vinp  sp    0     dc 0.35 pulse(0.35 0.351 20n 10p 10p 1 2)
-vinn  sn    0     0.35
+* The common-mode step of vcm starts after the follower record ends.
+vinp  sp    cm    dc 0.35 pulse(0.35 0.351 20n 10p 10p 1 2)
+vinn  sn    cm    0.35
+vcm   cm    0     dc 0 pulse(0 50m 10u 10n 10n 1 2)
 rinp  sp    inp   1k
 rinn  sn    inn   1k
 
@@ -66,7 +68,11 @@ vycn  outn  jcn    0
 vxcn  jcn   sensen dc 0 ac 0
 iicn  0     jcn    dc 0 ac 0
 
+* The hold timer capacitor has no DC path. Both the operating point and the
+* transients start from its state after power-up, because a transient
+* operating point ignores the nodeset and would start with hold asserted.
 .nodeset v(xdut.xbias.hc)={vdd}
+.ic v(xdut.xbias.hc)={vdd}
 
 .control
 set num_threads=1
@@ -130,5 +136,14 @@ tran 0.1n 5u 0 1n
 let input = v(sp)
 let xp = v(xdut.xtc.xp)
 wrdata ssf.txt input xp
+
+* ----------------------------------------------------------------------------
+* Input common-mode step, 50 mV in 10 ns
+* ----------------------------------------------------------------------------
+alter @vinp[pulse] = [ 0.35 0.35 20n 10p 10p 1 2 ]
+tran 10n 60u 0 20n
+let input = v(cm)
+let vocm = (v(outp) + v(outn)) / 2
+wrdata cm_step.txt input vocm
 .endc
 .end

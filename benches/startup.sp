@@ -40,6 +40,16 @@ tran 0.2u 1000u 0 0.5u uic
 wrdata startup.txt v(outp) v(outn) v(inp) v(inn)
 
 * ----------------------------------------------------------------------------
+* Release of hold, from the start of the supply ramp
+* ----------------------------------------------------------------------------
+* The last falling crossing is taken, because hold follows the supply
+* through the first microseconds of the ramp.
+let hold_above = v(xdut.hold) - 0.5 * v(vdd)
+meas tran hold_release_s when hold_above=0 fall=last
+let hold_release_us = hold_release_s * 1e6
+print hold_release_us
+
+* ----------------------------------------------------------------------------
 * Windows of the common-mode step and the tone
 * ----------------------------------------------------------------------------
 * measure.py reads the settled common mode, its excursion after the control

@@ -32,23 +32,31 @@ xs6   s5   vss  vss  rhigh w=0.5u l=423u
 * ----------------------------------------------------------------------------
 * vgc network
 * ----------------------------------------------------------------------------
-* vgc = 0.25 vdd + 0.6 vctrl from 1, 2.4 and 4 Mohm. The input sees 2.5 Mohm
-* to 0.625 vdd.
+* vgc = 0.2 vdd + 0.7 vctrl from 1, 3.5 and 7 Mohm. The input sees 3.3 Mohm
+* to 0.67 vdd.
 xg1   vctrl g1  vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
 xg2   g1   vgc  vss  rhigh w=0.5u l=169u
 xg3   vdd  g3   vss  rhigh w=0.5u l=169u
 xg4   g3   g4   vss  rhigh w=0.5u l=169u
 xg5   g4   g5   vss  rhigh w=0.5u l=169u
 xg6   g5   g6   vss  rhigh w=0.5u l=169u
-xg7   g6   vgc  vss  rhigh w=0.5u l=135u            $ 0.4 Mohm
-xg8   vgc  g8   vss  rhigh w=0.5u l=169u
-xg9   g8   g9   vss  rhigh w=0.5u l=169u
-xg10  g9   g10  vss  rhigh w=0.5u l=169u
+xg7   g6   g7   vss  rhigh w=0.5u l=169u
+xg8   g7   g8   vss  rhigh w=0.5u l=169u
+xg9   g8   vgc  vss  rhigh w=0.5u l=169u
+xg10  vgc  g10  vss  rhigh w=0.5u l=169u
 xg11  g10  g11  vss  rhigh w=0.5u l=169u
 xg12  g11  g12  vss  rhigh w=0.5u l=169u
 xg13  g12  g13  vss  rhigh w=0.5u l=169u
 xg14  g13  g14  vss  rhigh w=0.5u l=169u
-xg15  g14  vss  vss  rhigh w=0.5u l=169u
+xg15  g14  g15  vss  rhigh w=0.5u l=169u
+xg16  g15  g16  vss  rhigh w=0.5u l=169u
+xg17  g16  g17  vss  rhigh w=0.5u l=169u
+xg18  g17  g18  vss  rhigh w=0.5u l=169u
+xg19  g18  g19  vss  rhigh w=0.5u l=169u
+xg20  g19  g20  vss  rhigh w=0.5u l=169u
+xg21  g20  g21  vss  rhigh w=0.5u l=169u
+xg22  g21  g22  vss  rhigh w=0.5u l=169u
+xg23  g22  vss  vss  rhigh w=0.5u l=169u
 
 * ----------------------------------------------------------------------------
 * Steering gate filters
@@ -56,18 +64,20 @@ xg15  g14  vss  vss  rhigh w=0.5u l=169u
 * About 1 us on vgc, so that a control step reaches the main and replica
 * pairs slower than the replica diode can follow. The same capacitor on
 * vsteer keeps both gates equally quiet.
-xcg   vgc    vss  cap_cmim w=36u l=36u              $ 1.9 pF, 0.6 Mohm source
+xcg   vgc    vss  cap_cmim w=36u l=36u              $ 1.9 pF, 0.7 Mohm source
 xcs   vsteer vss  cap_cmim w=36u l=36u
 
 * ----------------------------------------------------------------------------
 * Power-up hold
 * ----------------------------------------------------------------------------
 * A 5 nA copy of the vbp branch charges hc, so the delay starts only once
-* the mirrors conduct. hold falls when hc crosses the first inverter.
+* the mirrors conduct. hold falls when hc crosses the first inverter. That
+* inverter is thick oxide, because a thin-oxide gate on hc tunnels as much
+* current as the charging copy at ff_hot.
 xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=60u $ about 5 nA
 xch   hc   vss  cap_cmim w=32u l=32u                $ 1.5 pF, about 100 us
-xi1p  h1   hc   vdd  vdd  sg13_lv_pmos w=0.15u l=4u $ long devices limit crossover current
-xi1n  h1   hc   vss  vss  sg13_lv_nmos w=0.15u l=4u
+xi1p  h1   hc   vdd  vdd  sg13_hv_pmos w=0.3u l=1u  $ thick oxide, no gate tunnelling on hc
+xi1n  h1   hc   vss  vss  sg13_hv_nmos w=0.3u l=1u  $ 0.25 uA crossover at ff_hot
 xi2p  h2   h1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ small buffer, sharpens the slow edge of h1
 xi2n  h2   h1   vss  vss  sg13_lv_nmos w=0.3u l=1u
 xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ drives the two hold switch gates

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Class-AB inverter
 * ----------------------------------------------------------------------------
-xmp   out  in   vdd  vdd  sg13_lv_pmos w=4u  l=1u      $ 2.5 uA, gm/ID 14, Vsg 0.38 V at ff_hot
+xmp   out  in   vdd  vdd  sg13_lv_pmos w=16u l=1u ng=4 $ 2.5 uA, Vsg 0.36 V at fs_hot_low, 0.29 V at ff_hot
 xmn   out  gq   vss  vss  sg13_lv_nmos w=5u  l=2u ng=5 $ gm/ID 18, five fingers of the vbq diode
 xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.9 of the swing reaches gq
 
@@ -19,7 +19,7 @@ xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.9 of th
 * times the W/L ratio, about 2 Gohm, so that the gate settles within a
 * millisecond. Replica and stack share L and finger width, because long and
 * narrow devices of this kit do not scale with W/L.
-xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=40u   $ 3 nA
+xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=10u   $ 3 nA
 xmr   pb   pb   vbq  vss  sg13_lv_nmos w=30u l=12u ng=100 $ 100 fingers of the stack device
 xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u    $ four in series, 1/400 of the replica
 xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u

@@ -271,6 +271,58 @@ def test_overshoot_unsettled_and_no_step():
 
 
 # ----------------------------------------------------------------------------
+# Common-mode step
+# ----------------------------------------------------------------------------
+
+def cm_record(deviation, stop=60e-6, size=50e-3):
+    """Output common mode at 0.6 V after a 50 mV input step at 10 us."""
+    t = np.arange(0, stop, 10e-9)
+    after = np.clip(t - 10e-6, 0, None)
+    stimulus = size * (t >= 10e-6)
+    return t, stimulus, 0.6 + np.where(t >= 10e-6, deviation(after), 0.0)
+
+
+@pytest.mark.parametrize("amplitude", [8e-3, -8e-3, 16e-3])
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+def test_cm_step_first_order(amplitude, tau):
+    record = cm_record(lambda x: amplitude * np.exp(-x / tau))
+    peak, overshoot, settle = measure.common_mode_step(*record)
+    assert peak == pytest.approx(1000 * abs(amplitude), abs=0.006)
+    assert overshoot == 0
+    assert settle == pytest.approx(1e6 * tau * math.log(abs(amplitude) / 1e-3), abs=0.011)
+
+
+@pytest.mark.parametrize("amplitude", [10e-3, -10e-3])
+def test_cm_step_ringing(amplitude):
+    decay, omega = 1 / 2e-6, 2 * np.pi * 0.5e6
+    record = cm_record(lambda x: amplitude * np.exp(-decay * x) * np.cos(omega * x))
+    peak, overshoot, _ = measure.common_mode_step(*record)
+    turn = (np.pi - math.atan(decay / omega)) / omega
+    expected = -1000 * abs(amplitude) * math.exp(-decay * turn) * math.cos(omega * turn)
+    assert peak == pytest.approx(1000 * abs(amplitude), abs=0.006)
+    assert overshoot == pytest.approx(expected, abs=0.006)
+
+
+@pytest.mark.parametrize("first, second", [(-8e-3, 5e-3), (5e-3, -8e-3)])
+def test_cm_step_worst_in_either_order(first, second):
+    def pulses(x):
+        return (first * np.exp(-((x - 1e-6) / 0.2e-6) ** 2)
+                + second * np.exp(-((x - 3e-6) / 0.2e-6) ** 2))
+    peak, overshoot, settle = measure.common_mode_step(*cm_record(pulses))
+    assert peak == pytest.approx(8, abs=0.006)
+    assert overshoot == pytest.approx(5 if first == -8e-3 else 0, abs=0.006)
+    assert 3 < settle < 4
+
+
+def test_cm_step_unsettled_and_no_step():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.common_mode_step(*cm_record(lambda x: 8e-3 * np.exp(-x / 20e-6)))
+    t, _, vocm = cm_record(lambda x: 8e-3 * np.exp(-x / 1e-6))
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.common_mode_step(t, np.zeros_like(t), vocm)
+
+
+# ----------------------------------------------------------------------------
 # wrdata files
 # ----------------------------------------------------------------------------
 
@@ -319,6 +371,8 @@ def write_run(directory, kind):
         write_loop(directory, "cm", two_pole(*LOOPS["cm"])[0])
         t, stimulus, xp = step_record(0.6)
         write_wrdata(directory / "ssf.txt", "time", t, {"input": stimulus, "xp": xp})
+        t, stimulus, vocm = cm_record(lambda x: -8e-3 * np.exp(-x / 1e-6))
+        write_wrdata(directory / "cm_step.txt", "time", t, {"input": stimulus, "vocm": vocm})
     return sorted(path.name for path in directory.iterdir())
 
 
@@ -341,7 +395,9 @@ def test_cli_figures(tmp_path):
     expected = {
         "thd": [("thd_db", -59.03), ("vout_mvpp", 400)],
         "startup": [("gain_db", 40), ("vocm_v", 0.61), ("vocm_step_mv", 50)],
-        "stability": loops + [("ssf_overshoot_pct", 100 * math.exp(-math.pi * 0.6 / 0.8))],
+        "stability": loops + [("ssf_overshoot_pct", 100 * math.exp(-math.pi * 0.6 / 0.8)),
+                              ("cm_step_peak_mv", 8), ("cm_step_overshoot_mv", 0),
+                              ("cm_step_settle_us", math.log(8))],
     }
     for kind, pairs in expected.items():
         directory = tmp_path / kind
