@@ -4,8 +4,9 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid vga test signoff thd-mismatch crossings clean
+.PHONY: all deps gmid gds vga test signoff thd-mismatch crossings clean
 
 all: vga
 
@@ -14,6 +15,12 @@ all: vga
 # ----------------------------------------------------------------------------
 gmid:
 	$(PYTHON) sizing/gmid.py --out build/gmid
+
+# ----------------------------------------------------------------------------
+# Layout of the transconductor core
+# ----------------------------------------------------------------------------
+gds:
+	$(PYTHON) layout/maira_tc.py
 
 # ----------------------------------------------------------------------------
 # Main job: gain and bandwidth at typical
@@ -25,14 +32,16 @@ vga:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk klayout
 
-test: deps
+# Every configuration runs, also after a failed one, so that each verdict is
+# printed.
+test: deps gds
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff:
-	signoff run $(CONFIG)
+signoff: gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Longer runs, outside CI

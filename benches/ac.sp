@@ -30,11 +30,16 @@ cop   outp  0     2p
 con   outn  0     2p
 
 * The hold timer capacitor has no DC path, so the operating point is given
-* its state after power-up.
-.nodeset v(xdut.xbias.hc)={vdd}
+* its state after power-up, and the outputs start at their common mode.
+.nodeset v(xdut.xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
 op
 ac dec 40 100 10meg
 let vod = v(outp) - v(outn)

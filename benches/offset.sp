@@ -23,10 +23,15 @@ xdut  vdd 0 inp inn outp outn vctrl iref maira
 cop   outp  0     2p
 con   outn  0     2p
 
-.nodeset v(xdut.xbias.hc)={vdd}
+.nodeset v(xdut.xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
 set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
 
 * ----------------------------------------------------------------------------
 * Output offset, then gain from a 1 mV differential step

@@ -71,11 +71,16 @@ iicn  0     jcn    dc 0 ac 0
 * The hold timer capacitor has no DC path. Both the operating point and the
 * transients start from its state after power-up, because a transient
 * operating point ignores the nodeset and would start with hold asserted.
-.nodeset v(xdut.xbias.hc)={vdd}
+.nodeset v(xdut.xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 .ic v(xdut.xbias.hc)={vdd}
 
 .control
 set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 

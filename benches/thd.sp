@@ -28,10 +28,18 @@ xdut  vdd 0 inp inn outp outn vctrl iref maira
 cop   outp  0     2p
 con   outn  0     2p
 
-.nodeset v(xdut.xbias.hc)={vdd}
+* The hold timer capacitor has no DC path. Both the operating point and the
+* transient start from its state after power-up.
+.nodeset v(xdut.xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+.ic v(xdut.xbias.hc)={vdd}
 
 .control
 set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 

@@ -16,7 +16,7 @@ xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u      $ gm/ID 18, one finger of
 * The diode closes through a filter so that bench noise on iref stays out of
 * every NMOS current source.
 xrfl  iref vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
-xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 50 MHz corner
+xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 1.7 MHz with the vbn gates at tt
 
 * ----------------------------------------------------------------------------
 * vsteer and vmid string
@@ -71,13 +71,13 @@ xcs   vsteer vss  cap_cmim w=36u l=36u
 * Power-up hold
 * ----------------------------------------------------------------------------
 * A 5 nA copy of the vbp branch charges hc, so the delay starts only once
-* the mirrors conduct. hold falls when hc crosses the first inverter. That
-* inverter is thick oxide, because a thin-oxide gate on hc tunnels as much
-* current as the charging copy at ff_hot.
+* the mirrors conduct. hold falls when hc crosses the first inverter. Its
+* NMOS is of minimum area, because a 0.6 um2 gate on hc tunnels as much
+* current as the charging copy at ff_hot once hc is high.
 xph   hc   vbp  vdd  vdd  sg13_lv_pmos w=0.15u l=60u $ about 5 nA
 xch   hc   vss  cap_cmim w=32u l=32u                $ 1.5 pF, about 100 us
-xi1p  h1   hc   vdd  vdd  sg13_hv_pmos w=0.3u l=1u  $ thick oxide, no gate tunnelling on hc
-xi1n  h1   hc   vss  vss  sg13_hv_nmos w=0.3u l=1u  $ 0.25 uA crossover at ff_hot
+xi1p  h1   hc   vdd  vdd  sg13_lv_pmos w=0.15u l=4u $ long, limits crossover to 0.7 uA
+xi1n  h1   hc   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ 0.02 um2 gate, 30 pA tunnelling at ff_hot
 xi2p  h2   h1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ small buffer, sharpens the slow edge of h1
 xi2n  h2   h1   vss  vss  sg13_lv_nmos w=0.3u l=1u
 xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ drives the two hold switch gates

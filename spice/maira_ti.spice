@@ -16,16 +16,17 @@ xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.9 of th
 * ----------------------------------------------------------------------------
 * A small copy of the PMOS current sets the Vgs of a replica diode, which
 * biases a stack of narrow NMOS in weak inversion. The stack gives UT/I
-* times the W/L ratio, about 2 Gohm, so that the gate settles within a
-* millisecond. Replica and stack share L and finger width, because long and
-* narrow devices of this kit do not scale with W/L.
-xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=10u   $ 3 nA
+* times the W/L ratio, 2.4 Gohm at tt (a DC sweep of the stack alone at the
+* tt operating point), so that the gate settles within milliseconds.
+* Replica and stack share L and finger width, because long and narrow
+* devices of this kit do not scale with W/L.
+xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=8u    $ 3.6 nA
 xmr   pb   pb   vbq  vss  sg13_lv_nmos w=30u l=12u ng=100 $ 100 fingers of the stack device
 xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u    $ four in series, 1/400 of the replica
 xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u
 xmq3  q2   pb   q3   vss  sg13_lv_nmos w=0.3u l=12u
 xmq4  q3   pb   vbq  vss  sg13_lv_nmos w=0.3u l=12u
-xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch, 20 fS off at tt
+xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch, 22 fS off at tt
 
 * ----------------------------------------------------------------------------
 * Feedback

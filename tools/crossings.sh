@@ -2,10 +2,10 @@
 # ============================================================================
 # crossings.sh          shortest benches at the corner crossings
 # ============================================================================
-# Slow-cold is a sign-off corner already. Fast-hot at 1.08 V goes through
-# signoff sim. For passives against transistors, the sign-off decks of the two
-# extreme corners are run again by ngspice with the other corner's resistor
-# and capacitor libraries.
+# Slow-cold is a sign-off corner already. Fast-hot and slow-hot at 1.08 V go
+# through signoff sim. For passives against transistors, the sign-off decks of
+# the two extreme corners are run again by ngspice with the other corner's
+# resistor and capacitor libraries.
 set -eu
 cd "$(dirname "$0")/.."
 config=signoff/maira.toml
@@ -18,6 +18,14 @@ rm -rf "$out"
 for bench in ac startup tc; do
   echo "== $bench ff_hot vdd=1.08"
   signoff sim $config $bench --corner ff_hot --at vdd=1.08 --out "$out/low_supply" | grep -v '^Not a sign-off'
+done
+
+# ----------------------------------------------------------------------------
+# Slow and hot at the low supply
+# ----------------------------------------------------------------------------
+for bench in ac startup tc; do
+  echo "== $bench ss_cold temp=85"
+  signoff sim $config $bench --corner ss_cold --at temp=85 --out "$out/slow_hot" | grep -v '^Not a sign-off'
 done
 
 # ----------------------------------------------------------------------------

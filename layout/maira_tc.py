@@ -1,0 +1,400 @@
+# ============================================================================
+# maira_tc.py           transconductor core layout, kit PCells and gdstk
+# ============================================================================
+import math
+import os
+import sys
+
+import gdstk
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = "build/gds/maira_tc.gds"
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+VIA1    = (19, 0)
+METAL2  = (10, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+NWELL   = (31, 0)
+TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# ----------------------------------------------------------------------------
+# Kit PCells
+# ----------------------------------------------------------------------------
+kit_layout = kdb.Layout()
+kit_layout.dbu = 0.001
+library = gdstk.Library("maira_tc", unit=1e-6, precision=1e-9)
+top = library.new_cell("maira_tc")
+made = {}
+
+
+# Texts of the PCells are left out, so that only the port labels below name
+# nets.
+def kit_cell(name, **params):
+    key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+    key = key.replace(".", "p")
+    if key in made:
+        return made[key]
+    pcell = kit_layout.create_cell(name, "SG13_dev", params)
+    cell = library.new_cell(key)
+    for index in kit_layout.layer_indexes():
+        info = kit_layout.get_info(index)
+        shapes = pcell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if not shape.is_text():
+                polygon = shape.polygon.transformed(shapes.trans())
+                points = [(p.x * 0.001, p.y * 0.001) for p in polygon.each_point_hull()]
+                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+            shapes.next()
+    made[key] = cell
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def hwire(layer, x0, x1, y, width=0.30):
+    rect(layer, min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
+
+
+def vwire(layer, x, y0, y1, width=0.30):
+    rect(layer, x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
+
+
+def via1(x, y):
+    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(x, y):
+    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def label(layer, x, y, text):
+    top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+# The MOS PCells end each gate 0.18 um past Activ and draw no contact. Mos
+# places one with its Activ corner at (x, y) and draws the strap itself, in
+# GatPoly on the side named by gate, with one Cont per finger and a Metal1 bar.
+class Mos:
+    def __init__(self, kind, x, y, w, l, ng=1, gate="top"):
+        self.x, self.y = x, y
+        self.finger = w / ng
+        self.strips = [x + 0.15 + k * (l + 0.38) for k in range(ng + 1)]
+        top.add(gdstk.Reference(kit_cell(kind, w=f"{w}u", l=f"{l}u", ng=ng), (x, y)))
+
+        left = x + 0.34
+        right = x + 0.34 + (ng - 1) * (l + 0.38) + l
+        if gate == "top":
+            edge, sign = y + self.finger, 1
+        else:
+            edge, sign = y, -1
+        rect(GATPOLY, left, edge + sign * 0.10, right, edge + sign * 0.48)
+        self.bar = edge + sign * 0.33
+        for k in range(ng):
+            centre = x + 0.34 + k * (l + 0.38) + l / 2
+            rect(CONT, centre - 0.08, self.bar - 0.08, centre + 0.08, self.bar + 0.08)
+        rect(METAL1, left, self.bar - 0.13, right, self.bar + 0.13)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def to_rail(self, rail_y, strips=None):
+        for sx in self.sources if strips is None else strips:
+            rect(METAL1, sx - 0.08, rail_y, sx + 0.08,
+                 self.y if rail_y < self.y else self.y + self.finger)
+
+    def gate_to(self, x, y):
+        rect(METAL1, x - 0.13, self.bar, x + 0.13, y)
+        via1(x, y)
+
+    def tie(self):
+        rect(METAL1, self.strips[0] - 0.08, self.bar - 0.13, self.strips[-1] + 0.08, self.bar + 0.13)
+        for sx in self.strips:
+            rect(METAL1, sx - 0.08, self.y, sx + 0.08, self.bar)
+
+
+def tap(kind, x, y, w, l):
+    top.add(gdstk.Reference(kit_cell(kind, w=f"{w}u", l=f"{l}u"), (x, y)))
+
+
+# ----------------------------------------------------------------------------
+# Column positions
+# ----------------------------------------------------------------------------
+# Every net that joins rows gets one Metal3 column, which lands through Via2
+# on its own Metal2 tracks only.
+X_XP, X_YP, X_YN, X_AP, X_SP = 10.00, 14.00, 64.80, 68.54, 72.28
+X_VDD, X_SN, X_XN, X_AN, X_PD = 76.00, 79.76, 80.50, 83.50, 87.24
+X_VBN = -0.90
+
+# ----------------------------------------------------------------------------
+# Substrate rails
+# ----------------------------------------------------------------------------
+RAIL_X, RAIL_W = -2.0, 106.08
+Y_P0, Y_P1, Y_P2, Y_P3 = 0.0, 8.6, 21.1, 29.9
+for rail in (Y_P0, Y_P1, Y_P2, Y_P3):
+    tap("ptap1", RAIL_X, rail, RAIL_W, 0.78)
+rect(METAL1, -1.8, Y_P0 + 0.1, -1.2, Y_P3 + 0.6)
+label(METAL1, -1.5, Y_P0 + 0.39, "vss")
+
+# ----------------------------------------------------------------------------
+# Degeneration resistor and dummy strips
+# ----------------------------------------------------------------------------
+# The PCell is turned to lie along x. Its Metal1 heads sit 0.13 um to 0.43 um
+# inside each end.
+X_R = 8.5
+Y_R = (2.0, 4.2, 6.4)
+for y in Y_R:
+    top.add(gdstk.Reference(kit_cell("rppd", w="1u", l="76u"), (X_R + 76.43, y), rotation=math.pi / 2))
+head_left, head_right = X_R + 0.15, X_R + 76.71
+for y, rail in ((Y_R[0], Y_P0 + 0.4), (Y_R[2], Y_P1 + 0.4)):
+    for hx in (head_left, head_right):
+        rect(METAL1, hx - 0.15, y + 0.5, hx + 0.15, rail)
+via1(head_left, Y_R[1] + 0.5)
+hwire(METAL2, head_left, X_XP, Y_R[1] + 0.5)
+via2(X_XP, Y_R[1] + 0.5)
+via1(head_right, Y_R[1] + 0.5)
+hwire(METAL2, X_XN, head_right, Y_R[1] + 0.5)
+via2(X_XN, Y_R[1] + 0.5)
+
+# ----------------------------------------------------------------------------
+# Mirrors K, common centroid
+# ----------------------------------------------------------------------------
+# Lower row A B C D, upper row D C B A, with A = xshp, B = xmkp, C = xshn,
+# D = xmkn and a dummy at each end. The upper row has its gates at the bottom
+# so that both rows share one gate channel.
+SLOT = 17.48
+Y_MA, Y_MB = 10.0, 16.5
+Y_GYP, Y_GYN = 14.95, 15.55
+lower = ["dummy", "shp", "mkp", "shn", "mkn", "dummy"]
+upper = ["dummy", "mkn", "shn", "mkp", "shp", "dummy"]
+drain_net = {"shp": "xp", "mkp": "sp", "shn": "xn", "mkn": "sn"}
+gate_y = {"shp": Y_GYP, "mkp": Y_GYP, "shn": Y_GYN, "mkn": Y_GYN}
+tracks = {}
+for row, y, gate, rail, offset in ((lower, Y_MA, "top", Y_P1 + 0.4, -3.0),
+                                    (upper, Y_MB, "bottom", Y_P2 + 0.4, 3.0)):
+    track_y = {"xp": y + 0.6, "sp": y + 1.4, "xn": y + 2.2, "sn": y + 3.0}
+    for slot, name in enumerate(row):
+        device = Mos("nmos", slot * SLOT, y, 4, 16, gate=gate)
+        device.to_rail(rail)
+        if name == "dummy":
+            device.tie()
+            continue
+        net = drain_net[name]
+        via1(device.drains[0], track_y[net])
+        tracks.setdefault((net, track_y[net]), []).append(device.drains[0])
+        device.gate_to(slot * SLOT + 8.34 + offset, gate_y[name])
+        tracks.setdefault((name[-1], gate_y[name]), []).append(slot * SLOT + 8.34 + offset)
+column = {"xp": X_XP, "sp": X_SP, "xn": X_XN, "sn": X_SN, "p": X_YP, "n": X_YN}
+for (net, y), xs in tracks.items():
+    hwire(METAL2, min(xs + [column[net]]), max(xs + [column[net]]), y)
+    via2(column[net], y)
+
+# ----------------------------------------------------------------------------
+# IB2 sinks, common centroid
+# ----------------------------------------------------------------------------
+# Each sink is drawn as two single fingers, placed X A B B A X with A = xib2p
+# and B = xib2n. The gates face a channel of their own that holds vbn.
+Y_B = 22.5
+Y_VBN_B = 29.45
+RAIL_B = Y_P2 + 0.4
+sink_track = {"yp": Y_B + 2.5, "yn": Y_B + 3.5}
+sink_reach = {"yp": [X_YP], "yn": [X_YN]}
+vbn_reach = []
+for slot, name in enumerate(["dummy", "yp", "yn", "yn", "yp", "dummy"]):
+    device = Mos("nmos", slot * 13.48, Y_B, 6, 12)
+    device.to_rail(RAIL_B, device.strips[:1])
+    if name == "dummy":
+        device.tie()
+        continue
+    via1(device.drains[0], sink_track[name])
+    sink_reach[name].append(device.drains[0])
+    device.gate_to(device.x + 6.34, Y_VBN_B)
+    vbn_reach.append(device.x + 6.34)
+for net, column_x in (("yp", X_YP), ("yn", X_YN)):
+    hwire(METAL2, min(sink_reach[net]), max(sink_reach[net]), sink_track[net])
+    via2(column_x, sink_track[net])
+hwire(METAL2, -2.0, max(vbn_reach), Y_VBN_B)
+via2(X_VBN, Y_VBN_B)
+
+# ----------------------------------------------------------------------------
+# Replica sink and steering pairs
+# ----------------------------------------------------------------------------
+Y_N = 31.3
+Y_VBN, Y_VGC, Y_VSTEER, Y_VBP, Y_GPD = 38.25, 38.85, 39.45, 40.05, 40.65
+RAIL_N = Y_P3 + 0.4
+
+# Replica sink between one-finger dummies
+rt = Mos("nmos", 13.48, Y_N, 18, 12, ng=3)
+rt.to_rail(RAIL_N)
+rt.gate_to(32.2, Y_VBN)
+for x in (0.0, 51.72):
+    dummy = Mos("nmos", x, Y_N, 6, 12)
+    dummy.tie()
+    dummy.to_rail(RAIL_N, dummy.strips[:1])
+hwire(METAL2, -2.0, 32.2, Y_VBN)
+via2(X_VBN, Y_VBN)
+label(METAL2, -1.8, Y_VBN, "vbn")
+
+# Steering row: dummy, xsgp, xsdp, xsdn, xsgn, xrd, xrg, dummy
+steer = {}
+for slot, name in enumerate(["dummy0", "sgp", "sdp", "sdn", "sgn", "rd", "rg", "dummy1"]):
+    steer[name] = Mos("nmos", 65.2 + slot * 3.74, Y_N, 15, 0.5, ng=3)
+for name in ("dummy0", "dummy1"):
+    steer[name].tie()
+    steer[name].to_rail(RAIL_N, steer[name].strips[:1])
+
+track = {"sp": Y_N + 0.5, "sr": Y_N + 1.1, "sn": Y_N + 1.7, "ap": Y_N + 2.3,
+         "an": Y_N + 2.9, "pd": Y_N + 3.5, "vdd": Y_N + 4.1}
+wiring = {"sgp": ("ap", "vgc", "sp"), "sdp": ("vdd", "vsteer", "sp"),
+          "sdn": ("vdd", "vsteer", "sn"), "sgn": ("an", "vgc", "sn"),
+          "rd": ("vdd", "vsteer", "sr"), "rg": ("pd", "vgc", "sr")}
+steer_reach = {"sr": list(rt.drains), "sp": [X_SP], "sn": [X_SN], "ap": [X_AP, 98.0],
+               "an": [X_AN, 98.0], "pd": [X_PD], "vdd": [X_VDD]}
+for x in rt.drains:
+    via1(x, track["sr"])
+for name, (drain, gate, source) in wiring.items():
+    device = steer[name]
+    for x in device.drains:
+        via1(x, track[drain])
+        steer_reach[drain].append(x)
+    for x in device.sources:
+        via1(x, track[source])
+        steer_reach[source].append(x)
+    device.gate_to(device.x + 1.47, Y_VGC if gate == "vgc" else Y_VSTEER)
+for net, xs in steer_reach.items():
+    hwire(METAL2, min(xs), max(xs), track[net])
+for net, x in (("sp", X_SP), ("sn", X_SN), ("ap", X_AP), ("an", X_AN), ("pd", X_PD), ("vdd", X_VDD)):
+    via2(x, track[net])
+hwire(METAL2, steer["sgp"].x + 1.47, 98.0, Y_VGC)
+hwire(METAL2, steer["sdp"].x + 1.47, 98.0, Y_VSTEER)
+label(METAL2, 97.8, Y_VGC, "vgc")
+label(METAL2, 97.8, Y_VSTEER, "vsteer")
+label(METAL2, 97.8, track["ap"], "ap")
+label(METAL2, 97.8, track["an"], "an")
+
+# ----------------------------------------------------------------------------
+# IB1 sources and PMOS copies into ap and an
+# ----------------------------------------------------------------------------
+# The row holds a dummy, xib1p, xpcp, xpd, xpcn, xib1n and a dummy, with the
+# gates at the bottom and the sources taken up into the ntap rail.
+Y_PM = 41.8
+Y_N1 = 50.4
+RAIL_P = Y_N1 + 0.5
+ib1p = Mos("pmos", 6.48, Y_PM, 10, 4, ng=5, gate="bottom")
+pcp = Mos("pmos", 29.48, Y_PM, 24, 4, ng=3, gate="bottom")
+pdiode = Mos("pmos", 43.72, Y_PM, 24, 4, ng=3, gate="bottom")
+pcn = Mos("pmos", 57.96, Y_PM, 24, 4, ng=3, gate="bottom")
+ib1n = Mos("pmos", 72.20, Y_PM, 10, 4, ng=5, gate="bottom")
+for device in (ib1p, pcp, pdiode, pcn, ib1n):
+    device.to_rail(RAIL_P)
+for device in (ib1p, ib1n):
+    device.gate_to(device.x + 11.10, Y_VBP)
+for device in (pcp, pdiode, pcn):
+    device.gate_to(device.x + 6.72, Y_GPD)
+for x in (1.0, 95.20):
+    dummy = Mos("pmos", x, Y_PM, 2, 4, gate="bottom")
+    dummy.tie()
+    dummy.to_rail(RAIL_P, dummy.strips[:1])
+hwire(METAL2, -2.0, ib1n.x + 11.10, Y_VBP)
+label(METAL2, -1.8, Y_VBP, "vbp")
+hwire(METAL2, pcp.x + 6.72, X_PD, Y_GPD)
+via2(X_PD, Y_GPD)
+
+for device, y, column_x in ((ib1p, Y_PM + 1.0, X_XP), (ib1n, Y_PM + 1.0, X_XN),
+                            (pcp, Y_PM + 3.0, X_AP), (pdiode, Y_PM + 4.0, X_PD),
+                            (pcn, Y_PM + 5.0, X_AN)):
+    for x in device.drains:
+        via1(x, y)
+    hwire(METAL2, min(device.drains + [column_x]), max(device.drains + [column_x]), y)
+    via2(column_x, y)
+
+tap("ntap1", 1.0, Y_N1, 98.88, 1.0)
+rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_N1 + 1.5)
+via1(X_VDD - 0.6, RAIL_P)
+hwire(METAL2, X_VDD - 0.6, X_VDD, RAIL_P)
+via2(X_VDD, RAIL_P)
+label(METAL1, 2.0, RAIL_P, "vdd")
+
+# ----------------------------------------------------------------------------
+# Input followers, common centroid in n-well islands
+# ----------------------------------------------------------------------------
+# Each follower body is tied to its own source, so every half has a well of
+# its own. The islands hold a dummy, xfpa, xfna, xfnb, xfpb and a dummy, each
+# a pmos of two 16 um fingers, and the dummies are tied to vdd. Islands stand
+# 2.6 um apart because the buried layer that ntap1 draws must keep 2.2 um
+# (NBL.d) from the next well.
+Y_F = 55.9
+Y_INP, Y_INN = 72.85, 73.45
+ISLAND = 10.16
+follower_track = {"xp": Y_F + 1.9, "xn": Y_F + 2.9, "yp": Y_F + 3.9, "yn": Y_F + 4.9}
+reach = {"xp": [X_XP], "xn": [X_XN], "yp": [X_YP], "yn": [X_YN], "inp": [], "inn": []}
+for slot, name in enumerate(["dummy", "p", "n", "n", "p", "dummy"]):
+    x = 20.0 + slot * ISLAND
+    device = Mos("pmos", x, Y_F, 32, 2, ng=2)
+    tap("ntap1", x - 1.5, Y_F, 1.0, 16.0)
+    rect(NWELL, x - 2.0, Y_F - 0.5, x + 5.56, Y_F + 16.5)
+    rect(METAL1, x - 0.90, Y_F, x + 0.23, Y_F + 16.0)
+    if name == "dummy":
+        device.tie()
+        rect(METAL1, x - 1.25, RAIL_P, x - 0.75, Y_F + 1.0)
+        continue
+    source, drain, gate = "x" + name, "y" + name, "in" + name
+    for sx in device.sources:
+        via1(sx, follower_track[source])
+        reach[source].append(sx)
+    via1(device.drains[0], follower_track[drain])
+    reach[drain].append(device.drains[0])
+    device.gate_to(x + 1.34, Y_INP if gate == "inp" else Y_INN)
+    reach[gate].append(x + 1.34)
+for net, column_x in (("xp", X_XP), ("xn", X_XN), ("yp", X_YP), ("yn", X_YN)):
+    hwire(METAL2, min(reach[net]), max(reach[net]), follower_track[net])
+    via2(column_x, follower_track[net])
+hwire(METAL2, 16.0, max(reach["inp"]), Y_INP)
+hwire(METAL2, min(reach["inn"]), 78.0, Y_INN)
+label(METAL2, 16.2, Y_INP, "inp")
+label(METAL2, 77.8, Y_INN, "inn")
+
+# ----------------------------------------------------------------------------
+# Metal3 columns
+# ----------------------------------------------------------------------------
+for x, y0, y1 in ((X_XP, Y_R[1] + 0.5, follower_track["xp"]),
+                  (X_YP, Y_GYP, follower_track["yp"]),
+                  (X_YN, Y_GYN, follower_track["yn"]),
+                  (X_AP, track["ap"], Y_PM + 3.0),
+                  (X_SP, Y_MA + 1.4, track["sp"]),
+                  (X_VDD, track["vdd"], RAIL_P),
+                  (X_SN, Y_MA + 3.0, track["sn"]),
+                  (X_XN, Y_R[1] + 0.5, follower_track["xn"]),
+                  (X_AN, track["an"], Y_PM + 5.0),
+                  (X_PD, track["pd"], Y_PM + 4.0),
+                  (X_VBN, Y_VBN_B, Y_VBN)):
+    vwire(METAL3, x, y0, y1)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+library.write_gds(OUT)
