@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gds vga test signoff thd-mismatch crossings clean
+.PHONY: all deps gmid gds layout-png vga test signoff thd-mismatch crossings clean
 
 all: vga
 
@@ -21,6 +21,9 @@ gmid:
 # ----------------------------------------------------------------------------
 gds:
 	$(PYTHON) layout/maira_tc.py
+
+layout-png: gds
+	$(PYTHON) doc/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Main job: gain and bandwidth at typical

@@ -1,4 +1,7 @@
 * ac.sp: MAIRA gain at 10 kHz and -3 dB bandwidth
+* ============================================================================
+* ac.sp                 MAIRA gain at 10 kHz and -3 dB bandwidth
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -12,10 +15,10 @@
 * ----------------------------------------------------------------------------
 * Supply, reference and control
 * ----------------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {ctrl*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
 
 * ----------------------------------------------------------------------------
 * Input through 1 kohm from the LNA common mode
@@ -44,8 +47,8 @@ op
 ac dec 40 100 10meg
 let vod = v(outp) - v(outn)
 meas ac gain_db find vdb(vod) at=10k
-let gref = gain_db - 3
-meas ac bw_hz when vdb(vod)=gref fall=last
+let gain_corner = gain_db - 3
+meas ac bw_hz when vdb(vod)=gain_corner fall=last
 let bw_khz = bw_hz / 1000
 print bw_khz
 .endc

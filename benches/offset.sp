@@ -1,4 +1,7 @@
 * offset.sp: MAIRA input-referred offset at DC
+* ============================================================================
+* offset.sp             MAIRA input-referred offset at DC
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,10 +12,10 @@
 .include ../spice/maira.spice
 .param vdd=1.2 ctrl=0.75
 
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {ctrl*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
 
 vinp  sp    0     0.35
 vinn  sn    0     0.35

@@ -1,4 +1,7 @@
 * range.sp: MAIRA gain range between the control ends
+* ============================================================================
+* range.sp              MAIRA gain range between the control ends
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,10 +12,10 @@
 .include ../spice/maira.spice
 .param vdd=1.2
 
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {0.25*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {0.25*vdd}
+rcontrol  control   vctrl     10k
 
 vinp  sp    0     dc 0.35 ac 0.5
 vinn  sn    0     dc 0.35 ac -0.5
@@ -43,7 +46,7 @@ let gain_db = vdb(vod)
 set gain_min = $&gain_db
 
 * maximum gain
-alter vctl = $vmax
+alter vcontrol = $vmax
 op
 ac lin 1 10k 10k
 let vod = v(outp) - v(outn)

@@ -1,4 +1,7 @@
 * stability.sp: MAIRA loop phase margins and follower step
+* ============================================================================
+* stability.sp          MAIRA loop phase margins and follower step
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -26,10 +29,10 @@ xcan  an   vss  cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Supply, reference and control
 * ----------------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {ctrl*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
 
 * ----------------------------------------------------------------------------
 * Inputs through 1 kohm, 1 mV step on inp for the follower

@@ -1,4 +1,7 @@
 * startup.sp: MAIRA power-up, control step and gain of a tone
+* ============================================================================
+* startup.sp            MAIRA power-up, control step and gain of a tone
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,20 +16,20 @@
 * ----------------------------------------------------------------------------
 * Supply ramp from zero, reference and control step
 * ----------------------------------------------------------------------------
-vdd   vdd   0     pwl(0 0 {tramp} {vdd})
-iref  0     iref  1u
-vctl  ctl   0     pwl(0 0 {tramp} {0.25*vdd} {tstep} {0.25*vdd} {tstep+1u} {ctrl*vdd})
-rctl  ctl   vctrl 10k
+vdd       vdd       0         pwl(0 0 {tramp} {vdd})
+iref      0         iref      1u
+vcontrol  control   0         pwl(0 0 {tramp} {0.25*vdd} {tstep} {0.25*vdd} {tstep+1u} {ctrl*vdd})
+rcontrol  control   vctrl     10k
 
 * ----------------------------------------------------------------------------
 * Input common mode with the supply, 10 kHz tone after the step
 * ----------------------------------------------------------------------------
 * 1 mV peak differential, 200 mVpp out at 40 dB
-vcm   cm    0     pwl(0 0 {tramp} 0.35)
-vtp   sp    cm    sin(0  0.5m 10k {ttone})
-vtn   sn    cm    sin(0 -0.5m 10k {ttone})
-rinp  sp    inp   1k
-rinn  sn    inn   1k
+vcm       cm        0         pwl(0 0 {tramp} 0.35)
+vtonep    sp        cm        sin(0  0.5m 10k {ttone})
+vtonen    sn        cm        sin(0 -0.5m 10k {ttone})
+rinp      sp        inp       1k
+rinn      sn        inn       1k
 
 xdut  vdd 0 inp inn outp outn vctrl iref maira
 cop   outp  0     2p

@@ -1,4 +1,7 @@
 * supply.sp: MAIRA supply current after power-up
+* ============================================================================
+* supply.sp             MAIRA supply current after power-up
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -10,10 +13,10 @@
 .param vdd=1.2 ctrl=0.75
 .param tramp=50u
 
-vdd   vdd   0     pwl(0 0 {tramp} {vdd})
-iref  0     iref  1u
-vctl  ctl   0     pwl(0 0 {tramp} {ctrl*vdd})
-rctl  ctl   vctrl 10k
+vdd       vdd       0         pwl(0 0 {tramp} {vdd})
+iref      0         iref      1u
+vcontrol  control   0         pwl(0 0 {tramp} {ctrl*vdd})
+rcontrol  control   vctrl     10k
 
 vcm   cm    0     pwl(0 0 {tramp} 0.35)
 rinp  cm    inp   1k

@@ -1,4 +1,7 @@
 * supplystep.sp: MAIRA after a slow supply ramp and a supply step
+* ============================================================================
+* supplystep.sp         MAIRA after a slow supply ramp and a supply step
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,17 +16,17 @@
 * ----------------------------------------------------------------------------
 * 5 ms ramp to 1.32 V, fall to 1.08 V at 8 ms
 * ----------------------------------------------------------------------------
-vdd   vdd   0     pwl(0 0 5m {vhigh} 8m {vhigh} 8.01m {vlow})
-iref  0     iref  1u
-bctl  ctl   0     v = {ctrl} * v(vdd)
-rctl  ctl   vctrl 10k
+vdd       vdd       0         pwl(0 0 5m {vhigh} 8m {vhigh} 8.01m {vlow})
+iref      0         iref      1u
+bcontrol  control   0         v = {ctrl} * v(vdd)
+rcontrol  control   vctrl     10k
 
 * 1 mV peak differential tone throughout
-vcm   cm    0     pwl(0 0 1m 0.35)
-vtp   sp    cm    sin(0  0.5m 10k 0)
-vtn   sn    cm    sin(0 -0.5m 10k 0)
-rinp  sp    inp   1k
-rinn  sn    inn   1k
+vcm       cm        0         pwl(0 0 1m 0.35)
+vtonep    sp        cm        sin(0  0.5m 10k 0)
+vtonen    sn        cm        sin(0 -0.5m 10k 0)
+rinp      sp        inp       1k
+rinn      sn        inn       1k
 
 xdut  vdd 0 inp inn outp outn vctrl iref maira
 cop   outp  0     2p

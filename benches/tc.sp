@@ -1,4 +1,7 @@
 * tc.sp: steering law of maira_tc alone against vctrl
+* ============================================================================
+* tc.sp                 steering law of maira_tc alone against vctrl
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -10,10 +13,10 @@
 * ----------------------------------------------------------------------------
 * Bias and control
 * ----------------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {ctrl*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
 xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
 
 * ----------------------------------------------------------------------------
@@ -44,8 +47,8 @@ xrm   rm    0     0 rppd w=1u l=76u
 .control
 set num_threads=1
 op
-let rdeg = -1 / i(vrm)
-set rdeg = $&rdeg
+let degeneration = -1 / i(vrm)
+set degeneration = $&degeneration
 let lo = 0.2 * v(vdd)
 let hi = 0.8 * v(vdd)
 let step = v(vdd) / 400
@@ -60,16 +63,16 @@ set vdd_v = $&vdd_v
 * ----------------------------------------------------------------------------
 alter vinp = 0.3505
 alter vinn = 0.3495
-dc vctl $lo $hi $step
+dc vcontrol $lo $hi $step
 let idiff_pos = i(van) - i(vap)
 set plot_pos = $curplot
 alter vinp = 0.3495
 alter vinn = 0.3505
-dc vctl $lo $hi $step
+dc vcontrol $lo $hi $step
 let idiff_neg = i(van) - i(vap)
 let gm = ({$plot_pos}.idiff_pos - idiff_neg) / 2m
-let alpha = gm * $rdeg / 2
-let ctrl_sweep = v(ctl) / $vdd_v
+let alpha = gm * $degeneration / 2
+let ctrl_sweep = v(control) / $vdd_v
 wrdata tc_alpha.dat ctrl_sweep alpha
 
 * ----------------------------------------------------------------------------

@@ -1,4 +1,7 @@
 * tc_core.sp: steered share of the drawn maira_tc core with bench bias
+* ============================================================================
+* tc_core.sp            steered share of the drawn maira_tc core with bench bias
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,7 +25,7 @@ xbn   vbn   vbn   0    0    sg13_lv_nmos w=6u l=12u
 * The control network gives vgc = 0.2 vdd + 0.7 vctrl, with vctrl = ctrl vdd
 * as the full-chip testbenches drive it.
 vgc   vgc    0    {(0.2 + 0.7*ctrl)*vdd}
-vst   vsteer 0    {0.55*vdd}
+vsteer vsteer 0   {0.55*vdd}
 
 * ----------------------------------------------------------------------------
 * Outputs held at a TI input voltage, inputs through 1 kohm
@@ -30,8 +33,8 @@ vst   vsteer 0    {0.55*vdd}
 vap   ap    0     {vdd - 0.45}
 van   an    0     {vdd - 0.45}
 vcm   cm    0     0.35
-vdp   sp    cm    0
-edn   sn    cm    sp cm -1
+vdiff sp    cm    0
+ediff sn    cm    sp cm -1
 rinp  sp    inp   1k
 rinn  sn    inn   1k
 xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
@@ -45,16 +48,16 @@ xrm   rm    0     0 rppd w=1u l=76u
 .control
 set num_threads=1
 op
-let rdeg = -1 / i(vrm)
-set rdeg = $&rdeg
+let degeneration = -1 / i(vrm)
+set degeneration = $&degeneration
 
 * ----------------------------------------------------------------------------
 * Differential input of -1, 0 and +1 mV
 * ----------------------------------------------------------------------------
-dc vdp -0.5m 0.5m 0.5m
+dc vdiff -0.5m 0.5m 0.5m
 let idiff = i(vap) - i(van)
 let gm = (idiff[2] - idiff[0]) / 2m
-let alpha = gm * $rdeg / 2
+let alpha = gm * $degeneration / 2
 print alpha
 .endc
 .end

@@ -1,4 +1,7 @@
 * thd.sp: MAIRA distortion at 400 mVpp differential output
+* ============================================================================
+* thd.sp                MAIRA distortion at 400 mVpp differential output
+* ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -10,19 +13,19 @@
 .param vdd=1.2 ctrl=0.75
 .param vout_pp=0.4 amp=1m
 
-vdd   vdd   0     {vdd}
-iref  0     iref  1u
-vctl  ctl   0     {ctrl*vdd}
-rctl  ctl   vctrl 10k
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
 
 * ----------------------------------------------------------------------------
 * Tone, amplitude set from the measured gain
 * ----------------------------------------------------------------------------
-vcm   cm    0     0.35
-vtp   sp    cm    dc 0 ac 0.5  sin(0 {amp} 10k 0)
-vtn   sn    cm    dc 0 ac -0.5 sin(0 {-amp} 10k 0)
-rinp  sp    inp   1k
-rinn  sn    inn   1k
+vcm       cm        0         0.35
+vtonep    sp        cm        dc 0 ac 0.5  sin(0 {amp} 10k 0)
+vtonen    sn        cm        dc 0 ac -0.5 sin(0 {-amp} 10k 0)
+rinp      sp        inp       1k
+rinn      sn        inn       1k
 
 xdut  vdd 0 inp inn outp outn vctrl iref maira
 cop   outp  0     2p

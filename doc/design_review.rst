@@ -95,3 +95,48 @@ Two further cases were found by reading the plan. Each was simulated at the corn
      - loses margin
      - The steering pairs were kept at 7.5 um2, because the 30-sample run gives a 3-sigma output shift of 156 mV at ss_cold, within the 0.29 V beside the signal.
      - row ``offset_mid_swing`` (bench ``offset`` at ctrl 0.5, 30 samples at tt and ss_cold)
+
+3 Review of the first circuit
+=============================
+
+The netlists of the first circuit were reviewed with operating points at the skew corners and at both temperatures at 1.08 V. The sign-off corners gained ``fs_hot_low`` (fast NMOS, slow PMOS, 1.08 V, 85 C) for R11 and R12. The table below gives each finding with the run or row that covers it. Figures come from ``signoff run signoff/maira.toml`` with the drawn ``maira_tc`` extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - At ctrl 0.75 and `fs_hot_low` the steering cascode has 0.098 V across it against a VDSAT of 0.134 V, and the steered share reads 0.899 (0.895 at ss, 1.08 V, 85 C).
+     - loses margin
+     - Raising the TI input node by 100 mV in the tc bench moved the share only to 0.904, so the main loss is the tail of the steering law at 85 C. The steering input is now 0.7 (`vctrl` - 0.5 `vdd`), and the TI PMOS is four times wider, which gives the cascode 0.16 V at `fs_hot_low`. The share reads 0.914 at `fs_hot_low`, and 0.910 and 0.908 at the ff, 1.08 V and ss, 1.08 V, 85 C crossings.
+     - row ``steering_max`` at every corner; ``make crossings`` (``doc/runs``)
+   * - R12
+     - The error amplifier input device is in triode at ctrl 0.25 and `fs_hot_low` (0.05 V against 0.13 V), and the output common mode errs by 15 mV there.
+     - loses margin
+     - Narrower input pair and half the trim degeneration, with the error amplifier degeneration raised to 1.7 Mohm to keep the crossover. The device has 0.19 V against 0.14 V at `fs_hot_low` (operating point run by hand), and pm_cm is 65.7 to 70.9 degrees.
+     - rows ``pm_cm``, ``function_typ``
+   * - R13
+     - At ff, 1.32 V, 85 C the gate tunnelling of the hold timer's first inverter equals its 5 nA charging current.
+     - loses margin
+     - The first inverter's NMOS is 0.15 um by 0.13 um and tunnels under 30 pA. The release time is printed at each corner: 137 us at tt, 200 us at ss_cold, 87 us at ff_hot and 141 us at `fs_hot_low` from the start of the supply ramp.
+     - row ``hold_release`` (bench ``startup``)
+   * - R14
+     - Sizing comments disagree with the devices.
+     - cosmetic
+     - Restated from runs: the `vbn` filter corner is 1.7 MHz at tt (ac from `iref`), the pseudo-resistor 2.4 Gohm at tt (DC sweep of the stack alone at the tt operating point), the K mirror VDSAT 0.20 V, the copy VSD 0.29 V at ff_hot against 0.17 V, and the hold switch 22 fS off at tt (operating points run by hand). The review's figure of 4 fS for the switch and 0.9 Gohm for the stack were not reproduced.
+     - reading
+   * - R15
+     - With both TI loops broken in phase, the common-mode return ratio has right-half-plane open-loop poles and cannot be read as a margin.
+     - open question
+     - A closed-loop step of 50 mV in 10 ns on the input common mode, through the 1 kohm sources, gives no overshoot and settles within 1 mV in 3.6 us at worst (ss_cold, ctrl 0.75). The largest excursion is 16 mV.
+     - rows ``cm_step_overshoot``, ``cm_step_settle`` (bench ``stability``)
+   * - N1
+     - A ``.noise`` run at tt and ctrl 0.75 puts about half of the output noise power at 10 kHz in the input followers, 15% in the IB2 sinks and 10% in the IB1 sources. The stretch noise row read up to 93 nV/rtHz at `fs_hot_low`.
+     - stretch row missed
+     - One attempt within the supply-current row: twice the follower area and 2 uA in each follower and IB2 sink. The noise reads 68.9 to 78.0 nV/rtHz at 32.0 uA.
+     - stretch row ``noise``; the attempt is recorded in the design notes

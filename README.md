@@ -1,6 +1,6 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -9 dB to above 38 dB with a bandwidth that does not depend on the gain. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 29.6 uA (supply row, tt).
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 32.0 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
@@ -35,34 +35,42 @@ The pins of the top cell `maira` are listed below.
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.35 V |
 | outp, outn | output | differential output, common mode `vdd/2`, 2 pF load each |
-| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 2.5 Mohm to 0.625 `vdd` |
+| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.3 Mohm to 0.67 `vdd` |
 | iref | input | bias reference, 1 uA into the pin |
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/maira.toml` on the schematic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives). Each is the worst value over the corners and control points that its row names.
+The figures below come from `signoff run signoff/maira.toml` with the drawn transconductor core `maira_tc` extracted (Magic, capacitance only) and the other blocks simulated from their schematics, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Maximum gain at 10 kHz | at least 36 dB | 38.3 dB | ff_hot |
-| Minimum gain at 10 kHz | at most 8 dB | -9.3 dB | ff_hot |
-| -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 145 kHz | ss_cold |
-| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.73 mV | ss_cold |
-| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -85.4 dB | ff_hot |
-| Phase margin of each TI loop | at least 50 deg | 92.6 deg | tt |
-| Phase margin of the common-mode loop | at least 50 deg | 59.2 deg | ff_hot |
-| Gain of a tone after power-up | at least 36 dB | 38.3 dB | ff_hot |
-| Output common mode after power-up | 0.57 V to 0.63 V | 0.605 V | tt |
-| Supply current, reference excluded | at most 35 uA | 29.6 uA | tt |
+| Maximum gain at 10 kHz | at least 36 dB | 38.4 dB | ff_hot |
+| Minimum gain at 10 kHz | at most 8 dB | -4.6 dB | fs_hot_low |
+| -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 148 kHz | ss_cold |
+| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.74 mV | ss_cold |
+| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.4 dB | ff_hot |
+| Phase margin of each TI loop | at least 50 deg | 92.3 deg | tt |
+| Phase margin of the common-mode loop | at least 50 deg | 65.7 deg | ff_hot |
+| Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
+| Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
+| Supply current, reference excluded | at most 35 uA | 32.0 uA | tt |
 | Model gain against transistors | at most 0.5 dB | not built | |
-| Gain range (stretch) | at least 40 dB | 47.6 dB | ff_hot |
-| Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 87.2 nV/rtHz, missed | ff_hot |
+| Gain range (stretch) | at least 40 dB | 45.7 dB | fs_hot_low |
+| Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 78.0 nV/rtHz | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN, and `.ci/run` on a clean clone took 72 s on 8 cores. The verdict is OPEN because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows (output level of the THD run, steering law of `maira_tc`, common-mode excursion after a control step, output shift by offset at middle gain, and behaviour after a supply ramp and step) are met in the same run.
+The verdict of that run is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The project's own rows are met in the same run: the output level of the THD run, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, and the behaviour after a supply ramp and step.
+
+`signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` shows the drawing.
+
+### 3.1 Not checked
+
+The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on the drawn core holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
+
+Only `maira_tc` is drawn. The bias, TI and common-mode blocks are simulated from their schematics with estimated wire loads. The extraction is capacitance only, and Magic puts the body capacitance of each rppd strip (about 12 fF) on a node of its own, so the follower sources `xp` and `xn` carry their wiring but not the resistor's share.
 
 ## 4 Tools
 
-`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip.
+`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45, Magic and KLayout (which `signoff` runs for extraction, LVS and DRC), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip. `make deps` installs the Python packages `pytest`, `numpy`, `gdstk` and `klayout`.
 
 ## 5 Use
 
@@ -78,8 +86,10 @@ Other targets are listed below.
 
 | Target | Does |
 |---|---|
+| `make gds` | the layout of `maira_tc`, in `build/gds/maira_tc.gds` |
+| `make layout-png` | `doc/maira_tc_layout.png` from that layout |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 85 C, in `build/gmid` |
-| `make signoff` | the sign-off alone |
+| `make signoff` | the sign-off of every configuration in `signoff/` alone |
 | `make thd-mismatch` | THD on 30 mismatch samples at ss_cold, kept in `doc/runs` |
 | `make crossings` | the shortest benches at the crossings of the ranges, kept in `doc/runs` |
 
@@ -90,8 +100,9 @@ The files of the project are listed below.
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and the top `maira` |
+| `layout/maira_tc.py` | layout script of the transconductor core |
 | `benches/` | ngspice testbenches, and `measure.py` for the figures that need a Fourier or loop analysis |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole VGA and of the drawn core, the locked limits and the pending list |
 | `sizing/gmid.py` | gm/ID table generator |
 | `tests/` | short tests, their cases, and the planted faults |
 | `doc/` | design review, design notes and recorded runs |

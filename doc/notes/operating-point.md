@@ -5,3 +5,9 @@ With `reltol=1e-4` in the simulator options, gmin and source stepping both faile
 The sign-off options now give `method=gear` alone, and source stepping converges. Every bench with an operating point also sets `.nodeset` on the timer node at `vdd`, its state after power-up.
 
 At ss_cold the operating point failed again, after the pseudo-resistor became a stack of four devices. Their inner nodes float while the stack is off, early in each stepping method. The options now add `rshunt=1e13`, a 10 Tohm resistor from every node to ground. It moves the quasi-floating gate by about 0.1 mV and is far below the stack's 2 Gohm, and source stepping converges at every corner.
+
+## Transients and fallbacks that start with hold asserted
+
+A transient operating point ignores `.nodeset`, so the follower step of the stability bench and the THD transient started with `hc` near 0.07 V and `hold` asserted. The THD transient skips its first 300 us, but the common-mode step of the stability bench falls within the first 60 us, where the output common mode was still rising by 25 mV. Both benches now also give `.ic` on `hc` at `vdd`.
+
+With the drawn core and with mismatch, some operating points at ss_cold still failed by source stepping. ngspice then runs a transient of 10 us, which ends long before the hold timer, the gate filters and the pseudo-resistor bias settle. In nine of sixty offset runs at ss_cold `vsteer` was left 56 mV low, and the gain at ctrl 0.5 read 73 to 101 instead of 44 to 53. The benches with an operating point now start the outputs at `vdd/2` with `.nodeset` and set `optran 1 1 1 1u 2m 0`, so that a fallback runs 2 ms. The offset runs at ss_cold then read a gain of 44 to 53 at ctrl 0.5 in every sample (`signoff sim` of the offset bench with 30 samples). signoff still notes the fallback for the offset bench.

@@ -7,3 +7,5 @@ The first version used a 4 um by 0.5 um replica for a 0.15 um by 10 um device an
 The corner of the gate coupling is 320 Hz at tt and 190 Hz at ss_cold, but 2.8 kHz at ff_hot (ac bench operating point, ctrl 0.75, transfer from `an` to the gate). At 85 C the replica conducts its 5 nA at zero Vgs, so the stack cannot be biased further off. The row is open in the pending list. After the supply falls from 1.32 V to 1.08 V, the gate offset from `vbq` decays with a time constant of about 3.6 ms at tt, 8 ms at ss_cold and well under 1 ms at ff_hot (supplystep deck run by hand with the gate saved). After the 5 ms ramp, with `hold` released at about 3 ms, the gate is still 53 mV above `vbq` at 7.5 ms at tt and 70 mV at ss_cold. The rows `supply_step_gain` and `supply_step_current` hold at every corner all the same.
 
 A stack of sixteen devices with Cbat at 0.6 pF brought the ff_hot corner to 0.6 kHz, but the gate then took several milliseconds to settle at ss_cold: the supply current read 56 uA 1 ms after the supply step (row `supply_step_current`, at most 45 uA), and several slow-cold operating points and transients failed to converge. The corners of the pseudo-resistor span about twenty times between ss_cold and ff_hot, so the four-device stack was kept and the ff_hot corner stays open.
+
+With the wider TI PMOS and a bias device of 8 um (see the steering headroom and input noise notes), the coupling corner is 190 Hz at tt, 96 Hz at ss_cold, 1.5 kHz at ff_hot and 605 Hz at `fs_hot_low`, and after the supply fall the gate offset decays with about 1.8 ms at tt, 3.8 ms at ss_cold, 0.2 ms at ff_hot and 0.3 ms at `fs_hot_low` (ac deck swept from 0.1 Hz and supplystep deck with the gate saved, both run by hand with the drawn core).
