@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With `vsteer` at `vdd/2` and a weak-inversion pair, alpha at ctrl 0.25 is 1e-4 and the tails fall at 260 dB/V, so a logistic model misses the five control points by 1 to 1.65 dB.
      - blocks model_gain
-     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, and the model will use the EKV pair law fitted to a dense sweep of `maira_tc` alone.
+     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, raised to 0.7 for R11, and the model will use the EKV pair law fitted to a dense sweep of `maira_tc` alone.
      - bench ``tc`` (rows ``steering_max``, ``steering_min``); row ``model_gain`` once the model exists
    * - R2
      - At ctrl 0.375 the steering input moves 30 mV between 1.08 V and 1.32 V, which is 5 to 8 dB of gain, so the control is not ratiometric.
