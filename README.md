@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn tran
 
 The verdict of that run is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. `.ci/run` on a clean clone, which runs both configurations, took 140 s on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, and the behaviour after a supply ramp and step.
 
-`signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` shows the drawing.
+`signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` (made by `make layout-png` from the drawn GDS) shows the drawing.
 
 ### 3.1 Not checked
 
