@@ -36,14 +36,14 @@ xs6   s5   vss  vss  rhigh w=0.5u l=423u
 * to 0.67 vdd.
 xg1   vctrl g1  vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
 xg2   g1   vgc  vss  rhigh w=0.5u l=169u
-xg3   vdd  g3   vss  rhigh w=0.5u l=169u
+xg3   vdd  g3   vss  rhigh w=0.5u l=169u            $ seven units, 3.5 Mohm from vdd
 xg4   g3   g4   vss  rhigh w=0.5u l=169u
 xg5   g4   g5   vss  rhigh w=0.5u l=169u
 xg6   g5   g6   vss  rhigh w=0.5u l=169u
 xg7   g6   g7   vss  rhigh w=0.5u l=169u
 xg8   g7   g8   vss  rhigh w=0.5u l=169u
 xg9   g8   vgc  vss  rhigh w=0.5u l=169u
-xg10  vgc  g10  vss  rhigh w=0.5u l=169u
+xg10  vgc  g10  vss  rhigh w=0.5u l=169u            $ fourteen units, 7 Mohm to vss
 xg11  g10  g11  vss  rhigh w=0.5u l=169u
 xg12  g11  g12  vss  rhigh w=0.5u l=169u
 xg13  g12  g13  vss  rhigh w=0.5u l=169u
