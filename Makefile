@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gds layout-png vga test signoff thd-mismatch crossings clean
+.PHONY: all deps gmid gds layout-png model vga test signoff thd-mismatch crossings gain-law thd-level rejection plots clean
 
 all: vga
 
@@ -26,6 +26,15 @@ layout-png: gds
 	$(PYTHON) doc/layout_png.py
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+model: build/model/maira.osdi
+
+build/model/maira.osdi: model/maira.va
+	mkdir -p build/model
+	openvaf model/maira.va -o $@
+
+# ----------------------------------------------------------------------------
 # Main job: gain and bandwidth at typical
 # ----------------------------------------------------------------------------
 vga:
@@ -39,11 +48,11 @@ deps:
 
 # Every configuration runs, also after a failed one, so that each verdict is
 # printed.
-test: deps gds
+test: deps gds model
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: gds
+signoff: gds model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
@@ -65,6 +74,30 @@ crossings:
 	mkdir -p doc/runs
 	echo "# Made by make crossings (tools/crossings.sh)" > doc/runs/crossings.txt
 	sh tools/crossings.sh 2>&1 | tee -a doc/runs/crossings.txt
+
+# Gain and bandwidth at tt over control and supply. The log is kept, failures
+# too.
+gain-law:
+	mkdir -p doc/runs
+	echo "# Made by make gain-law (tools/gain_law.sh)" > doc/runs/gain_law_vdd.txt
+	sh tools/gain_law.sh >> doc/runs/gain_law_vdd.txt 2>&1; status=$$?; cat doc/runs/gain_law_vdd.txt; exit $$status
+
+# THD at tt and maximum gain over output level. The log is kept, failures too.
+thd-level:
+	mkdir -p doc/runs
+	echo "# Made by make thd-level (tools/thd_level.sh)" > doc/runs/thd_level_tt.txt
+	sh tools/thd_level.sh >> doc/runs/thd_level_tt.txt 2>&1; status=$$?; cat doc/runs/thd_level_tt.txt; exit $$status
+
+# Supply and common-mode rejection at 10 kHz on 30 mismatch samples at tt and
+# ss_cold, from a scratch copy of the configuration. The log is kept, failures
+# too.
+rejection:
+	sh tools/rejection.sh "make rejection"
+
+# Datasheet curves from the sign-off run folders and doc/runs.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -51,5 +51,15 @@ let gain_corner = gain_db - 3
 meas ac bw_hz when vdb(vod)=gain_corner fall=last
 let bw_khz = bw_hz / 1000
 print bw_khz
+
+meas ac gain_1k_db find vdb(vod) at=1k
+let flatness_1k_db = abs(gain_db - gain_1k_db)
+print flatness_1k_db
+
+let vod_db = vdb(vod)
+let vod_phase_deg = 180 / pi * cph(vod)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.dat vod_db vod_phase_deg
 .endc
 .end

@@ -41,5 +41,17 @@ noise v(outp,outn) vdm lin 1 10k 10k
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum
 print vn_nv
+
+* ----------------------------------------------------------------------------
+* Input-referred spectrum, 100 Hz to 1 MHz
+* ----------------------------------------------------------------------------
+noise v(outp,outn) vdm dec 10 100 1meg
+
+* noise leaves its integrated plot current, so the spectrum is the one before.
+setplot previous
+let vn_spectrum_nv = 1e9 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.dat vn_spectrum_nv
 .endc
 .end

@@ -8,6 +8,7 @@
 .include ../spice/maira_bias.spice
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
 .param vdd=1.2 ctrl=0.5
 
 * ----------------------------------------------------------------------------
@@ -22,11 +23,15 @@ xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage
 * ----------------------------------------------------------------------------
-* A TI cell alone settles at its own input voltage, which the two ideal
-* sources copy onto ap and an.
-xti   vdd 0 tin tin tout vbq hold maira_ti
-eap   apx   0     tin 0 1
-ean   anx   0     tin 0 1
+* A TI pair with its common-mode loop and no transconductor settles at the
+* input voltage that the TI cells have in the amplifier. Its operating point
+* then sets the two sources that hold ap and an, which stay fixed through
+* every sweep.
+xtip  vdd 0 tip tip toutn vbq hold maira_ti
+xtin  vdd 0 tin tin toutp vbq hold maira_ti
+xcmfb vdd 0 toutp toutn vmid vbn tip tin maira_cmfb
+vhp   apx   0     0.8
+vhn   anx   0     0.8
 vap   apx   ap    0
 van   anx   an    0
 
@@ -42,11 +47,22 @@ xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 vrm   rm    0     1
 xrm   rm    0     0 rppd w=1u l=76u
 
-.nodeset v(xbias.hc)={vdd}
+.nodeset v(xbias.hc)={vdd} v(toutp)={vdd/2} v(toutn)={vdd/2}
 
 .control
 set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
 op
+let hold_p = v(tip)
+let hold_n = v(tin)
+set hold_p = $&hold_p
+set hold_n = $&hold_n
+alter vhp = $hold_p
+alter vhn = $hold_n
 let degeneration = -1 / i(vrm)
 set degeneration = $&degeneration
 let lo = 0.2 * v(vdd)
@@ -57,6 +73,18 @@ set hi = $&hi
 set step = $&step
 let vdd_v = v(vdd)
 set vdd_v = $&vdd_v
+
+* ----------------------------------------------------------------------------
+* Output conductance at ap, from a 1 mV step
+* ----------------------------------------------------------------------------
+dc vcontrol $lo $hi $step
+let ap_current = i(vap)
+set plot_zero = $curplot
+alter vap = 1m
+dc vcontrol $lo $hi $step
+let gout = ({$plot_zero}.ap_current - i(vap)) / 1m
+set plot_gout = $curplot
+alter vap = 0
 
 * ----------------------------------------------------------------------------
 * Two sweeps at +-0.5 mV differential input
@@ -73,7 +101,11 @@ let idiff_neg = i(van) - i(vap)
 let gm = ({$plot_pos}.idiff_pos - idiff_neg) / 2m
 let alpha = gm * $degeneration / 2
 let ctrl_sweep = v(control) / $vdd_v
-wrdata tc_alpha.dat ctrl_sweep alpha
+let ctrl_current = -i(vcontrol)
+let gout = {$plot_gout}.gout
+set wr_singlescale
+set wr_vecnames
+wrdata tc_alpha.dat ctrl_sweep alpha gm gout v(vctrl) v(vgc) v(vsteer) ctrl_current
 
 * ----------------------------------------------------------------------------
 * Five control points

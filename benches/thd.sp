@@ -12,6 +12,7 @@
 .include ../spice/maira.spice
 .param vdd=1.2 ctrl=0.75
 .param vout_pp=0.4 amp=1m
+.csparam vout_pp={vout_pp}
 
 vdd       vdd       0         {vdd}
 iref      0         iref      1u
@@ -49,11 +50,13 @@ set wr_vecnames
 * ----------------------------------------------------------------------------
 * Gain at 10 kHz, then the input for vout_pp
 * ----------------------------------------------------------------------------
-op
+* The ac analysis solves its own operating point. A separate op before it
+* made ngspice solve twice, and at ss_cold one mismatch sample failed the
+* second time.
 ac lin 1 10k 10k
 let vod = v(outp) - v(outn)
 let gain = mag(vod)
-let amp = 0.25 * 0.4 / gain
+let amp = 0.25 * vout_pp / gain
 set amp = $&amp
 alterparam amp = $amp
 reset

@@ -1,0 +1,60 @@
+* parts.sp: MAIRA resistor, capacitor and TI values for the model
+* ============================================================================
+* parts.sp              resistor, capacitor and TI values for the model
+* ============================================================================
+.include @HEADER@
+.include @NETLIST@
+.param vdd=1.2
+
+* ----------------------------------------------------------------------------
+* Devices copied from the cells
+* ----------------------------------------------------------------------------
+vr        rm        0         1
+xr        rm        0         0         @R@
+vf        fm        0         1
+xrf       fm        0         0         @RF@
+vc        cm        0         dc 0 ac 1
+xcf       cm        0         @CF@
+
+* ----------------------------------------------------------------------------
+* TI pair and common-mode loop, fed a current at their inputs
+* ----------------------------------------------------------------------------
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {0.5*vdd}
+rcontrol  control   vctrl     10k
+xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+xtip  vdd 0 ap ap outn vbq hold maira_ti
+xtin  vdd 0 an an outp vbq hold maira_ti
+xcmfb vdd 0 outp outn vmid vbn ap an maira_cmfb
+iinp      0         ap        dc 0 ac 0
+iinn      0         an        dc 0 ac 0
+cop       outp      0         2p
+con       outn      0         2p
+
+.nodeset v(xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+set num_threads=1
+optran 1 1 1 1u 2m 0
+op
+let r_ohm = -1 / i(vr)
+let rf_ohm = -1 / i(vf)
+print r_ohm
+print rf_ohm
+
+ac lin 1 10k 10k
+let cf_farad = -imag(i(vc)) / (2 * pi * 10k)
+print cf_farad
+
+alter @vc[acmag] = 0
+alter @iinp[acmag] = 0.5
+alter @iinn[acmag] = 0.5
+alter @iinn[acphase] = 180
+ac dec 40 1k 10meg
+let zt = mag(v(outn) - v(outp))
+meas ac zt_ohm find zt at=10k
+let zt_corner = zt_ohm / sqrt(2)
+meas ac pole_hz when zt=zt_corner fall=last
+.endc
+.end

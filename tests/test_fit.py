@@ -1,0 +1,280 @@
+# ============================================================================
+# test_fit.py               Tests of the model fit and the Verilog-A model
+# ============================================================================
+"""Tests of model/fit.py and model/maira.va.
+
+Hand-made sweep files in tests/cases/fit/ (columns of the tc bench's
+tc_alpha.dat):
+
+  short.txt       six well-formed rows, too few for a fit
+  garbled.txt     a letter O in place of a zero in row 4
+  short_row.txt   last row cut after seven of nine columns
+  no_gout.txt     a sweep without the output conductance column
+  empty.txt       zero bytes
+
+The known answers are written in closed form here, not with the fit's own
+law: deep in weak inversion the EKV pair share is the logistic
+1/(1 + exp(-(x - x0)/(n UT))).
+
+The model test compiles model/maira.va with OpenVAF and runs it in ngspice.
+"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "fit"
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+X = np.linspace(-0.35, 0.35, 281)
+ALPHA_MAX = 0.93
+NUT = 0.031
+X0 = 0.014
+
+
+def logistic(x, alpha_max=ALPHA_MAX, nut=NUT, x0=X0):
+    return alpha_max / (1.0 + np.exp(-(x - x0) / nut))
+
+
+# ----------------------------------------------------------------------------
+# Steering law
+# ----------------------------------------------------------------------------
+
+def test_weak_inversion_law_is_logistic():
+    share = fit.steering_share(X, ALPHA_MAX, NUT, 1e-8, X0)
+    assert np.allclose(share, logistic(X), rtol=2e-3)
+
+
+def test_known_law_recovered():
+    law = fit.fit_steering(X, logistic(X))
+    assert law["nut"] == pytest.approx(NUT, rel=0.01)
+    assert law["x0"] == pytest.approx(X0, abs=2e-4)
+    assert law["alpha_max"] == pytest.approx(ALPHA_MAX, rel=0.005)
+    assert law["worst_db"] < 0.05
+
+
+def test_doubled_slope_factor_is_seen():
+    law = fit.fit_steering(X, logistic(X, nut=2 * NUT))
+    assert law["nut"] == pytest.approx(2 * NUT, rel=0.02)
+
+
+def test_shifted_centre_is_seen():
+    law = fit.fit_steering(X, logistic(X, x0=-X0))
+    assert law["x0"] == pytest.approx(-X0, abs=2e-4)
+
+
+def test_strong_inversion_flattens_tails():
+    # at the same slope near balance a pair in strong inversion spreads wider
+    weak = fit.steering_share(X, 1.0, NUT, 1e-3, 0.0)
+    strong = fit.steering_share(X, 1.0, NUT, 30.0, 0.0)
+    assert strong[50] > 10 * weak[50]
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.fit_steering(X, logistic(-X))
+
+
+def test_doubled_share_fails():
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.fit_steering(X, 2 * logistic(X))
+
+
+def test_one_tail_only_fails():
+    upper = X > X0
+    with pytest.raises(fit.FitError, match="tails"):
+        fit.fit_steering(X[upper], logistic(X[upper]))
+
+
+def test_not_finite_fails():
+    alpha = logistic(X)
+    alpha[7] = np.nan
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.fit_steering(X, alpha)
+
+
+# ----------------------------------------------------------------------------
+# Output conductance, control network, transresistance
+# ----------------------------------------------------------------------------
+
+def test_conductance_known_answer():
+    share = fit.steering_share(X, 1.0, NUT, 0.05, X0)
+    conductance = 4 * 1.1e-6 * share * (1 - share) + 0.2e-6 * share
+    result = fit.fit_conductance(share, conductance)
+    assert result["g_mid"] == pytest.approx(1.1e-6, rel=1e-6)
+    assert result["g_on"] == pytest.approx(0.2e-6, rel=1e-6)
+
+
+def test_conductance_negative_fails():
+    share = fit.steering_share(X, 1.0, NUT, 0.05, X0)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.fit_conductance(share, -4e-6 * share * (1 - share))
+
+
+def test_network_known_answer():
+    vdd = 1.08
+    vctrl = np.linspace(0.2, 0.8, 50) * vdd
+    vgc = 0.2 * vdd + 0.7 * vctrl
+    vsteer = np.full_like(vctrl, 0.55 * vdd)
+    current = (vctrl - 0.67 * vdd) / 3.3e6
+    result = fit.fit_network(vctrl, vgc, vsteer, current, vdd)
+    assert result["gc_ctrl"] == pytest.approx(0.7, rel=1e-9)
+    assert result["gc_supply"] == pytest.approx(0.2, rel=1e-9)
+    assert result["st_supply"] == pytest.approx(0.55, rel=1e-9)
+    assert result["rctrl"] == pytest.approx(3.3e6, rel=1e-9)
+    assert result["ctrl_level"] == pytest.approx(0.67, rel=1e-9)
+
+
+def test_network_falling_vgc_fails():
+    vctrl = np.linspace(0.2, 0.8, 50)
+    with pytest.raises(fit.FitError, match="vgc"):
+        fit.fit_network(vctrl, 1.0 - 0.7 * vctrl, 0.6 + 0 * vctrl, vctrl / 3e6, 1.2)
+
+
+def test_ti_gain_known_answer():
+    rf, gain, pole = 1.3e6, 20.0, 200e3
+    transresistance = rf * gain / (1 + gain) / math.hypot(1, 10e3 / pole)
+    assert fit.ti_gain(transresistance, rf, pole, 10e3) == pytest.approx(gain, rel=1e-9)
+
+
+def test_ti_gain_above_rf_fails():
+    with pytest.raises(fit.FitError, match="above Rf"):
+        fit.ti_gain(1.4e6, 1.3e6, 200e3, 10e3)
+
+
+# ----------------------------------------------------------------------------
+# Netlists, logs and files
+# ----------------------------------------------------------------------------
+
+NETLIST = """\
+.subckt maira_ti vdd vss in fb out vbq hold
+xmp out in vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xrf out fb vss rhigh w=0.5u l=406u $ Rf
+xcf out fb cap_cmim w=19u l=19u
+.ends maira_ti
+.subckt maira_tc vdd vss inp inn vgc vsteer vbp vbn ap an
+X13 vss vss vss rppd l=76u w=1u
+X82 xp xn vss rppd l=76u
++ w=1u
+.ends maira_tc
+"""
+
+
+def test_devices_found():
+    ti = fit.subcircuit(NETLIST, "maira_ti")
+    assert fit.device(ti, fit.RESISTORS, ("fb", "out")) == "rhigh w=0.5u l=406u"
+    assert fit.device(ti, fit.CAPACITORS, ("out", "fb")) == "cap_cmim w=19u l=19u"
+    core = fit.subcircuit(NETLIST, "maira_tc")
+    assert fit.live_device(core, "rppd") == "rppd l=76u w=1u"
+    assert fit.cell_names(NETLIST) == {"maira_ti", "maira_tc"}
+
+
+def test_two_feedback_resistors_fail():
+    ti = fit.subcircuit(NETLIST.replace("xcf", "xrf2 out fb vss rppd w=1u l=2u\nxcf"), "maira_ti")
+    with pytest.raises(fit.FitError, match="expected one"):
+        fit.device(ti, fit.RESISTORS, ("out", "fb"))
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(fit.FitError, match="maira_cmfb"):
+        fit.subcircuit(NETLIST, "maira_cmfb")
+
+
+def test_figures_read():
+    log = "gain_db             =  4.171031e+01\nbw_khz = 2.2e+02\n"
+    assert fit.figures(log, ["gain_db", "bw_khz"]) == {"gain_db": 41.71031, "bw_khz": 220.0}
+
+
+@pytest.mark.parametrize("log, match", [
+    ("bw_khz = 2.2e+02\n", "not in the log"),
+    ("gain_db = 4.1x+01\n", "not a number"),
+    ("gain_db = nan\n", "not finite"),
+])
+def test_figures_bad_log_fails(log, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.figures(log, ["gain_db"])
+
+
+@pytest.mark.parametrize("name, match", [
+    ("missing.txt", "missing"),
+    ("empty.txt", "empty"),
+    ("garbled.txt", "non-numeric"),
+    ("short_row.txt", "fields"),
+    ("no_gout.txt", "no column"),
+])
+def test_bad_sweep_file_fails(name, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.read_sweep(CASES / name)
+
+
+def test_short_sweep_fails():
+    sweep = fit.read_sweep(CASES / "short.txt")
+    x = sweep["v(vgc)"] - sweep["v(vsteer)"] + np.arange(len(sweep["gm"])) * 1e-3
+    with pytest.raises(fit.FitError, match="sweep points"):
+        fit.fit_steering(x, sweep["gm"] * 1e4)
+
+
+# ----------------------------------------------------------------------------
+# Verilog-A model in ngspice
+# ----------------------------------------------------------------------------
+
+MODEL_DECK = """\
+* model check
+.param vdd=1.2 ctrl=0.55
+vdd   vdd 0 {vdd}
+iref  0 iref 1u
+vc    control 0 {ctrl*vdd}
+rc    control vctrl 10k
+vinp  inp 0 dc 0.35 ac 0.5
+vinn  inn 0 dc 0.35 ac -0.5
+ndut  vdd 0 inp inn outp outn vctrl iref vga
+.model vga maira @CARD@
+.control
+pre_osdi @OSDI@
+op
+print v(vctrl)
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+print gain
+ac lin 1 210k 210k
+let gain_pole = mag(v(outp) - v(outn))
+print gain_pole
+.endc
+.end
+"""
+
+CARD = {
+    "gc_supply": 0.2, "gc_ctrl": 0.7, "st_supply": 0.55, "ctrl_level": 0.67, "rctrl": 3.3e6,
+    "alpha_max": 0.93, "nut": 0.031, "ic0": 0.05, "x0": 0.014, "g_mid": 1.1e-6, "g_on": 0.2e-6,
+    "r": 19.6e3, "rf": 1.3e6, "ti_gain": 22.0, "pole_hz": 210e3,
+}
+
+
+def test_model_gain_matches_its_equations(tmp_path):
+    osdi = tmp_path / "maira.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
+                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    card = " ".join(f"{name}={value}" for name, value in CARD.items())
+    deck = MODEL_DECK.replace("@CARD@", card).replace("@OSDI@", str(osdi))
+    (tmp_path / "model.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=True)
+    values = fit.figures(run.stdout, ["v(vctrl)", "gain", "gain_pole"])
+
+    vctrl = values["v(vctrl)"]
+    vdd = 1.2
+    assert vctrl == pytest.approx((0.55 * vdd * 3.3e6 + 0.67 * vdd * 10e3) / (3.3e6 + 10e3), rel=1e-6)
+    x = CARD["gc_supply"] * vdd + CARD["gc_ctrl"] * vctrl - CARD["st_supply"] * vdd
+    share = float(fit.steering_share(np.array([x]), 1.0, CARD["nut"], CARD["ic0"], CARD["x0"])[0])
+    load = 4 * CARD["g_mid"] * share * (1 - share) + CARD["g_on"] * share
+    gain = (2 * CARD["alpha_max"] * share * CARD["rf"] / CARD["r"]
+            * CARD["ti_gain"] / (1 + CARD["ti_gain"] + load * CARD["rf"]))
+    assert values["gain"] == pytest.approx(gain / math.hypot(1, 10e3 / 210e3), rel=1e-4)
+    assert values["gain_pole"] == pytest.approx(gain / math.sqrt(2), rel=1e-4)

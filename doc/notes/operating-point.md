@@ -11,3 +11,7 @@ At ss_cold the operating point failed again, after the pseudo-resistor became a 
 A transient operating point ignores `.nodeset`, so the follower step of the stability bench and the THD transient started with `hc` near 0.07 V and `hold` asserted. The THD transient skips its first 300 us, but the common-mode step of the stability bench falls within the first 60 us, where the output common mode was still rising by 25 mV. Both benches now also give `.ic` on `hc` at `vdd`.
 
 With the drawn core and with mismatch, some operating points at ss_cold still failed by source stepping. ngspice then runs a transient of 10 us, which ends long before the hold timer, the gate filters and the pseudo-resistor bias settle. In nine of sixty offset runs at ss_cold `vsteer` was left 56 mV low, and the gain at ctrl 0.5 read 73 to 101 instead of 44 to 53. The benches with an operating point now start the outputs at `vdd/2` with `.nodeset` and set `optran 1 1 1 1u 2m 0`, so that a fallback runs 2 ms. The offset runs at ss_cold then read a gain of 44 to 53 at ctrl 0.5 in every sample (`signoff sim` of the offset bench with 30 samples). signoff still notes the fallback for the offset bench.
+
+## A second solve of the same operating point
+
+In the THD bench run on 30 mismatch samples at ss_cold (`make thd-mismatch`), sample 20 failed. Its `op` converged by the transient fallback, and the `ac` that followed solved the operating point again and failed there ("Transient op failed, timestep too small"). The rejection deck met the same failure in sample 11 at ss_cold and ctrl 0.75 when it solved a second time. The THD bench now leaves out the separate `op`, so the `ac` analysis solves once, and sample 20 then runs to the end (its deck rerun by hand). The rejection deck resets the circuit before each further analysis, so that each solve starts afresh, and all 180 of its runs converge (`make rejection`).
