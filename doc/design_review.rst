@@ -23,13 +23,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With `vsteer` at `vdd/2` and a weak-inversion pair, alpha at ctrl 0.25 is 1e-4 and the tails fall at 260 dB/V, so a logistic model misses the five control points by 1 to 1.65 dB.
      - blocks model_gain
-     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, raised to 0.7 for R11, and the model will use the EKV pair law fitted to a dense sweep of `maira_tc` alone.
-     - bench ``tc`` (rows ``steering_max``, ``steering_min``); row ``model_gain`` once the model exists
+     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, raised to 0.7 for R11. The model uses the EKV pair law fitted to a dense sweep of `maira_tc` alone, and misses the five control points by 0.24 dB at most (ss_cold).
+     - bench ``tc`` (rows ``steering_max``, ``steering_min``); bench ``model`` (row ``model_gain``)
    * - R2
      - At ctrl 0.375 the steering input moves 30 mV between 1.08 V and 1.32 V, which is 5 to 8 dB of gain, so the control is not ratiometric.
      - false datasheet claim
-     - The claim is dropped. The datasheet will state the law's supply dependence.
-     - bench ``ac`` with ``--at vdd=1.08,1.32`` for the datasheet (not run yet)
+     - The claim is dropped. The datasheet states the law's supply dependence, 13.1, 10.6 and 8.1 dB at ctrl 0.375 for 1.08, 1.2 and 1.32 V at tt.
+     - bench ``ac`` at tt over ctrl and 1.08 V to 1.32 V (``make gain-law``, doc/runs/gain_law_vdd.txt)
    * - R3
      - The common-mode loop has negative phase margin with 5 pF and no zero.
      - blocks pm_cm

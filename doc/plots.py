@@ -1,0 +1,140 @@
+# ============================================================================
+# plots.py              datasheet curves from sign-off run folders
+# ============================================================================
+# Reads the run folders of `signoff run signoff/maira.toml` (default
+# build/signoff/maira) and doc/runs/, and writes the PNG curves of
+# doc/datasheet.md. Every curve is redrawn by `make plots`.
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot_low"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "fs_hot_low": "tab:green"}
+CONTROLS = ["0.25", "0.5", "0.75"]
+SIZE = (6.4, 4.0)
+
+
+def table(path, skip_comments=True):
+    """Whitespace columns under a header line, by name."""
+    if not path.is_file():
+        sys.exit(f"plots.py: {path} is missing")
+    lines = [line for line in path.read_text().splitlines()
+             if line.strip() and not (skip_comments and line.lstrip().startswith("#"))]
+    header = lines[0].split()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    if not rows or any(len(row) != len(header) for row in rows):
+        sys.exit(f"plots.py: {path} has no rows or ragged rows")
+    data = np.array(rows)
+    return {name: data[:, k] for k, name in enumerate(header)}
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=100)
+    plt.close(figure)
+    print(f"wrote doc/{name}")
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def gain_law(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        curve = table(folder / "model_curve.dat")
+        points = table(folder / "model_gain.dat")
+        vdd = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "fs_hot_low": 1.08}[corner]
+        own = np.isclose(curve["vdd"], vdd)
+        axes.plot(curve["ctrl"][own], curve["model_db"][own], color=COLOURS[corner], label=f"{corner} model")
+        axes.plot(points["ctrl"], points["transistor_db"], "o", color=COLOURS[corner], mfc="none",
+                  label=f"{corner} transistors")
+    axes.set_xlabel("ctrl = vctrl / vdd")
+    axes.set_ylabel("gain at 10 kHz (dB)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, "gain_vs_ctrl.png")
+
+
+def gain_supply(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    measured = table(ROOT / "doc" / "runs" / "gain_law_vdd.txt")
+    curve = table(run / "spec" / "model" / "tt" / "model_curve.dat")
+    for vdd, colour in ((1.08, "tab:blue"), (1.2, "black"), (1.32, "tab:red")):
+        mine = np.isclose(measured["vdd"], vdd)
+        axes.plot(measured["ctrl"][mine], measured["gain_db"][mine], "o", color=colour, mfc="none",
+                  label=f"{vdd} V transistors")
+        mine = np.isclose(curve["vdd"], vdd)
+        axes.plot(curve["ctrl"][mine], curve["model_db"][mine], color=colour, label=f"{vdd} V model (tt fit)")
+    axes.set_xlabel("ctrl = vctrl / vdd")
+    axes.set_ylabel("gain at 10 kHz (dB)")
+    axes.set_title("tt process, 27 C", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "gain_vs_supply.png")
+
+
+def response(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for control, style in zip(CONTROLS, [":", "--", "-"]):
+        for corner in CORNERS:
+            data = table(run / "spec" / "ac" / f"{corner}_ctrl_{control}" / "ac_response.dat")
+            axes.semilogx(data["frequency"], data["vod_db"], style, color=COLOURS[corner],
+                          label=f"{corner}" if control == "0.75" else None)
+    axes.set_xlim(100, 10e6)
+    axes.set_ylim(-40, 50)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title("ctrl 0.75 solid, 0.5 dashed, 0.25 dotted", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "frequency_response.png")
+
+
+def noise(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = table(run / "spec" / "noise" / f"{corner}_ctrl_0.75" / "noise_spectrum.dat")
+        axes.loglog(data["frequency"], data["vn_spectrum_nv"], color=COLOURS[corner], label=corner)
+    axes.axhline(80, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("ctrl 0.75", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "noise_spectrum.png")
+
+
+def distortion():
+    figure, axes = plt.subplots(figsize=SIZE)
+    data = table(ROOT / "doc" / "runs" / "thd_level_tt.txt")
+    axes.plot(data["vout_mvpp"], data["thd_db"], "o-", color="black")
+    axes.axhline(-40, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("differential output (mVpp)")
+    axes.set_ylabel("THD at 10 kHz (dB)")
+    axes.set_title("tt, ctrl 0.75", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    save(figure, "thd_vs_level.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "maira"))
+    run = Path(parser.parse_args().run)
+    gain_law(run)
+    gain_supply(run)
+    response(run)
+    noise(run)
+    distortion()
+
+
+if __name__ == "__main__":
+    main()

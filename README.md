@@ -1,6 +1,6 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 32.0 uA (supply row, tt).
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 32.0 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
@@ -54,23 +54,23 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn tran
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
 | Supply current, reference excluded | at most 35 uA | 32.0 uA | tt |
-| Model gain against transistors | at most 0.5 dB | not built | |
+| Model gain against transistors, five control points | at most 0.5 dB | 0.24 dB | ss_cold |
 | Gain range (stretch) | at least 40 dB | 45.7 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 78.0 nV/rtHz | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. `.ci/run` on a clean clone, which runs both configurations, took 140 s on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, and the behaviour after a supply ramp and step.
+The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught. `.ci/run` on a clean clone, which runs both configurations, took @CITIME@ on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, and the gain of the fitted model at both ends of the range. `signoff/pending` lists what is still open, with its figure and reason.
 
 `signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` (made by `make layout-png` from the drawn GDS) shows the drawing.
 
 ### 3.1 Not checked
 
-The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on the drawn core holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
+Section 11 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on the drawn core holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
 
 Only `maira_tc` is drawn. The bias, TI and common-mode blocks are simulated from their schematics with estimated wire loads. The extraction is capacitance only, and Magic puts the body capacitance of each rppd strip (about 12 fF) on a node of its own, so the follower sources `xp` and `xn` carry their wiring but not the resistor's share.
 
 ## 4 Tools
 
-`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45, Magic and KLayout (which `signoff` runs for extraction, LVS and DRC), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip. `make deps` installs the Python packages `pytest`, `numpy`, `gdstk` and `klayout`.
+`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45, OpenVAF (for the model), Magic and KLayout (which `signoff` runs for extraction, LVS and DRC), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip. `make deps` installs the Python packages `pytest`, `numpy`, `gdstk` and `klayout`, and `make plots` installs `matplotlib`.
 
 ## 5 Use
 
@@ -78,7 +78,7 @@ The main job simulates the VGA at typical and prints the gain at 10 kHz and the 
 
     make vga
 
-The tests install what they need, run the short tests of the sizing and measurement scripts, and then the whole sign-off:
+The tests install what they need, compile the model, run the short tests of the sizing, measurement and model-fit scripts and of the model, and then the whole sign-off:
 
     make test
 
@@ -88,10 +88,15 @@ Other targets are listed below.
 |---|---|
 | `make gds` | the layout of `maira_tc`, in `build/gds/maira_tc.gds` |
 | `make layout-png` | `doc/maira_tc_layout.png` from that layout |
+| `make model` | the compiled model, `build/model/maira.osdi` |
+| `make plots` | the datasheet curves in `doc/` from the run folders of the last sign-off run and `doc/runs` |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 85 C, in `build/gmid` |
 | `make signoff` | the sign-off of every configuration in `signoff/` alone |
 | `make thd-mismatch` | THD on 30 mismatch samples at ss_cold, kept in `doc/runs` |
 | `make crossings` | the shortest benches at the crossings of the ranges, kept in `doc/runs` |
+| `make gain-law` | gain and bandwidth at tt over ctrl and 1.08 V to 1.32 V, kept in `doc/runs` |
+| `make thd-level` | THD at tt over output level, kept in `doc/runs` |
+| `make rejection` | supply and common-mode rejection at 10 kHz on 30 mismatch samples, kept in `doc/runs` |
 
 ## 6 Files
 
@@ -101,8 +106,10 @@ The files of the project are listed below.
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and the top `maira` |
 | `layout/maira_tc.py` | layout script of the transconductor core |
-| `benches/` | ngspice testbenches, and `measure.py` for the figures that need a Fourier or loop analysis |
+| `benches/` | ngspice testbenches, `measure.py` for the figures that need a Fourier or loop analysis, and `model.py` with its decks in `benches/model/`, the command bench that fits and compares the model |
+| `model/` | the Verilog-A model `maira.va` and the fit of its parameters `fit.py` |
 | `signoff/` | the sign-off configurations of the whole VGA and of the drawn core, the locked limits and the pending list |
 | `sizing/gmid.py` | gm/ID table generator |
 | `tests/` | short tests, their cases, and the planted faults |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet and its curves with their generator `plots.py`, design review, design notes and recorded runs |
+| `tools/` | scripts of the longer runs that the make targets call |
