@@ -99,7 +99,7 @@ After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us
 
 A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 133 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.6 us at most with no overshoot (startup and stability benches of the sign-off run).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.67 dB after the ramp and 41.14 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.6 uA and 43.4 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). The quasi-floating gates settle after such a fall with a time constant of about 1.8 ms at tt and 3.8 ms at ss_cold (supplystep deck run by hand with the gate saved). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.67 dB after the ramp and 41.14 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.6 uA and 43.4 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the quasi-floating gates take about 1.8 ms to settle at tt, 3.8 ms at ss_cold, 0.2 ms at ff_hot and 0.3 ms at fs_hot_low (supplystep deck run by hand with the gate saved). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ## 5 Gain law
 
