@@ -11,6 +11,6 @@ xcmfb vdd vss outp outn vmid vbn ap an maira_cmfb
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-xcap  ap   vss  cparasitic c=20f
-xcan  an   vss  cparasitic c=20f
+xcap  ap   vss  cparasitic c=20f                 $ estimated wiring of ap
+xcan  an   vss  cparasitic c=20f                 $ estimated wiring of an
 .ends maira

@@ -10,17 +10,17 @@
 * The follower bulk is tied to its source. With the well at vdd the body
 * effect lifts X past the IB1 headroom at ss_cold.
 xfpa  yp   inp  xp   xp   sg13_lv_pmos w=32u l=2u      $ 2 uA, gm/ID 25, 128 um2 for flicker noise, two halves
-xfpb  yp   inp  xp   xp   sg13_lv_pmos w=32u l=2u
-xfna  yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u
-xfnb  yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u
+xfpb  yp   inp  xp   xp   sg13_lv_pmos w=32u l=2u      $ as xfpa
+xfna  yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u      $ as xfpa
+xfnb  yn   inn  xn   xn   sg13_lv_pmos w=32u l=2u      $ as xfpa
 xib1p xp   vbp  vdd  vdd  sg13_lv_pmos w=10u l=4u ng=5 $ IB1 5.5 uA, gm/ID 8, fingers of the vbp diode
-xib1n xn   vbp  vdd  vdd  sg13_lv_pmos w=10u l=4u ng=5
+xib1n xn   vbp  vdd  vdd  sg13_lv_pmos w=10u l=4u ng=5 $ as xib1p
 xib2p yp   vbn  vss  vss  sg13_lv_nmos w=12u l=12u ng=2 $ IB2 2 uA, gm/ID 15, fingers of the vbn diode
-xib2n yn   vbn  vss  vss  sg13_lv_nmos w=12u l=12u ng=2
+xib2n yn   vbn  vss  vss  sg13_lv_nmos w=12u l=12u ng=2 $ as xib2p
 xshpa xp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ I0 3.4 uA, gm/ID 9, 128 um2 for 0.5% match, two halves
-xshpb xp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u
-xshna xn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u
-xshnb xn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u
+xshpb xp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xshpa
+xshna xn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xshpa
+xshnb xn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xshpa
 
 * ----------------------------------------------------------------------------
 * Degeneration
@@ -31,13 +31,13 @@ xr    xp   xn   vss  rppd w=1u l=76u                   $ R 20 kohm
 * Mirrors K and steering pairs
 * ----------------------------------------------------------------------------
 xmkpa sp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ K = 1, 0.57 V VDS against 0.20 V VDSAT, two halves
-xmkpb sp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u
-xmkna sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u
-xmknb sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u
+xmkpb sp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
+xmkna sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
+xmknb sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
 xsgp  ap   vgc    sp vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ gm/ID 28, low Vgs for the TI headroom
-xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u ng=3
-xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u ng=3
-xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3
+xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
+xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
+xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
 
 * ----------------------------------------------------------------------------
 * Replica steering pair and DC return
@@ -47,8 +47,8 @@ xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3
 * copies lagged by 0.5 us and the outputs jumped by 0.5 V.
 xrt   sr   vbn  vss  vss  sg13_lv_nmos w=18u l=12u ng=3 $ 3 uA, three fingers of the vbn diode
 xrg   pd   vgc    sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ equal to the main pair
-xrd   vdd  vsteer sr vss  sg13_lv_nmos w=15u l=0.5u ng=3
+xrd   vdd  vsteer sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xrg
 xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3  $ gm/ID 14, 96 um2 for offset
 xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3  $ copy 1x, VSD 0.37 V, 0.29 V at ff_hot, VDSAT 0.17 V
-xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3
+xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=24u l=4u ng=3  $ as xpcp
 .ends maira_tc

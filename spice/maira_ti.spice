@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 xmp   out  in   vdd  vdd  sg13_lv_pmos w=16u l=1u ng=4 $ 2.5 uA, Vsg 0.36 V at fs_hot_low, 0.29 V at ff_hot
 xmn   out  gq   vss  vss  sg13_lv_nmos w=5u  l=2u ng=5 $ gm/ID 18, five fingers of the vbq diode
-xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.9 of the swing reaches gq
+xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.74 of the input swing reaches gq at 10 kHz
 
 * ----------------------------------------------------------------------------
 * Biased pseudo-resistor
@@ -23,9 +23,9 @@ xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.9 of th
 xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=8u    $ 3.6 nA
 xmr   pb   pb   vbq  vss  sg13_lv_nmos w=30u l=12u ng=100 $ 100 fingers of the stack device
 xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u    $ four in series, 1/400 of the replica
-xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u
-xmq3  q2   pb   q3   vss  sg13_lv_nmos w=0.3u l=12u
-xmq4  q3   pb   vbq  vss  sg13_lv_nmos w=0.3u l=12u
+xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
+xmq3  q2   pb   q3   vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
+xmq4  q3   pb   vbq  vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
 xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch, 22 fS off at tt
 
 * ----------------------------------------------------------------------------
@@ -37,7 +37,7 @@ xcf   out  fb   cap_cmim w=19u l=19u                   $ Cf 0.54 pF, 245 kHz wit
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-xcq   gq   vss  cparasitic c=5f
+xcq   gq   vss  cparasitic c=5f                        $ gate wiring
 xcbb  gq   vss  cparasitic c=25f                       $ Cbat bottom plate
 xcfb  fb   vss  cparasitic c=30f                       $ Cf bottom plate
 .ends maira_ti
