@@ -48,13 +48,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R6
      - A 1.6 mV offset at 43 dB leaves a 2-sigma part 0.21 V of swing beside 400 mVpp, and no CI row combines mismatch and swing.
      - loses margin
-     - Offset target 1.3 mV at ss_cold, met with 0.73 mV. The 30-sample THD run at ss_cold gives -69.4 dB at worst.
+     - Offset target 1.3 mV at ss_cold, met with 0.73 mV. The 30-sample THD run at ss_cold gives -70.4 dB at worst.
      - ``make thd-mismatch`` (30 samples at ss_cold, results kept in ``doc/runs``)
    * - R7
      - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
      - loses margin
-     - Biased pseudo-resistor with a corner of 320 Hz at tt and 190 Hz at ss_cold (ac bench operating deck, run by hand), and a `hold` switch until the bias is up. The corner is 2.8 kHz at ff_hot, which is listed as open.
-     - rows ``function``, ``function_typ`` (bench ``startup``), ``supply_current``
+     - Biased pseudo-resistor with a corner of 320 Hz at tt and 190 Hz at ss_cold (ac bench operating deck, run by hand), and a `hold` switch until the bias is up. The corner was 2.8 kHz at ff_hot. On the final design it is 1.16 kHz at ff_hot (doc/notes/pseudo-resistor.md), and the gain at 1 kHz, the channel's low end, is held within 0.5 dB of the gain at 10 kHz by row ``flatness_1k``.
+     - rows ``function``, ``function_typ`` (bench ``startup``), ``supply_current``, ``flatness_1k`` (bench ``ac``)
    * - R8
      - A fixed 3.3 mVpp input gives 277 mVpp to 466 mVpp out, so THD is judged at the wrong level.
      - blocks thd

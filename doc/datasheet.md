@@ -82,7 +82,7 @@ The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-s
 
 ### 4.1 Supply and common-mode rejection
 
-Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The table gives the mean and the worst of 30 fixed-seed mismatch samples from `make rejection` (doc/runs/rejection.txt). PSRR is the differential gain over the differential output per volt on `vdd`, and CMRR the differential gain over the differential output per volt of input common mode. Both are referred to the input, so PSRR is lowest at minimum gain, where the differential output per volt of supply is about -43 dB (tt mean) against -33 dB at ctrl 0.75. Without mismatch the extracted core gives 125.7 dB and 103.9 dB at tt and ctrl 0.75, since its layout is not exactly symmetric.
+Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The table gives the mean and the worst of 30 fixed-seed mismatch samples from `make rejection` (doc/runs/rejection.txt). PSRR is the differential gain over the differential output per volt on `vdd`, and CMRR the differential gain over the differential output per volt of input common mode. Both are referred to the input, so PSRR is lowest at minimum gain, where the differential output per volt of supply is about -43 dB (tt mean) against -33 dB at ctrl 0.75. Without mismatch the extracted core gives 125.7 dB and 103.9 dB at tt and ctrl 0.75 (rejection deck with no mismatch, run by hand), since its layout is not exactly symmetric.
 
 | Corner | ctrl | PSRR mean (dB) | PSRR worst (dB) | CMRR mean (dB) | CMRR worst (dB) |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us
 
 A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 133 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.6 us at most with no overshoot (startup and stability benches of the sign-off run).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.67 dB after the ramp and 41.14 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.6 uA and 43.4 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the quasi-floating gates take about 1.8 ms to settle at tt, 3.8 ms at ss_cold, 0.2 ms at ff_hot and 0.3 ms at fs_hot_low (supplystep deck run by hand with the gate saved). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.67 dB after the ramp and 41.14 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.6 uA and 43.4 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate decays to 1/e in 2.1 ms at tt, 4.8 ms at ss_cold, 0.20 ms at ff_hot and 0.36 ms at fs_hot_low, and to within 1 mV in 9.1, 16.0, 0.9 and 2.2 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ## 5 Gain law
 
@@ -132,7 +132,7 @@ Figure 2. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
 
 ## 6 Frequency response
 
-The bandwidth is set by Rf Cf and does not depend on the gain. Figure 3 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 96 Hz (ss_cold), 190 Hz (tt), 605 Hz (fs_hot_low) and 1.5 kHz (ff_hot) (half-power point of the gate against the TI input, ac deck swept from 0.1 Hz and run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
+The bandwidth is set by Rf Cf and does not depend on the gain. Figure 3 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 73 Hz (ss_cold), 147 Hz (tt), 486 Hz (fs_hot_low) and 1.16 kHz (ff_hot) (half-power point of the gate against the TI input relative to its largest value below 100 kHz, ac deck of the sign-off run swept from 0.1 Hz and run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
 
 ![Frequency response](frequency_response.png)
 
