@@ -37,7 +37,8 @@ def table(path, skip_comments=True):
 
 def save(figure, name):
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / name, dpi=100)
+    figure.savefig(ROOT / "doc" / name, dpi=100,
+                   metadata={"Description": "Made by make plots (doc/plots.py)"})
     plt.close(figure)
     print(f"wrote doc/{name}")
 

@@ -35,7 +35,7 @@ The pins of the top cell `maira` are listed below.
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.35 V |
 | outp, outn | output | differential output, common mode `vdd/2`, 2 pF load each |
-| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.3 Mohm to 0.67 `vdd` |
+| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.65 Mohm to 0.667 `vdd` at tt (model bench of the sign-off run) |
 | iref | input | bias reference, 1 uA into the pin |
 
 ## 3 Results
