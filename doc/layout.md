@@ -60,7 +60,7 @@ Dummies are drawn at the ends of every matched row and are tied off completely, 
 
 Each follower body is tied to its own source, so every follower half has an n-well island of its own. Each island holds the pmos and an ntap1 of 1 um by 16 um, joined to the source by Metal1. The islands are 2.6 um apart on a pitch of 10.16 um, because the buried layer that ntap1 draws must keep 2.2 um (NBL.d) from a well of another net. The PMOS row lies in one n-well tied to `vdd` by an ntap1 rail of 98.9 um by 1 um above it.
 
-Four ptap1 rails of 106.1 um by 0.78 um cross the cell under, between and above the NMOS rows, and a Metal1 strap at the left edge joins them. Every N+ area lies within 6.7 um of a rail, against the 20 um of LU.b.
+Four ptap1 rails of 106.1 um by 0.78 um cross the cell under, between and above the NMOS rows, and a Metal1 strap at the left edge joins them. Every N+ area lies within 6.7 um of a rail (from the row coordinates in section 1), against the 20 um of LU.b.
 
 ## 5 Routing
 
