@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn tran
 | Gain range (stretch) | at least 40 dB | 45.7 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 78.0 nV/rtHz | fs_hot_low |
 
-The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught. `.ci/run` on a clean clone, which runs both configurations, took 229 s on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, and the gain of the fitted model at both ends of the range. `signoff/pending` lists what is still open, with its figure and reason.
+The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught. `.ci/run` on a clean clone, which runs both configurations, took 229 s, 146 s and 164 s in three runs on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, and the gain of the fitted model at both ends of the range. `signoff/pending` lists what is still open, with its figure and reason.
 
 `signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` (made by `make layout-png` from the drawn GDS) shows the drawing.
 
