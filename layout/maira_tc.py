@@ -2,145 +2,21 @@
 # maira_tc.py           transconductor core layout, kit PCells and gdstk
 # ============================================================================
 import math
-import os
-import sys
 
-import gdstk
-
-KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from kit import METAL1, METAL2, METAL3, NWELL, Drawing
 
 OUT = "build/gds/maira_tc.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-VIA1    = (19, 0)
-METAL2  = (10, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-NWELL   = (31, 0)
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-
-# ----------------------------------------------------------------------------
-# Kit PCells
-# ----------------------------------------------------------------------------
-kit_layout = kdb.Layout()
-kit_layout.dbu = 0.001
-library = gdstk.Library("maira_tc", unit=1e-6, precision=1e-9)
-top = library.new_cell("maira_tc")
-made = {}
+draw = Drawing("maira_tc")
+rect, hwire, vwire, via1, via2, label = (draw.rect, draw.hwire, draw.vwire, draw.via1,
+                                          draw.via2, draw.label)
 
 
-# Texts of the PCells are left out, so that only the port labels below name
-# nets.
-def kit_cell(name, **params):
-    key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-    key = key.replace(".", "p")
-    if key in made:
-        return made[key]
-    pcell = kit_layout.create_cell(name, "SG13_dev", params)
-    cell = library.new_cell(key)
-    for index in kit_layout.layer_indexes():
-        info = kit_layout.get_info(index)
-        shapes = pcell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if not shape.is_text():
-                polygon = shape.polygon.transformed(shapes.trans())
-                points = [(p.x * 0.001, p.y * 0.001) for p in polygon.each_point_hull()]
-                cell.add(gdstk.Polygon(points, info.layer, info.datatype))
-            shapes.next()
-    made[key] = cell
-    return cell
-
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def hwire(layer, x0, x1, y, width=0.30):
-    rect(layer, min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
-
-
-def vwire(layer, x, y0, y1, width=0.30):
-    rect(layer, x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
-
-
-def via1(x, y):
-    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def label(layer, x, y, text):
-    top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-# The MOS PCells end each gate 0.18 um past Activ and draw no contact. Mos
-# places one with its Activ corner at (x, y) and draws the strap itself, in
-# GatPoly on the side named by gate, with one Cont per finger and a Metal1 bar.
-class Mos:
-    def __init__(self, kind, x, y, w, l, ng=1, gate="top"):
-        self.x, self.y = x, y
-        self.finger = w / ng
-        self.strips = [x + 0.15 + k * (l + 0.38) for k in range(ng + 1)]
-        top.add(gdstk.Reference(kit_cell(kind, w=f"{w}u", l=f"{l}u", ng=ng), (x, y)))
-
-        left = x + 0.34
-        right = x + 0.34 + (ng - 1) * (l + 0.38) + l
-        if gate == "top":
-            edge, sign = y + self.finger, 1
-        else:
-            edge, sign = y, -1
-        rect(GATPOLY, left, edge + sign * 0.10, right, edge + sign * 0.48)
-        self.bar = edge + sign * 0.33
-        for k in range(ng):
-            centre = x + 0.34 + k * (l + 0.38) + l / 2
-            rect(CONT, centre - 0.08, self.bar - 0.08, centre + 0.08, self.bar + 0.08)
-        rect(METAL1, left, self.bar - 0.13, right, self.bar + 0.13)
-
-    @property
-    def sources(self):
-        return self.strips[0::2]
-
-    @property
-    def drains(self):
-        return self.strips[1::2]
-
-    def to_rail(self, rail_y, strips=None):
-        for sx in self.sources if strips is None else strips:
-            rect(METAL1, sx - 0.08, rail_y, sx + 0.08,
-                 self.y if rail_y < self.y else self.y + self.finger)
-
-    def gate_to(self, x, y):
-        rect(METAL1, x - 0.13, self.bar, x + 0.13, y)
-        via1(x, y)
-
-    def tie(self):
-        rect(METAL1, self.strips[0] - 0.08, self.bar - 0.13, self.strips[-1] + 0.08, self.bar + 0.13)
-        for sx in self.strips:
-            rect(METAL1, sx - 0.08, self.y, sx + 0.08, self.bar)
+def Mos(kind, x, y, w, l, ng=1, gate="top"):
+    return draw.mos(kind, x, y, w, l, ng, gate)
 
 
 def tap(kind, x, y, w, l):
-    top.add(gdstk.Reference(kit_cell(kind, w=f"{w}u", l=f"{l}u"), (x, y)))
+    draw.tap(kind, x, y, w, l)
 
 
 # ----------------------------------------------------------------------------
@@ -170,7 +46,7 @@ label(METAL1, -1.5, Y_P0 + 0.39, "vss")
 X_R = 8.5
 Y_R = (2.0, 4.2, 6.4)
 for y in Y_R:
-    top.add(gdstk.Reference(kit_cell("rppd", w="1u", l="76u"), (X_R + 76.43, y), rotation=math.pi / 2))
+    draw.place("rppd", X_R + 76.43, y, rotation=math.pi / 2, w="1u", l="76u")
 head_left, head_right = X_R + 0.15, X_R + 76.71
 for y, rail in ((Y_R[0], Y_P0 + 0.4), (Y_R[2], Y_P1 + 0.4)):
     for hx in (head_left, head_right):
@@ -396,5 +272,4 @@ for x, y0, y1 in ((X_XP, Y_R[1] + 0.5, follower_track["xp"]),
                   (X_VBN, Y_VBN_B, Y_VBN)):
     vwire(METAL3, x, y0, y1)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-library.write_gds(OUT)
+draw.write(OUT)

@@ -1,0 +1,177 @@
+# ============================================================================
+# kit.py                kit PCells, straps, vias and labels for the layouts
+# ============================================================================
+import os
+import sys
+
+import gdstk
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+VIA1      = (19, 0)
+METAL2    = (10, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+NWELL     = (31, 0)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+VIA4      = (66, 0)
+METAL5    = (67, 0)
+TOPVIA1   = (125, 0)
+TOPMETAL1 = (126, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
+        METAL5: (67, 25), TOPMETAL1: (126, 25)}
+
+# Metal stack from Metal1 up, with the via above each layer
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4}
+
+
+class Drawing:
+    """One layout cell of kit PCells and drawn shapes, written with gdstk."""
+
+    def __init__(self, name):
+        self.name = name
+        self.kit_layout = kdb.Layout()
+        self.kit_layout.dbu = 0.001
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
+        self.made = {}
+
+    # ------------------------------------------------------------------------
+    # Kit PCells
+    # ------------------------------------------------------------------------
+    # Texts of the PCells are left out, so that only the port labels name nets.
+    def kit_cell(self, name, **params):
+        key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        key = key.replace(".", "p")
+        if key in self.made:
+            return self.made[key]
+        pcell = self.kit_layout.create_cell(name, "SG13_dev", params)
+        cell = self.library.new_cell(key)
+        for index in self.kit_layout.layer_indexes():
+            info = self.kit_layout.get_info(index)
+            shapes = pcell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if not shape.is_text():
+                    polygon = shape.polygon.transformed(shapes.trans())
+                    points = [(p.x * 0.001, p.y * 0.001) for p in polygon.each_point_hull()]
+                    cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+                shapes.next()
+        self.made[key] = cell
+        return cell
+
+    def place(self, name, x, y, rotation=0.0, x_reflection=False, **params):
+        cell = self.kit_cell(name, **params)
+        self.top.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=x_reflection))
+        return cell
+
+    def tap(self, kind, x, y, w, l):
+        self.place(kind, x, y, w=f"{w}u", l=f"{l}u")
+
+    def mos(self, kind, x, y, w, l, ng=1, gate="top"):
+        return Mos(self, kind, x, y, w, l, ng, gate)
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def hwire(self, layer, x0, x1, y, width=0.30):
+        self.rect(layer, min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width=0.30):
+        self.rect(layer, x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
+
+    def via(self, lower, x, y):
+        """One 0.19 um via from lower to the next metal, with its landings."""
+        upper = STACK[STACK.index(lower) + 1]
+        self.rect(VIAS[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(lower, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.rect(upper, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def via1(self, x, y):
+        self.via(METAL1, x, y)
+
+    def via2(self, x, y):
+        self.via(METAL2, x, y)
+
+    def stack(self, lower, upper, x, y):
+        """Vias from lower up to upper at one place."""
+        for layer in STACK[STACK.index(lower):STACK.index(upper)]:
+            self.via(layer, x, y)
+
+    # TopVia1 is 0.42 um square, enclosed by 0.1 um of Metal5 and 0.42 um of
+    # TopMetal1.
+    def top_via(self, x, y):
+        self.rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.rect(METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        self.rect(TOPMETAL1, x - 0.63, y - 0.63, x + 0.63, y + 0.63)
+
+    def label(self, layer, x, y, text):
+        self.top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.library.write_gds(path)
+
+
+# The MOS PCells end each gate 0.18 um past Activ and draw no contact. Mos
+# places one with its Activ corner at (x, y) and draws the strap itself, in
+# GatPoly on the side named by gate, with one Cont per finger and a Metal1 bar.
+class Mos:
+    def __init__(self, drawing, kind, x, y, w, l, ng=1, gate="top"):
+        self.drawing = drawing
+        self.x, self.y = x, y
+        self.finger = w / ng
+        self.strips = [x + 0.15 + k * (l + 0.38) for k in range(ng + 1)]
+        drawing.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
+
+        left = x + 0.34
+        right = x + 0.34 + (ng - 1) * (l + 0.38) + l
+        if gate == "top":
+            edge, sign = y + self.finger, 1
+        else:
+            edge, sign = y, -1
+        drawing.rect(GATPOLY, left, edge + sign * 0.10, right, edge + sign * 0.48)
+        self.bar = edge + sign * 0.33
+        for k in range(ng):
+            centre = x + 0.34 + k * (l + 0.38) + l / 2
+            drawing.rect(CONT, centre - 0.08, self.bar - 0.08, centre + 0.08, self.bar + 0.08)
+        drawing.rect(METAL1, left, self.bar - 0.13, right, self.bar + 0.13)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def to_rail(self, rail_y, strips=None):
+        for sx in self.sources if strips is None else strips:
+            self.drawing.rect(METAL1, sx - 0.08, rail_y, sx + 0.08,
+                              self.y if rail_y < self.y else self.y + self.finger)
+
+    def gate_to(self, x, y):
+        self.drawing.rect(METAL1, x - 0.13, self.bar, x + 0.13, y)
+        self.drawing.via1(x, y)
+
+    def tie(self):
+        self.drawing.rect(METAL1, self.strips[0] - 0.08, self.bar - 0.13,
+                          self.strips[-1] + 0.08, self.bar + 0.13)
+        for sx in self.strips:
+            self.drawing.rect(METAL1, sx - 0.08, self.y, sx + 0.08, self.bar)
