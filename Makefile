@@ -17,10 +17,12 @@ gmid:
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
 # ----------------------------------------------------------------------------
-# Layout of the transconductor core
+# Layouts of the drawn blocks
 # ----------------------------------------------------------------------------
+LAYOUTS := $(wildcard layout/maira_*.py)
+
 gds:
-	$(PYTHON) layout/maira_tc.py
+	for script in $(LAYOUTS); do $(PYTHON) $$script || exit 1; done
 
 layout-png: gds
 	$(PYTHON) doc/layout_png.py
