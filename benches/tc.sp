@@ -42,6 +42,17 @@ rinn  sn    inn   1k
 xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 
 * ----------------------------------------------------------------------------
+* Probe of the replica steering device
+* ----------------------------------------------------------------------------
+* A copy of xrg, driven by ideal copies of the core's drain, gate and source
+* voltages, gives the saturation voltage that the nets alone cannot. It draws
+* nothing from the core.
+eprd  prd   0     xdut.pd  0  1
+eprg  prg   0     vgc      0  1
+eprs  prs   0     xdut.sr  0  1
+xprobe prd  prg   prs   0  sg13_lv_nmos w=15u l=0.5u ng=3
+
+* ----------------------------------------------------------------------------
 * Degeneration resistor alone, for alpha = Gm R / 2
 * ----------------------------------------------------------------------------
 vrm   rm    0     1
@@ -125,5 +136,17 @@ meas dc alpha_c625 find alpha at=$at_v
 let at_v = 0.75 * $vdd_v
 set at_v = $&at_v
 meas dc alpha_c750 find alpha at=$at_v
+
+* ----------------------------------------------------------------------------
+* Replica drain room at ctrl 0.75
+* ----------------------------------------------------------------------------
+alter vinp = 0.35
+alter vinn = 0.35
+alter vcontrol = $at_v
+op
+let replica_vds = v(xdut.pd) - v(xdut.sr)
+let replica_vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
+let replica_room_mv = 1000 * (replica_vds - replica_vdsat)
+print replica_vds replica_vdsat replica_room_mv
 .endc
 .end

@@ -23,6 +23,7 @@ METAL2    = (10, 0)
 VIA2      = (29, 0)
 METAL3    = (30, 0)
 NWELL     = (31, 0)
+PSD       = (14, 0)
 VIA3      = (49, 0)
 METAL4    = (50, 0)
 VIA4      = (66, 0)
@@ -47,6 +48,7 @@ class Drawing:
         self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell(name)
         self.made = {}
+        self.marks = {}
 
     # ------------------------------------------------------------------------
     # Kit PCells
@@ -127,6 +129,29 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.library.write_gds(path)
+
+    # ------------------------------------------------------------------------
+    # Matched groups
+    # ------------------------------------------------------------------------
+    # Each gate area of a matched device is marked where it is placed, so
+    # that the script reports the centroids that it drew.
+    def mark(self, device, x0, y0, x1, y1):
+        area = abs((x1 - x0) * (y1 - y0))
+        self.marks.setdefault(device, []).append((area, (x0 + x1) / 2, (y0 + y1) / 2))
+
+    def centroid(self, device):
+        parts = self.marks[device]
+        total = sum(area for area, _, _ in parts)
+        return (sum(area * x for area, x, _ in parts) / total,
+                sum(area * y for area, _, y in parts) / total)
+
+    def centroids(self, groups):
+        """Prints the distance between the centroids of each matched pair."""
+        for title, first, second in groups:
+            (x0, y0), (x1, y1) = self.centroid(first), self.centroid(second)
+            distance = ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5
+            print(f"{self.name}: {title}: {first} ({x0:.2f}, {y0:.2f}), "
+                  f"{second} ({x1:.2f}, {y1:.2f}), centroids {distance:.2f} um apart")
 
 
 # The MOS PCells end each gate 0.18 um past Activ and draw no contact. Mos

@@ -3,7 +3,7 @@
 # ============================================================================
 import math
 
-from kit import METAL1, METAL2, METAL3, NWELL, Drawing
+from kit import METAL1, METAL2, METAL3, NWELL, PSD, Drawing
 
 OUT = "build/gds/maira_tc.gds"
 draw = Drawing("maira_tc")
@@ -81,6 +81,7 @@ for row, y, gate, rail, offset in ((lower, Y_MA, "top", Y_P1 + 0.4, -3.0),
         if name == "dummy":
             device.tie()
             continue
+        draw.mark("x" + name, slot * SLOT, y, slot * SLOT + 16.68, y + 4)
         net = drain_net[name]
         via1(device.drains[0], track_y[net])
         tracks.setdefault((net, track_y[net]), []).append(device.drains[0])
@@ -108,6 +109,7 @@ for slot, name in enumerate(["dummy", "yp", "yn", "yn", "yp", "dummy"]):
     if name == "dummy":
         device.tie()
         continue
+    draw.mark({"yp": "xib2p", "yn": "xib2n"}[name], device.x, Y_B, device.x + 12.68, Y_B + 6)
     via1(device.drains[0], sink_track[name])
     sink_reach[name].append(device.drains[0])
     device.gate_to(device.x + 6.34, Y_VBN_B)
@@ -122,7 +124,7 @@ via2(X_VBN, Y_VBN_B)
 # Replica sink and steering pairs
 # ----------------------------------------------------------------------------
 Y_N = 31.3
-Y_VBN, Y_VGC, Y_VSTEER, Y_VBP, Y_GPD = 38.25, 38.85, 39.45, 40.05, 40.65
+Y_VBN, Y_VGC, Y_VSTEER, Y_GPD = 38.25, 38.85, 39.45, 40.65
 RAIL_N = Y_P3 + 0.4
 
 # Replica sink between one-finger dummies
@@ -156,6 +158,7 @@ for x in rt.drains:
     via1(x, track["sr"])
 for name, (drain, gate, source) in wiring.items():
     device = steer[name]
+    draw.mark("x" + name, device.x, Y_N, device.x + 3.14, Y_N + 15 / 3)
     for x in device.drains:
         via1(x, track[drain])
         steer_reach[drain].append(x)
@@ -175,47 +178,82 @@ label(METAL2, 97.8, track["ap"], "ap")
 label(METAL2, 97.8, track["an"], "an")
 
 # ----------------------------------------------------------------------------
-# IB1 sources and PMOS copies into ap and an
+# PMOS copies into ap and an, common centroid
 # ----------------------------------------------------------------------------
-# The row holds a dummy, xib1p, xpcp, xpd, xpcn, xib1n and a dummy, with the
-# gates at the bottom and the sources taken up into the ntap rail.
+# Every finger of xpcp (C), xpcn (D) and the diode xpd (E) is a device of its
+# own, placed C D E E D C three times between dummies, so that the three
+# centroids coincide. The gates face the channel below and the sources go up
+# into the ntap rail.
 Y_PM = 41.8
 Y_N1 = 50.4
 RAIL_P = Y_N1 + 0.5
-ib1p = Mos("pmos", 6.48, Y_PM, 10, 4, ng=5, gate="bottom")
-pcp = Mos("pmos", 29.48, Y_PM, 24, 4, ng=3, gate="bottom")
-pdiode = Mos("pmos", 43.72, Y_PM, 24, 4, ng=3, gate="bottom")
-pcn = Mos("pmos", 57.96, Y_PM, 24, 4, ng=3, gate="bottom")
-ib1n = Mos("pmos", 72.20, Y_PM, 10, 4, ng=5, gate="bottom")
-for device in (ib1p, pcp, pdiode, pcn, ib1n):
-    device.to_rail(RAIL_P)
-for device in (ib1p, ib1n):
-    device.gate_to(device.x + 11.10, Y_VBP)
-for device in (pcp, pdiode, pcn):
-    device.gate_to(device.x + 6.72, Y_GPD)
-for x in (1.0, 95.20):
-    dummy = Mos("pmos", x, Y_PM, 2, 4, gate="bottom")
-    dummy.tie()
-    dummy.to_rail(RAIL_P, dummy.strips[:1])
-hwire(METAL2, -2.0, ib1n.x + 11.10, Y_VBP)
-label(METAL2, -1.8, Y_VBP, "vbp")
-hwire(METAL2, pcp.x + 6.72, X_PD, Y_GPD)
+COPY_PITCH = 3.28
+copy_net = {"C": "ap", "D": "an", "E": "pd"}
+copy_name = {"C": "xpcp", "D": "xpcn", "E": "xpd"}
+copy_track = {"ap": Y_PM + 3.0, "pd": Y_PM + 4.0, "an": Y_PM + 5.0}
+copy_reach = {"ap": [X_AP], "pd": [X_PD], "an": [X_AN]}
+gate_reach = [X_PD]
+for slot, name in enumerate("X" + "CDEEDC" * 3 + "X"):
+    x = 20.0 + slot * COPY_PITCH
+    device = Mos("pmos", x, Y_PM, 8, 2, gate="bottom")
+    device.to_rail(RAIL_P, device.strips[:1])
+    if name == "X":
+        device.tie()
+        continue
+    draw.mark(copy_name[name], x, Y_PM, x + 2.68, Y_PM + 8)
+    net = copy_net[name]
+    via1(device.drains[0], copy_track[net])
+    copy_reach[net].append(device.drains[0])
+    device.gate_to(x + 1.34, Y_GPD)
+    gate_reach.append(x + 1.34)
+# One pSD over the row fills the notches between the separate fingers.
+rect(PSD, 20.0 - 0.18, Y_PM - 0.3, 20.0 + 19 * COPY_PITCH + 2.86, Y_PM + 8.3)
+for net, xs in copy_reach.items():
+    hwire(METAL2, min(xs), max(xs), copy_track[net])
+    via2({"ap": X_AP, "pd": X_PD, "an": X_AN}[net], copy_track[net])
+hwire(METAL2, min(gate_reach), max(gate_reach), Y_GPD)
 via2(X_PD, Y_GPD)
 
-for device, y, column_x in ((ib1p, Y_PM + 1.0, X_XP), (ib1n, Y_PM + 1.0, X_XN),
-                            (pcp, Y_PM + 3.0, X_AP), (pdiode, Y_PM + 4.0, X_PD),
-                            (pcn, Y_PM + 5.0, X_AN)):
-    for x in device.drains:
-        via1(x, y)
-    hwire(METAL2, min(device.drains + [column_x]), max(device.drains + [column_x]), y)
-    via2(column_x, y)
-
 tap("ntap1", 1.0, Y_N1, 98.88, 1.0)
-rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_N1 + 1.5)
 via1(X_VDD - 0.6, RAIL_P)
 hwire(METAL2, X_VDD - 0.6, X_VDD, RAIL_P)
 via2(X_VDD, RAIL_P)
 label(METAL1, 2.0, RAIL_P, "vdd")
+
+# ----------------------------------------------------------------------------
+# IB1 sources, common centroid
+# ----------------------------------------------------------------------------
+# Five fingers each of xib1p (A) and xib1n (B) have no common centroid in one
+# row unless the middle slot is left out, so it holds a dummy: A B B A A X B B
+# A B A, with a dummy at each end. The row sits above the ntap rail with its
+# gates at the top.
+Y_I = 52.0
+Y_VBP = 55.1
+IB1_PITCH = 5.28
+ib1_net = {"A": "xp", "B": "xn"}
+ib1_track = {"xp": Y_I + 0.6, "xn": Y_I + 1.4}
+ib1_reach = {"xp": [X_XP], "xn": [X_XN]}
+vbp_reach = []
+for slot, name in enumerate("XABBAAXBBABAX"):
+    x = 17.0 + slot * IB1_PITCH
+    device = Mos("pmos", x, Y_I, 2, 4)
+    device.to_rail(RAIL_P, device.strips[:1])
+    if name == "X":
+        device.tie()
+        continue
+    draw.mark({"A": "xib1p", "B": "xib1n"}[name], x, Y_I, x + 4.68, Y_I + 2)
+    net = ib1_net[name]
+    via1(device.drains[0], ib1_track[net])
+    ib1_reach[net].append(device.drains[0])
+    device.gate_to(x + 2.34, Y_VBP)
+    vbp_reach.append(x + 2.34)
+rect(PSD, 17.0 - 0.18, Y_I - 0.3, 17.0 + 12 * IB1_PITCH + 4.86, Y_I + 2.3)
+for net, xs in ib1_reach.items():
+    hwire(METAL2, min(xs), max(xs), ib1_track[net])
+    via2({"xp": X_XP, "xn": X_XN}[net], ib1_track[net])
+hwire(METAL2, -2.0, max(vbp_reach), Y_VBP)
+label(METAL2, -1.8, Y_VBP, "vbp")
+rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_VBP - 0.1)
 
 # ----------------------------------------------------------------------------
 # Input followers, common centroid in n-well islands
@@ -225,8 +263,8 @@ label(METAL1, 2.0, RAIL_P, "vdd")
 # a pmos of two 16 um fingers, and the dummies are tied to vdd. Islands stand
 # 2.6 um apart because the buried layer that ntap1 draws must keep 2.2 um
 # (NBL.d) from the next well.
-Y_F = 55.9
-Y_INP, Y_INN = 72.85, 73.45
+Y_F = 59.0
+Y_INP, Y_INN = Y_F + 16.95, Y_F + 17.55
 ISLAND = 10.16
 follower_track = {"xp": Y_F + 1.9, "xn": Y_F + 2.9, "yp": Y_F + 3.9, "yn": Y_F + 4.9}
 reach = {"xp": [X_XP], "xn": [X_XN], "yp": [X_YP], "yn": [X_YN], "inp": [], "inn": []}
@@ -238,8 +276,9 @@ for slot, name in enumerate(["dummy", "p", "n", "n", "p", "dummy"]):
     rect(METAL1, x - 0.90, Y_F, x + 0.23, Y_F + 16.0)
     if name == "dummy":
         device.tie()
-        rect(METAL1, x - 1.25, RAIL_P, x - 0.75, Y_F + 1.0)
+        via1(x - 0.4, Y_F + 0.9)
         continue
+    draw.mark({"p": "xfp", "n": "xfn"}[name], x, Y_F, x + 5.06, Y_F + 16)
     source, drain, gate = "x" + name, "y" + name, "in" + name
     for sx in device.sources:
         via1(sx, follower_track[source])
@@ -251,6 +290,12 @@ for slot, name in enumerate(["dummy", "p", "n", "n", "p", "dummy"]):
 for net, column_x in (("xp", X_XP), ("xn", X_XN), ("yp", X_YP), ("yn", X_YN)):
     hwire(METAL2, min(reach[net]), max(reach[net]), follower_track[net])
     via2(column_x, follower_track[net])
+
+# The dummy islands reach the ntap rail through a strap left of the IB1 row.
+rect(METAL1, 15.3, RAIL_P, 15.8, Y_F + 1.05)
+via1(15.55, Y_F + 0.9)
+hwire(METAL2, 15.55, 20.0 + 5 * ISLAND - 0.4, Y_F + 0.9)
+
 hwire(METAL2, 16.0, max(reach["inp"]), Y_INP)
 hwire(METAL2, min(reach["inn"]), 78.0, Y_INN)
 label(METAL2, 16.2, Y_INP, "inp")
@@ -273,3 +318,11 @@ for x, y0, y1 in ((X_XP, Y_R[1] + 0.5, follower_track["xp"]),
     vwire(METAL3, x, y0, y1)
 
 draw.write(OUT)
+draw.centroids([("input followers", "xfp", "xfn"),
+                ("K mirrors, p side", "xshp", "xmkp"), ("K mirrors, n side", "xshn", "xmkn"),
+                ("K mirrors, across", "xshp", "xshn"),
+                ("IB2 sinks", "xib2p", "xib2n"),
+                ("steering pairs", "xsgp", "xsgn"),
+                ("steering replica", "xsgp", "xrg"),
+                ("IB1 sources", "xib1p", "xib1n"),
+                ("PMOS copies", "xpcp", "xpcn"), ("PMOS copy and diode", "xpcp", "xpd")])
