@@ -2,10 +2,10 @@
 # ============================================================================
 # crossings.sh          shortest benches at the corner crossings
 # ============================================================================
-# Slow-cold is a sign-off corner already. Fast-hot and slow-hot at 1.08 V go
-# through signoff sim. For passives against transistors, the sign-off decks of
-# the two extreme corners are run again by ngspice with the other corner's
-# resistor and capacitor libraries.
+# Slow-cold is a sign-off corner already. Fast-hot and slow-hot at 1.08 V and
+# slow-cold at 1.32 V go through signoff sim. For passives against
+# transistors, the sign-off decks of the two extreme corners are run again by
+# ngspice with the other corner's resistor and capacitor libraries.
 set -eu
 cd "$(dirname "$0")/.."
 config=signoff/maira.toml
@@ -26,6 +26,14 @@ done
 for bench in ac startup tc; do
   echo "== $bench ss_cold temp=85"
   signoff sim $config $bench --corner ss_cold --at temp=85 --out "$out/slow_hot" | grep -v '^Not a sign-off'
+done
+
+# ----------------------------------------------------------------------------
+# Slow and cold at the high supply
+# ----------------------------------------------------------------------------
+for bench in ac startup tc; do
+  echo "== $bench ss_cold vdd=1.32"
+  signoff sim $config $bench --corner ss_cold --at vdd=1.32 --out "$out/slow_high" | grep -v '^Not a sign-off'
 done
 
 # ----------------------------------------------------------------------------
