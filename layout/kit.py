@@ -111,10 +111,14 @@ class Drawing:
     def via2(self, x, y):
         self.via(METAL2, x, y)
 
+    # Landings between the two ends are 0.4 um square, because a lone 0.29 um
+    # landing breaks the minimum area of Metal2 to Metal4.
     def stack(self, lower, upper, x, y):
         """Vias from lower up to upper at one place."""
         for layer in STACK[STACK.index(lower):STACK.index(upper)]:
             self.via(layer, x, y)
+            if layer != lower:
+                self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # TopVia1 is 0.42 um square, enclosed by 0.1 um of Metal5 and 0.42 um of
     # TopMetal1.

@@ -38,10 +38,4 @@ xrtp  vdd  tsp  vss  rhigh w=0.5u l=17u                $ 50 kohm, gm_trim near 9
 xrtn  vdd  tsn  vss  rhigh w=0.5u l=17u                $ as xrtp
 xblp  ap   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ 1.1 uA, copy of the vbn diode
 xbln  an   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ as xblp
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xcsc  sc   vss  cparasitic c=10f                       $ sense node wiring
-xccb  ez   vss  cparasitic c=100f                      $ Cc bottom plate
 .ends maira_cmfb

@@ -34,10 +34,4 @@ xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch, 22 fS off 
 xrf   out  fb   vss  rhigh w=0.5u l=406u               $ Rf 1.2 Mohm
 xcf   out  fb   cap_cmim w=19u l=19u                   $ Cf 0.54 pF, 245 kHz with Rf alone
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xcq   gq   vss  cparasitic c=5f                        $ gate wiring
-xcbb  gq   vss  cparasitic c=25f                       $ Cbat bottom plate
-xcfb  fb   vss  cparasitic c=30f                       $ Cf bottom plate
 .ends maira_ti
