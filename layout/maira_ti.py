@@ -88,32 +88,34 @@ for x in xmn.drains:
 # ----------------------------------------------------------------------------
 # Replica diode xmr and pseudo-resistor stack
 # ----------------------------------------------------------------------------
-# xmr is 20 rows of five 0.3 um fingers, five pairs below rail B and five
-# above. The two rows of a pair share one gate strap, drawn by the lower row
-# and widened up to 0.08 um short of the upper row's Activ. Every drain strip
-# runs to its strap bar in Metal1, which makes the diode. The stack xmq1 to
-# xmq4 is one PCell of four fingers whose inner strips are left open, so that
-# its fingers are in series. It tops the lower half, with the finger pitch
-# and orientation of the replica.
-pairs = []
-for base in (Y_A0, Y_PB + 1.2):
-    for k in range(5):
-        y = base + PAIR * k
-        lower = Mos("nmos", 0.0, y, 1.5, 12, ng=5)
+# xmr is five rows of five 0.3 um fingers below rail B, in two pairs and a
+# single row. The two rows of a pair share one gate strap, drawn by the lower
+# row and widened up to 0.08 um short of the upper row's Activ. Every drain
+# strip runs to its strap bar in Metal1, which makes the diode. The stack xmq1
+# to xmq4 is one PCell of four fingers whose inner strips are left open, so
+# that its fingers are in series. It tops the replica, with the same finger
+# pitch and orientation.
+rows = []
+for k in range(3):
+    y = Y_A0 + PAIR * k
+    lower = Mos("nmos", 0.0, y, 1.5, 12, ng=5)
+    rect(METAL1, lower.strips[-2], lower.bar - 0.13, lower.strips[-1] + 0.08, lower.bar + 0.13)
+    tracks = [(y, y - 0.06)]
+    if k < 2:
         rect(GATPOLY, 0.34, y + 0.40, 61.86, y + 0.87)
         draw.place("nmos", 0.0, y + ROW, w="1.5u", l="12u", ng=5)
-        rect(METAL1, lower.strips[-2], lower.bar - 0.13, lower.strips[-1] + 0.08, lower.bar + 0.13)
-        for row_y, pad_y in ((y, y - 0.06), (y + ROW, y + ROW)):
-            for x in lower.sources:
-                pad(x, pad_y)
-                via1(x, row_y + 0.15)
-            hwire(METAL2, X_VBQ, lower.sources[-1], row_y + 0.15)
-            via2(X_VBQ, row_y + 0.15)
-        pairs.append(lower)
+        tracks.append((y + ROW, y + ROW))
+    for row_y, pad_y in tracks:
+        for x in lower.sources:
+            pad(x, pad_y)
+            via1(x, row_y + 0.15)
+        hwire(METAL2, X_VBQ, lower.sources[-1], row_y + 0.15)
+        via2(X_VBQ, row_y + 0.15)
+    rows.append(lower)
+top_row = rows[-1]
 label(METAL2, -0.8, Y_A0 + 0.15, "vbq")
-for half in (pairs[:5], pairs[5:]):
-    for x in half[0].drains:
-        rect(METAL1, x - 0.08, half[0].y, x + 0.08, half[-1].y + ROW + 0.3)
+for x in rows[0].drains:
+    rect(METAL1, x - 0.08, rows[0].y, x + 0.08, top_row.bar + 0.13)
 
 stack = Mos("nmos", 0.0, Y_STACK, 1.2, 12, ng=4)
 for x in stack.strips:
@@ -122,13 +124,12 @@ via1(stack.strips[0], Y_STACK + 0.15)
 hwire(METAL2, X_GQ, stack.strips[0], Y_STACK + 0.15)
 via2(X_GQ, Y_STACK + 0.15)
 via1(stack.strips[-1], Y_STACK + 0.15)
-vwire(METAL2, stack.strips[-1], pairs[4].y + ROW + 0.15, Y_STACK + 0.15)
-rect(METAL1, 6.34 - 0.13, pairs[4].bar, 6.34 + 0.13, stack.bar)
+vwire(METAL2, stack.strips[-1], top_row.y + 0.15, Y_STACK + 0.15)
+rect(METAL1, 6.34 - 0.13, top_row.bar, 6.34 + 0.13, stack.bar)
 
-for pair in (pairs[4], pairs[5]):
-    via1(pair.strips[-1], pair.bar)
-    hwire(METAL2, pair.strips[-1], X_PB, pair.bar)
-    via2(X_PB, pair.bar)
+via1(top_row.strips[-1], top_row.bar)
+hwire(METAL2, top_row.strips[-1], X_PB, top_row.bar)
+via2(X_PB, top_row.bar)
 
 # ----------------------------------------------------------------------------
 # PMOS row: class-AB PMOS and replica bias
@@ -145,7 +146,7 @@ for x in xmp.drains:
 hwire(METAL2, xmp.drains[0], X_OUT, Y_OUT_P)
 via2(X_OUT, Y_OUT_P)
 
-bias_source, bias_drain, bias_gate = narrow("pmos", 46.41, Y_PM, 0.15, 8)
+bias_source, bias_drain, bias_gate = narrow("pmos", 27.0, Y_PM, 0.15, 32)
 rect(METAL1, bias_source - 0.08, Y_PM + 0.2, bias_source + 0.08, Y_NT + 0.5)
 rect(METAL1, bias_gate[0] - 0.15, Y_IN, bias_gate[0] + 0.15, bias_gate[1])
 via1(bias_gate[0], Y_IN)
@@ -157,8 +158,8 @@ via2(X_PB, Y_PB_P)
 hwire(METAL2, -3.0, bias_gate[0], Y_IN)
 label(METAL2, -2.8, Y_IN, "in")
 
-tap("ntap1", 18.5, Y_NT, 39.5, 1.0)
-rect(NWELL, 18.0, Y_PM - 0.8, 58.5, Y_NT + 1.5)
+tap("ntap1", 18.5, Y_NT, 42.5, 1.0)
+rect(NWELL, 18.0, Y_PM - 0.8, 61.5, Y_NT + 1.5)
 label(METAL1, 19.0, Y_NT + 0.5, "vdd")
 
 # ----------------------------------------------------------------------------
@@ -211,8 +212,8 @@ rect(TOPMETAL1, X_OUT - 0.82, Y_CF + 18.0, X_OUT + 0.82, Y_OUT_ISLAND + 0.63)
 # Metal3 columns
 # ----------------------------------------------------------------------------
 for x, y0, y1 in ((X_GQ, Y_GQ_N, Y_STACK + 0.15),
-                  (X_VBQ, Y_VBQ_N, pairs[-1].y + ROW + 0.15),
-                  (X_PB, pairs[4].bar, Y_PB_P),
+                  (X_VBQ, Y_VBQ_N, Y_STACK + 0.15),
+                  (X_PB, top_row.bar, Y_PB_P),
                   (X_OUT, Y_OUT_N, Y_OUT_P)):
     vwire(METAL3, x, y0, y1)
 

@@ -19,10 +19,12 @@ xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.74 of t
 * times the W/L ratio, 2.4 Gohm at tt (a DC sweep of the stack alone at the
 * tt operating point), so that the gate settles within milliseconds.
 * Replica and stack share L and finger width, because long and narrow
-* devices of this kit do not scale with W/L.
-xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=8u    $ 3.6 nA
-xmr   pb   pb   vbq  vss  sg13_lv_nmos w=30u l=12u ng=100 $ 100 fingers of the stack device
-xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u    $ four in series, 1/400 of the replica
+* devices of this kit do not scale with W/L. The replica has 25 fingers at
+* 1 nA rather than 100 at 4 nA: its Vgs is the same, and the extracted cell
+* has a quarter of the devices to simulate.
+xmb   pb   in   vdd  vdd  sg13_lv_pmos w=0.15u l=32u   $ 1.0 nA, a quarter of the 8 um device
+xmr   pb   pb   vbq  vss  sg13_lv_nmos w=7.5u l=12u ng=25 $ 25 fingers of the stack device
+xmq1  gq   pb   q1   vss  sg13_lv_nmos w=0.3u l=12u    $ four in series, 1/100 of the replica
 xmq2  q1   pb   q2   vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
 xmq3  q2   pb   q3   vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
 xmq4  q3   pb   vbq  vss  sg13_lv_nmos w=0.3u l=12u    $ as xmq1
