@@ -15,9 +15,21 @@ import fit  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "maira.osdi"
 COMPARED = [0.25, 0.375, 0.5, 0.625, 0.75]
+RESPONSE = [0.25, 0.5, 0.75]
 CURVE = [round(0.2 + 0.025 * k, 3) for k in range(25)]
 SUPPLIES = [1.08, 1.2, 1.32]
 TONE_HZ = 10e3
+PHASE_HZ = 100e3
+
+# The transconductor's pole is taken at maximum gain, where it is within
+# 0.3 degrees at 100 kHz of that at ctrl 0.25 and 0.5. The supply current
+# moves by under 1% over the range and is taken at ctrl 0.5.
+TC_CTRL = 0.75
+SUPPLY_CTRL = 0.5
+
+# offset fitted at the ends of the range, compared in the middle
+OFFSET_FIT = (0.25, 0.75)
+OFFSET_CHECK = 0.5
 
 
 class BenchError(Exception):
@@ -86,14 +98,38 @@ def parts(folder, header, netlist, vdd):
             .replace("@RF@", fit.device(ti, fit.RESISTORS, ("out", "fb")))
             .replace("@CF@", fit.device(ti, fit.CAPACITORS, ("out", "fb"))))
     log = simulate(folder, "parts", finish(deck, vdd=vdd))
-    values = fit.figures(log, ["r_ohm", "rf_ohm", "cf_farad", "zt_ohm", "pole_hz"])
+    values = fit.figures(log, ["r_ohm", "rf_ohm", "cf_farad", "zt_ohm", "pole_hz", "hold_p_v", "hold_n_v"])
     print(f"* Cf {values['cf_farad']:.4g} F, Rf Cf pole {1 / (2 * math.pi * values['rf_ohm'] * values['cf_farad']):.4g} Hz")
+    # The TI pair lags more than its -3 dB point says, so a second pole takes
+    # the rest of its phase at 100 kHz. The transconductor's pole is also
+    # taken from its phase there. Poles at the -3 dB points left the model
+    # up to 2.5 degrees short.
+    frequency, phase = fit.read_response(folder / "ti_response.dat", ["zt_phase_deg"])
+    ti_lag = fit.lag(frequency, phase, PHASE_HZ)
+    print(f"* TI pair lag at {PHASE_HZ / 1e3:g} kHz {ti_lag:.3f} deg")
     return {
         "r": values["r_ohm"],
         "rf": values["rf_ohm"],
         "pole_hz": values["pole_hz"],
+        "ti_pole2_hz": fit.second_pole(ti_lag, values["pole_hz"], PHASE_HZ),
         "ti_gain": fit.ti_gain(values["zt_ohm"], values["rf_ohm"], values["pole_hz"], TONE_HZ),
-    }
+    }, (values["hold_p_v"], values["hold_n_v"])
+
+
+def transconductor_pole(folder, header, netlist, vdd, hold):
+    deck = (ROOT / "benches" / "model" / "tc_ac.sp").read_text()
+    deck = deck.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    simulate(folder, "tc_ac", finish(deck, vdd=vdd, ctrl=TC_CTRL, hold_p=hold[0], hold_n=hold[1]))
+    frequency, phase = fit.read_response(folder / "tc_response.dat", ["gm_phase_deg"])
+    tc_lag = fit.lag(frequency, phase, PHASE_HZ)
+    print(f"* transconductor lag at {PHASE_HZ / 1e3:g} kHz {tc_lag:.3f} deg")
+    return fit.pole_from_lag(tc_lag, PHASE_HZ)
+
+
+def supply_current(folder, header, netlist, cells, vdd):
+    deck = localise((ROOT / "benches" / "supply.sp").read_text(), header, netlist, cells)
+    log = simulate(folder, "supply", finish(deck, vdd=vdd, ctrl=SUPPLY_CTRL))
+    return 1e-6 * fit.figures(log, ["idd_ua"])["idd_ua"]
 
 
 def steering(folder, header, netlist, cells, vdd, r):
@@ -109,10 +145,20 @@ def steering(folder, header, netlist, cells, vdd, r):
     return law, network
 
 
+def response(folder, name, ctrl):
+    """Phase at PHASE_HZ of an ac run's response, whose file is kept under
+    the control point's name."""
+    kept = folder / f"{name}_response_{ctrl}.dat"
+    (folder / f"{name}_response.dat").replace(kept)
+    frequency, phase = fit.read_response(kept, ["vod_phase_deg"])
+    return fit.phase_at(frequency, phase, PHASE_HZ)
+
+
 def transistor_gain(folder, header, netlist, cells, vdd, ctrl):
     deck = localise((ROOT / "benches" / "ac.sp").read_text(), header, netlist, cells)
     log = simulate(folder, f"ac_{ctrl}", finish(deck, vdd=vdd, ctrl=ctrl))
-    return fit.figures(log, ["gain_db"])["gain_db"]
+    values = fit.figures(log, ["gain_db", "bw_khz"])
+    return values["gain_db"], values["bw_khz"], response(folder, "ac", ctrl)
 
 
 def model_gain(folder, card, vdd, ctrl):
@@ -120,7 +166,52 @@ def model_gain(folder, card, vdd, ctrl):
     deck = deck.replace("@PARAMETERS@", card).replace("@OSDI@", str(OSDI))
     log = simulate(folder, f"model_{ctrl}", finish(deck, vdd=vdd, ctrl=ctrl))
     values = fit.figures(log, ["gain_db", "bw_khz"])
-    return values["gain_db"], values["bw_khz"]
+    return values["gain_db"], values["bw_khz"], response(folder, "model", ctrl)
+
+
+def transistor_offsets(folder, header, netlist, cells, vdd, points):
+    """Output offsets in volts with shorted inputs, in the circuit of
+    benches/offset.sp, one operating point per control point."""
+    deck = localise((ROOT / "benches" / "offset.sp").read_text(), header, netlist, cells)
+    if "\n.control" not in deck:
+        raise BenchError("benches/offset.sp: no .control block")
+    # One deck holds every point, so that all of them see the same mismatch
+    # sample. The step for the gain is left out, since the fit takes the
+    # model's own gain.
+    control = [".control", "set num_threads=1", "optran 1 1 1 1u 2m 0"]
+    for number, ctrl in enumerate(points):
+        control += [f"alter vcontrol = {ctrl * vdd:.6g}", "op",
+                    f"let vod_{number} = v(outp) - v(outn)", f"print vod_{number}"]
+    control.append(".endc")
+    deck = deck[:deck.index("\n.control") + 1] + "\n".join(control) + "\n"
+    log = simulate(folder, "offset", finish(deck, vdd=vdd))
+    values = fit.figures(log, [f"vod_{number}" for number in range(len(points))])
+    return [values[f"vod_{number}"] for number in range(len(points))]
+
+
+def model_offset(folder, card, vdd, ctrl):
+    """Output offset in volts and DC gain of the model."""
+    deck = (ROOT / "benches" / "model" / "dc.sp").read_text()
+    deck = deck.replace("@PARAMETERS@", card).replace("@OSDI@", str(OSDI))
+    log = simulate(folder, f"model_dc_{ctrl}", finish(deck, vdd=vdd, ctrl=ctrl))
+    values = fit.figures(log, ["vod_mv", "gain"])
+    return 1e-3 * values["vod_mv"], values["gain"]
+
+
+def offsets(folder, header, netlist, cells, vdd, card):
+    """vos and voff fitted to the transistors at the ends of the range, and
+    the model and transistor output offsets in the middle."""
+    *ends, middle = transistor_offsets(folder, header, netlist, cells, vdd, [*OFFSET_FIT, OFFSET_CHECK])
+    gains = [model_offset(folder / "offset_fit", card, vdd, ctrl)[1] for ctrl in OFFSET_FIT]
+    fitted = fit.fit_offset(gains, ends)
+    for ctrl, offset, gain in zip(OFFSET_FIT, ends, gains):
+        print(f"* ctrl {ctrl}: output offset transistors {1e3 * offset:.4g} mV, model gain {gain:.4g}")
+    model, _ = model_offset(folder, f"{card} {format_card(fitted)}", vdd, OFFSET_CHECK)
+    return fitted, model, middle
+
+
+def format_card(parameters):
+    return " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
 
 
 # ----------------------------------------------------------------------------
@@ -142,26 +233,36 @@ def main():
     cells = fit.cell_names(Path(netlist).read_text())
 
     try:
-        values = parts(folder, header, netlist, vdd)
+        values, hold = parts(folder, header, netlist, vdd)
         law, network = steering(folder, header, netlist, cells, vdd, values["r"])
         fitted = {name: law[name] for name in ("alpha_max", "nut", "ic0", "x0", "g_mid", "g_on")}
+        values["tc_pole_hz"] = transconductor_pole(folder, header, netlist, vdd, hold)
+        values["idd"] = supply_current(folder, header, netlist, cells, vdd)
         parameters = {**network, **fitted, **values}
-        card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+        offset, model_middle, transistor_middle = offsets(folder, header, netlist, cells, vdd,
+                                                          format_card(parameters))
+        parameters.update(offset)
+        card = format_card(parameters)
 
         rows = []
         for ctrl in COMPARED:
             transistors = transistor_gain(folder, header, netlist, cells, vdd, ctrl)
-            model, bandwidth = model_gain(folder, card, vdd, ctrl)
-            rows.append((ctrl, transistors, model, bandwidth))
-        curve = [(supply, ctrl, *model_gain(folder / "curve", card, supply, ctrl))
+            model = model_gain(folder, card, vdd, ctrl)
+            rows.append((ctrl, *transistors, *model))
+        curve = [(supply, ctrl, *model_gain(folder / "curve", card, supply, ctrl)[:2])
                  for supply in sorted(set(SUPPLIES + [vdd])) for ctrl in CURVE]
+
+        compared = [row for row in rows if row[0] in RESPONSE]
+        bandwidth_error = fit.worst_ratio_error([row[5] for row in compared], [row[2] for row in compared])
+        phase_error = fit.worst_phase_error([row[6] for row in compared], [row[3] for row in compared])
+        offset_ratio = fit.offset_error_ratio(model_middle, transistor_middle)
     except (BenchError, fit.FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     (folder / "model_card.txt").write_text(f".model vga maira {card}\n")
     with open(folder / "model_gain.dat", "w") as out:
-        out.write("ctrl transistor_db model_db model_bw_khz\n")
+        out.write("ctrl transistor_db transistor_bw_khz transistor_phase_deg model_db model_bw_khz model_phase_deg\n")
         for row in rows:
             out.write(" ".join(f"{value:.6g}" for value in row) + "\n")
     with open(folder / "model_curve.dat", "w") as out:
@@ -173,13 +274,20 @@ def main():
         print(f"* {name} {value:.6g}")
     print(f"fit_rms_db = {law['rms_db']:.4f}")
     print(f"fit_worst_db = {law['worst_db']:.4f}")
-    for ctrl, transistors, model, _ in rows:
-        print(f"* ctrl {ctrl}: transistors {transistors:.3f} dB, model {model:.3f} dB")
-    error = max(abs(model - transistors) for _, transistors, model, _ in rows)
+    for ctrl, gain, bandwidth, phase, model, model_bandwidth, model_phase in rows:
+        print(f"* ctrl {ctrl}: transistors {gain:.3f} dB {bandwidth:.1f} kHz {phase:.2f} deg, "
+              f"model {model:.3f} dB {model_bandwidth:.1f} kHz {model_phase:.2f} deg")
+    error = max(abs(row[4] - row[1]) for row in rows)
     print(f"gain_error_db = {error:.4f}")
-    print(f"gain_max_db = {rows[-1][2]:.4f}")
-    print(f"gain_min_db = {rows[0][2]:.4f}")
-    print(f"bw_khz = {min(row[3] for row in rows):.2f}")
+    print(f"gain_max_db = {rows[-1][4]:.4f}")
+    print(f"gain_min_db = {rows[0][4]:.4f}")
+    print(f"bw_khz = {min(row[5] for row in rows):.2f}")
+    print(f"bw_error_pct = {100 * bandwidth_error:.3f}")
+    print(f"phase_error_deg = {phase_error:.3f}")
+    print(f"idd_ua = {1e6 * parameters['idd']:.3f}")
+    print(f"* ctrl {OFFSET_CHECK}: output offset transistors {1e3 * transistor_middle:.4g} mV, "
+          f"model {1e3 * model_middle:.4g} mV")
+    print(f"offset_error_ratio = {offset_ratio:.4g}")
     return 0
 
 

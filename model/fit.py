@@ -19,6 +19,14 @@ MIN_POINTS = 20
 TAIL_SPAN = 100.0
 FIT_ITERATIONS = 200
 
+# A response must start within this phase of zero, the offset fit needs gains
+# this far apart, and the model offset may miss by the larger of the fraction
+# and the floor.
+LOW_PHASE_DEG = 10.0
+OFFSET_GAIN_SPAN = 10.0
+OFFSET_FRACTION = 0.1
+OFFSET_FLOOR_V = 2e-3
+
 
 class FitError(Exception):
     pass
@@ -200,6 +208,109 @@ def ti_gain(transresistance, rf, pole_hz, frequency):
     if dc >= rf:
         raise FitError("transresistance at or above Rf, no finite loop gain")
     return dc / (rf - dc)
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+def read_response(path, names):
+    """Frequency and the named columns of an ac run's wrdata file."""
+    try:
+        columns = read_wrdata(path, ["frequency", *names])
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    frequency = np.real(columns[0])
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise FitError(f"{path}: frequency not rising from above zero")
+    return [frequency] + [np.real(column) for column in columns[1:]]
+
+
+def wrapped(degrees):
+    """An angle or a difference of angles in [-180, 180)."""
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+def phase_at(frequency, phase_deg, at_hz):
+    """Phase at at_hz, interpolated in log frequency."""
+    frequency = _checked("frequency", frequency)
+    phase_deg = _checked("phase", phase_deg)
+    if len(frequency) != len(phase_deg):
+        raise FitError("frequency and phase differ in length")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise FitError(f"{at_hz:g} Hz outside the sweep")
+    return float(wrapped(np.interp(math.log(at_hz), np.log(frequency), phase_deg)))
+
+
+def lag(frequency, phase_deg, at_hz):
+    """Phase at at_hz of a response that is real and positive at DC.
+
+    A response with its sign swapped starts near 180 degrees and fails.
+    """
+    start = phase_at(frequency, phase_deg, frequency[0])
+    if abs(start) > LOW_PHASE_DEG:
+        raise FitError(f"phase {start:.1f} deg at {frequency[0]:g} Hz, not near 0: sign swapped?")
+    return phase_at(frequency, phase_deg, at_hz)
+
+
+def pole_from_lag(lag_deg, at_hz):
+    """Frequency of the one pole whose phase at at_hz is lag_deg."""
+    if not (math.isfinite(lag_deg) and -90.0 < lag_deg < 0.0):
+        raise FitError(f"lag {lag_deg:.3g} deg at {at_hz:g} Hz is not that of one pole")
+    return at_hz / math.tan(math.radians(-lag_deg))
+
+
+def second_pole(lag_deg, pole_hz, at_hz):
+    """Pole that adds the lag at at_hz beyond that of a first pole."""
+    return pole_from_lag(lag_deg + math.degrees(math.atan(at_hz / pole_hz)), at_hz)
+
+
+def worst_ratio_error(values, references):
+    """Largest |value / reference - 1| over pairs."""
+    values = _checked("values", values)
+    references = _checked("references", references)
+    if len(values) != len(references) or not len(values):
+        raise FitError("values and references differ in length")
+    if np.any(references <= 0):
+        raise FitError("reference not positive")
+    return float(np.max(np.abs(values / references - 1.0)))
+
+
+def worst_phase_error(values, references):
+    """Largest phase difference over pairs, in degrees."""
+    values = _checked("values", values)
+    references = _checked("references", references)
+    if len(values) != len(references) or not len(values):
+        raise FitError("values and references differ in length")
+    return float(np.max(np.abs(wrapped(values - references))))
+
+
+# ----------------------------------------------------------------------------
+# Offset
+# ----------------------------------------------------------------------------
+
+def fit_offset(gains, offsets):
+    """vos and voff of offset = gain vos + voff from two control points.
+
+    The gains are the model's own, so that it meets both points.
+    """
+    gains = _checked("gains", gains)
+    offsets = _checked("offsets", offsets)
+    if len(gains) != 2 or len(offsets) != 2:
+        raise FitError("offset fit takes two control points")
+    if min(gains) <= 0 or max(gains) < OFFSET_GAIN_SPAN * min(gains):
+        raise FitError("gains of the two control points too close to part the offsets")
+    vos = (offsets[1] - offsets[0]) / (gains[1] - gains[0])
+    return {"vos": float(vos), "voff": float(offsets[0] - gains[0] * vos)}
+
+
+def offset_error_ratio(model, transistors, fraction=OFFSET_FRACTION, floor=OFFSET_FLOOR_V):
+    """|model - transistors| against the larger of a fraction of the
+    transistors' offset and a floor; at most 1 passes."""
+    for name, value in (("model", model), ("transistors", transistors)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise FitError(f"{name} offset: not a finite number")
+    return abs(model - transistors) / max(fraction * abs(transistors), floor)
 
 
 RESISTORS = ("rhigh", "rppd", "rsil")

@@ -12,6 +12,14 @@ tc_alpha.dat):
   no_gout.txt     a sweep without the output conductance column
   empty.txt       zero bytes
 
+and ac responses (columns of the model bench's response files), each of one
+pole at 200 kHz from 1 kHz to 1 MHz:
+
+  response.txt           well formed
+  response_falling.txt   rows at 50 kHz and 100 kHz swapped
+  response_garbled.txt   a letter O in the frequency of the 100 kHz row
+  response_no_phase.txt  no phase column
+
 The known answers are written in closed form here, not with the fit's own
 law: deep in weak inversion the EKV pair share is the logistic
 1/(1 + exp(-(x - x0)/(n UT))).
@@ -150,6 +158,165 @@ def test_ti_gain_above_rf_fails():
 
 
 # ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+FREQUENCY = np.logspace(3, 7, 161)
+
+
+def one_pole_phase(frequency, *poles):
+    return -np.degrees(sum(np.arctan(frequency / pole) for pole in poles))
+
+
+def test_response_read():
+    frequency, phase = fit.read_response(CASES / "response.txt", ["vod_phase_deg"])
+    assert len(frequency) == 10
+    assert fit.phase_at(frequency, phase, 100e3) == pytest.approx(-26.565051, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("missing.txt", "missing"),
+    ("empty.txt", "empty"),
+    ("response_garbled.txt", "non-numeric"),
+    ("response_falling.txt", "not rising"),
+    ("response_no_phase.txt", "no column"),
+])
+def test_bad_response_fails(name, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.read_response(CASES / name, ["vod_phase_deg"])
+
+
+def test_wrapped():
+    assert fit.wrapped(190.0) == pytest.approx(-170.0)
+    assert fit.wrapped(-190.0) == pytest.approx(170.0)
+    assert fit.wrapped(-32.0) == pytest.approx(-32.0)
+
+
+def test_phase_at_interpolates_in_log_frequency():
+    phase = one_pole_phase(FREQUENCY, 200e3)
+    assert fit.phase_at(FREQUENCY, phase, 100e3) == pytest.approx(-26.565, abs=0.01)
+    assert fit.phase_at(FREQUENCY, phase, 137e3) == pytest.approx(-34.41, abs=0.02)
+
+
+def test_phase_outside_sweep_fails():
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.phase_at(FREQUENCY, one_pole_phase(FREQUENCY, 200e3), 20e6)
+
+
+def test_phase_lengths_differ_fails():
+    with pytest.raises(fit.FitError, match="length"):
+        fit.phase_at(FREQUENCY, one_pole_phase(FREQUENCY[1:], 200e3), 100e3)
+
+
+def test_pole_from_lag_known_answer():
+    phase = one_pole_phase(FREQUENCY, 900e3)
+    assert fit.pole_from_lag(fit.lag(FREQUENCY, phase, 100e3), 100e3) == pytest.approx(900e3, rel=1e-3)
+    phase = one_pole_phase(FREQUENCY, 450e3)
+    assert fit.pole_from_lag(fit.lag(FREQUENCY, phase, 100e3), 100e3) == pytest.approx(450e3, rel=1e-3)
+
+
+def test_swapped_sign_response_fails():
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.lag(FREQUENCY, fit.wrapped(one_pole_phase(FREQUENCY, 900e3) + 180.0), 100e3)
+
+
+@pytest.mark.parametrize("lag_deg", [5.0, 0.0, -90.0, float("nan")])
+def test_lag_not_of_one_pole_fails(lag_deg):
+    with pytest.raises(fit.FitError, match="one pole"):
+        fit.pole_from_lag(lag_deg, 100e3)
+
+
+def test_second_pole_known_answer():
+    phase = one_pole_phase(FREQUENCY, 220e3, 4e6)
+    lag = fit.lag(FREQUENCY, phase, 100e3)
+    assert fit.second_pole(lag, 220e3, 100e3) == pytest.approx(4e6, rel=1e-3)
+
+
+def test_second_pole_with_less_lag_than_first_fails():
+    phase = one_pole_phase(FREQUENCY, 220e3)
+    with pytest.raises(fit.FitError, match="one pole"):
+        fit.second_pole(fit.lag(FREQUENCY, phase, 100e3), 200e3, 100e3)
+
+
+@pytest.mark.parametrize("values", [[206.0, 212.0, 200.0], [200.0, 212.0, 206.0]])
+def test_worst_ratio_error_in_either_order(values):
+    assert fit.worst_ratio_error(values, [200.0, 200.0, 200.0]) == pytest.approx(0.06)
+
+
+def test_worst_ratio_error_takes_low_side():
+    assert fit.worst_ratio_error([190.0, 203.0], [200.0, 200.0]) == pytest.approx(0.05)
+    assert fit.worst_ratio_error([203.0, 190.0], [200.0, 200.0]) == pytest.approx(0.05)
+
+
+def test_worst_ratio_error_bad_reference_fails():
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.worst_ratio_error([200.0], [0.0])
+    with pytest.raises(fit.FitError, match="length"):
+        fit.worst_ratio_error([200.0, 210.0], [200.0])
+
+
+@pytest.mark.parametrize("values", [[-32.2, -30.7], [-30.7, -32.2]])
+def test_worst_phase_error_in_either_order(values):
+    assert fit.worst_phase_error(values, [-32.0, -32.0]) == pytest.approx(1.3)
+
+
+def test_worst_phase_error_across_180():
+    assert fit.worst_phase_error([179.0], [-179.0]) == pytest.approx(2.0)
+
+
+def test_worst_phase_error_not_finite_fails():
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.worst_phase_error([float("nan")], [-32.0])
+
+
+# ----------------------------------------------------------------------------
+# Offset
+# ----------------------------------------------------------------------------
+
+GAINS = [0.126, 117.5]
+
+
+@pytest.mark.parametrize("vos, voff", [(1.5e-3, -20e-3), (-1.5e-3, 20e-3), (0.4e-3, 0.0)])
+def test_offset_known_answer(vos, voff):
+    offsets = [gain * vos + voff for gain in GAINS]
+    result = fit.fit_offset(GAINS, offsets)
+    assert result["vos"] == pytest.approx(vos, rel=1e-9)
+    assert result["voff"] == pytest.approx(voff, rel=1e-9, abs=1e-15)
+
+
+def test_offset_points_in_either_order():
+    offsets = [gain * 1e-3 - 5e-3 for gain in GAINS]
+    assert fit.fit_offset(GAINS[::-1], offsets[::-1]) == pytest.approx(fit.fit_offset(GAINS, offsets))
+
+
+@pytest.mark.parametrize("gains, offsets, match", [
+    ([40.0, 45.0], [0.0, 0.01], "too close"),
+    ([0.126, 117.5, 45.0], [0.0, 0.01, 0.02], "two control points"),
+    ([0.126, float("nan")], [0.0, 0.01], "finite"),
+    ([-0.126, 117.5], [0.0, 0.01], "too close"),
+])
+def test_offset_bad_points_fail(gains, offsets, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.fit_offset(gains, offsets)
+
+
+@pytest.mark.parametrize("model, transistors, ratio", [
+    (0.110, 0.100, 1.0),
+    (0.090, 0.100, 1.0),
+    (-0.100, 0.100, 20.0),
+    (0.005, 0.004, 0.5),
+    (-0.001, 0.001, 1.0),
+])
+def test_offset_error_ratio(model, transistors, ratio):
+    assert fit.offset_error_ratio(model, transistors) == pytest.approx(ratio)
+
+
+def test_offset_error_ratio_not_finite_fails():
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.offset_error_ratio(float("inf"), 0.1)
+
+
+# ----------------------------------------------------------------------------
 # Netlists, logs and files
 # ----------------------------------------------------------------------------
 
@@ -240,12 +407,15 @@ ndut  vdd 0 inp inn outp outn vctrl iref vga
 pre_osdi @OSDI@
 op
 print v(vctrl)
+let vod_dc = v(outp) - v(outn)
+print vod_dc
 ac lin 1 10k 10k
 let gain = mag(v(outp) - v(outn))
 print gain
 ac lin 1 210k 210k
 let gain_pole = mag(v(outp) - v(outn))
-print gain_pole
+let phase_pole = 180 / pi * ph(v(outp) - v(outn))
+print gain_pole phase_pole
 .endc
 .end
 """
@@ -253,11 +423,17 @@ print gain_pole
 CARD = {
     "gc_supply": 0.2, "gc_ctrl": 0.7, "st_supply": 0.55, "ctrl_level": 0.67, "rctrl": 3.3e6,
     "alpha_max": 0.93, "nut": 0.031, "ic0": 0.05, "x0": 0.014, "g_mid": 1.1e-6, "g_on": 0.2e-6,
-    "r": 19.6e3, "rf": 1.3e6, "ti_gain": 22.0, "pole_hz": 210e3,
+    "r": 19.6e3, "rf": 1.3e6, "ti_gain": 22.0, "pole_hz": 210e3, "ti_pole2_hz": 4.5e6,
+    "tc_pole_hz": 900e3, "vos": 1e-3, "voff": -20e-3,
 }
 
 
-def test_model_gain_matches_its_equations(tmp_path):
+def response(frequency):
+    poles = (CARD["pole_hz"], CARD["ti_pole2_hz"], CARD["tc_pole_hz"])
+    return np.prod([1 / complex(1, frequency / pole) for pole in poles])
+
+
+def test_model_matches_its_equations(tmp_path):
     osdi = tmp_path / "maira.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -266,7 +442,7 @@ def test_model_gain_matches_its_equations(tmp_path):
     (tmp_path / "model.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=True)
-    values = fit.figures(run.stdout, ["v(vctrl)", "gain", "gain_pole"])
+    values = fit.figures(run.stdout, ["v(vctrl)", "vod_dc", "gain", "gain_pole", "phase_pole"])
 
     vctrl = values["v(vctrl)"]
     vdd = 1.2
@@ -276,5 +452,7 @@ def test_model_gain_matches_its_equations(tmp_path):
     load = 4 * CARD["g_mid"] * share * (1 - share) + CARD["g_on"] * share
     gain = (2 * CARD["alpha_max"] * share * CARD["rf"] / CARD["r"]
             * CARD["ti_gain"] / (1 + CARD["ti_gain"] + load * CARD["rf"]))
-    assert values["gain"] == pytest.approx(gain / math.hypot(1, 10e3 / 210e3), rel=1e-4)
-    assert values["gain_pole"] == pytest.approx(gain / math.sqrt(2), rel=1e-4)
+    assert values["vod_dc"] == pytest.approx(gain * CARD["vos"] + CARD["voff"], rel=1e-4)
+    assert values["gain"] == pytest.approx(gain * abs(response(10e3)), rel=1e-4)
+    assert values["gain_pole"] == pytest.approx(gain * abs(response(210e3)), rel=1e-4)
+    assert values["phase_pole"] == pytest.approx(np.degrees(np.angle(response(210e3))), abs=0.01)

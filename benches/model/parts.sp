@@ -42,6 +42,10 @@ let r_ohm = -1 / i(vr)
 let rf_ohm = -1 / i(vf)
 print r_ohm
 print rf_ohm
+let hold_p_v = v(ap)
+let hold_n_v = v(an)
+print hold_p_v
+print hold_n_v
 
 ac lin 1 10k 10k
 let cf_farad = -imag(i(vc)) / (2 * pi * 10k)
@@ -56,5 +60,11 @@ let zt = mag(v(outn) - v(outp))
 meas ac zt_ohm find zt at=10k
 let zt_corner = zt_ohm / sqrt(2)
 meas ac pole_hz when zt=zt_corner fall=last
+
+let zt_db = db(zt)
+let zt_phase_deg = 180 / pi * cph(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ti_response.dat zt_db zt_phase_deg
 .endc
 .end

@@ -37,5 +37,11 @@ let gain_corner = gain_db - 3
 meas ac bw_hz when vdb(vod)=gain_corner fall=last
 let bw_khz = bw_hz / 1000
 print bw_khz
+
+let vod_db = vdb(vod)
+let vod_phase_deg = 180 / pi * cph(vod)
+set wr_singlescale
+set wr_vecnames
+wrdata model_response.dat vod_db vod_phase_deg
 .endc
 .end

@@ -1,0 +1,48 @@
+* tc_ac.sp: MAIRA transconductor response with its outputs held
+* ============================================================================
+* tc_ac.sp              transconductor response with its outputs held
+* ============================================================================
+.include @HEADER@
+.include @NETLIST@
+.param vdd=1.2 ctrl=0.75 hold_p=0.8 hold_n=0.8
+
+* ----------------------------------------------------------------------------
+* Bias and control
+* ----------------------------------------------------------------------------
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
+xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+
+* ----------------------------------------------------------------------------
+* Transconductor with ap and an held at the TI input voltage
+* ----------------------------------------------------------------------------
+* hold_p and hold_n are the input voltages of the TI pair in parts.sp.
+vap   ap    0     {hold_p}
+van   an    0     {hold_n}
+vinp  sp    0     dc 0.35 ac 0.5
+vinn  sn    0     dc 0.35 ac -0.5
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
+
+.nodeset v(xbias.hc)={vdd}
+
+.control
+set num_threads=1
+optran 1 1 1 1u 2m 0
+op
+
+* ----------------------------------------------------------------------------
+* Differential output current against the input
+* ----------------------------------------------------------------------------
+ac dec 40 1k 10meg
+let gm = i(vap) - i(van)
+let gm_db = db(gm)
+let gm_phase_deg = 180 / pi * cph(gm)
+set wr_singlescale
+set wr_vecnames
+wrdata tc_response.dat gm_db gm_phase_deg
+.endc
+.end

@@ -1,0 +1,34 @@
+# Model offset at middle gain
+
+The model carries an input offset `vos`, scaled by its gain, and an output offset `voff`. On each mismatch sample the model bench fits both to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). The row is not met. Over the 10 samples the figure lies between 3.9 and 27.5 against a limit of 1 (`signoff sim signoff/maira.toml model --corner tt --samples 10`, before `maira_tc` was redrawn with the new replica sizes).
+
+The output offsets of that run, with the model's, are listed below in mV.
+
+| Sample | ctrl 0.25 | ctrl 0.75 | ctrl 0.5 | Model at 0.5 | Figure |
+|---|---|---|---|---|---|
+| 1 | 26.4 | 60.5 | 11.7 | 39.8 | 14.1 |
+| 2 | 6.3 | 7.2 | -45.6 | 6.7 | 11.5 |
+| 3 | 47.5 | 82.1 | 5.9 | 61.0 | 27.5 |
+| 4 | -5.4 | -7.8 | 166.8 | -6.3 | 10.4 |
+| 5 | 49.8 | 115.4 | 123.0 | 75.2 | 3.9 |
+| 6 | 34.4 | -24.5 | -124.4 | 11.7 | 10.9 |
+| 7 | 17.4 | 104.6 | 126.7 | 50.2 | 6.0 |
+| 8 | 16.5 | -11.0 | -119.5 | 5.9 | 10.5 |
+| 9 | 16.7 | 0.7 | -82.3 | 10.3 | 11.2 |
+| 10 | 7.8 | 114.9 | 182.2 | 49.7 | 7.3 |
+
+## Cause
+
+The offset at ctrl 0.5 is mostly not of the form gain times `vos` plus `voff`. A Vth mismatch between the two steering pairs shifts their laws apart, and the bias current that each pair steers then splits unequally between `ap` and `an`. That offset follows the slope of the steering law, which peaks near balance, at ctrl 0.5, and is a few percent of its peak at ctrl 0.25 and 0.75. The two fitted points cannot see it. The same ten samples at ctrl 0.375 and 0.625 (the bench's offset deck with five points, run by hand) show the peak on both sides of the middle.
+
+## Attempts
+
+Three forms were tried on the same ten samples. The first is the bench's own run. The other two were computed by a script outside the bench from the five-point offset runs and the model card of each sample, with the slope term taken as the model's own slope of the share times its TI transfer.
+
+| Attempt | Form and fit points | Worst figure | Samples outside |
+|---|---|---|---|
+| 1 | gain `vos` + `voff`, at ctrl 0.25 and 0.75 | 27.5 | 10 |
+| 2 | as 1, plus a steering-slope term, at ctrl 0.25, 0.625 and 0.75 | 1.89 | 6 |
+| 3 | as 2, least squares at ctrl 0.25, 0.375, 0.625 and 0.75 | 1.97 | 5 |
+
+With the slope term the model comes within 23 mV (19%) of the transistors at ctrl 0.5, but it reads low in 7 of the 10 samples, and a fit that reaches the peak from its flanks magnifies every error of the slope's shape by about four. The operating point itself moves by up to 1.6 mV at ctrl 0.5 with the order in which the control points are run (sample 1 gave 11.70 mV after ctrl 0.75 and 10.12 mV after ctrl 0.375), which is close to the floor of 2 mV. The bench keeps the form of attempt 1, the one that design review item R17 asks for, since neither of the others meets the limit. The row stays unmet.
