@@ -180,34 +180,34 @@ label(METAL2, 97.8, track["an"], "an")
 # ----------------------------------------------------------------------------
 # PMOS copies into ap and an, common centroid
 # ----------------------------------------------------------------------------
-# Every 16 um finger of xpcp (C), xpcn (D) and the diode xpd (E) is a device
-# of its own, placed C D E E D C three times between dummies, so that the three
+# Every finger of xpcp (C), xpcn (D) and the diode xpd (E) is a device of its
+# own, placed C D E E D C three times between dummies, so that the three
 # centroids coincide. The gates face the channel below and the sources go up
 # into the ntap rail.
 Y_PM = 41.8
-Y_N1 = Y_PM + 16.6
+Y_N1 = 50.4
 RAIL_P = Y_N1 + 0.5
-COPY_X, COPY_PITCH = -1.0, 5.28
+COPY_PITCH = 3.28
 copy_net = {"C": "ap", "D": "an", "E": "pd"}
 copy_name = {"C": "xpcp", "D": "xpcn", "E": "xpd"}
 copy_track = {"ap": Y_PM + 3.0, "pd": Y_PM + 4.0, "an": Y_PM + 5.0}
 copy_reach = {"ap": [X_AP], "pd": [X_PD], "an": [X_AN]}
 gate_reach = [X_PD]
 for slot, name in enumerate("X" + "CDEEDC" * 3 + "X"):
-    x = COPY_X + slot * COPY_PITCH
-    device = Mos("pmos", x, Y_PM, 16, 4, gate="bottom")
+    x = 20.0 + slot * COPY_PITCH
+    device = Mos("pmos", x, Y_PM, 8, 2, gate="bottom")
     device.to_rail(RAIL_P, device.strips[:1])
     if name == "X":
         device.tie()
         continue
-    draw.mark(copy_name[name], x, Y_PM, x + 4.68, Y_PM + 16)
+    draw.mark(copy_name[name], x, Y_PM, x + 2.68, Y_PM + 8)
     net = copy_net[name]
     via1(device.drains[0], copy_track[net])
     copy_reach[net].append(device.drains[0])
-    device.gate_to(x + 2.34, Y_GPD)
-    gate_reach.append(x + 2.34)
+    device.gate_to(x + 1.34, Y_GPD)
+    gate_reach.append(x + 1.34)
 # One pSD over the row fills the notches between the separate fingers.
-rect(PSD, COPY_X - 0.18, Y_PM - 0.3, COPY_X + 19 * COPY_PITCH + 4.86, Y_PM + 16.3)
+rect(PSD, 20.0 - 0.18, Y_PM - 0.3, 20.0 + 19 * COPY_PITCH + 2.86, Y_PM + 8.3)
 for net, xs in copy_reach.items():
     hwire(METAL2, min(xs), max(xs), copy_track[net])
     via2({"ap": X_AP, "pd": X_PD, "an": X_AN}[net], copy_track[net])
@@ -227,8 +227,8 @@ label(METAL1, 2.0, RAIL_P, "vdd")
 # row unless the middle slot is left out, so it holds a dummy: A B B A A X B B
 # A B A, with a dummy at each end. The row sits above the ntap rail with its
 # gates at the top.
-Y_I = Y_N1 + 1.6
-Y_VBP = Y_I + 3.1
+Y_I = 52.0
+Y_VBP = 55.1
 IB1_PITCH = 5.28
 ib1_net = {"A": "xp", "B": "xn"}
 ib1_track = {"xp": Y_I + 0.6, "xn": Y_I + 1.4}
@@ -253,7 +253,7 @@ for net, xs in ib1_reach.items():
     via2({"xp": X_XP, "xn": X_XN}[net], ib1_track[net])
 hwire(METAL2, -2.0, max(vbp_reach), Y_VBP)
 label(METAL2, -1.8, Y_VBP, "vbp")
-rect(NWELL, -1.6, Y_PM - 0.8, 104.6, Y_VBP - 0.1)
+rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_VBP - 0.1)
 
 # ----------------------------------------------------------------------------
 # Input followers, common centroid in n-well islands
@@ -263,7 +263,7 @@ rect(NWELL, -1.6, Y_PM - 0.8, 104.6, Y_VBP - 0.1)
 # a pmos of two 16 um fingers, and the dummies are tied to vdd. Islands stand
 # 2.6 um apart because the buried layer that ntap1 draws must keep 2.2 um
 # (NBL.d) from the next well.
-Y_F = Y_VBP + 3.9
+Y_F = 59.0
 Y_INP, Y_INN = Y_F + 16.95, Y_F + 17.55
 ISLAND = 10.16
 follower_track = {"xp": Y_F + 1.9, "xn": Y_F + 2.9, "yp": Y_F + 3.9, "yn": Y_F + 4.9}

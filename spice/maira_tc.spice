@@ -48,7 +48,7 @@ xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
 xrt   sr   vbn  vss  vss  sg13_lv_nmos w=18u l=12u ng=3 $ 3 uA, three fingers of the vbn diode
 xrg   pd   vgc    sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ equal to the main pair
 xrd   vdd  vsteer sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xrg
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=96u l=4u ng=6  $ Vsg 0.35 V at fs_hot_low, xrg keeps 0.175 V against 0.133 V VDSAT
-xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=96u l=4u ng=6  $ copy 1x, 384 um2 for flicker noise, VSD 0.36 V against 0.14 V VDSAT at fs_hot_low
-xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=96u l=4u ng=6  $ as xpcp
+xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ Vsg 0.35 V at fs_hot_low, xrg keeps 0.175 V against 0.133 V VDSAT
+xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ copy 1x, 96 um2 so that pd follows a control step
+xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ as xpcp
 .ends maira_tc
