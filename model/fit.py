@@ -22,7 +22,7 @@ FIT_ITERATIONS = 200
 # A response must start within this phase of zero, the offset fit needs gains
 # this far apart, and the model offset may miss by the larger of the fraction
 # and the floor.
-LOW_PHASE_DEG = 10.0
+LOW_PHASE_DEG = 90.0
 OFFSET_GAIN_SPAN = 10.0
 OFFSET_FRACTION = 0.1
 OFFSET_FLOOR_V = 2e-3
@@ -245,11 +245,13 @@ def phase_at(frequency, phase_deg, at_hz):
 def lag(frequency, phase_deg, at_hz):
     """Phase at at_hz of a response that is real and positive at DC.
 
-    A response with its sign swapped starts near 180 degrees and fails.
+    A response with its sign swapped starts near 180 degrees and fails. The
+    start may lead by some degrees, where the quasi-floating gates' corner lies
+    near the bottom of the sweep, so only the sign of its real part is judged.
     """
     start = phase_at(frequency, phase_deg, frequency[0])
-    if abs(start) > LOW_PHASE_DEG:
-        raise FitError(f"phase {start:.1f} deg at {frequency[0]:g} Hz, not near 0: sign swapped?")
+    if abs(start) >= LOW_PHASE_DEG:
+        raise FitError(f"phase {start:.1f} deg at {frequency[0]:g} Hz, not within 90 deg of 0: sign swapped?")
     return phase_at(frequency, phase_deg, at_hz)
 
 

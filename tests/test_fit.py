@@ -215,6 +215,16 @@ def test_pole_from_lag_known_answer():
     assert fit.pole_from_lag(fit.lag(FREQUENCY, phase, 100e3), 100e3) == pytest.approx(450e3, rel=1e-3)
 
 
+def test_low_corner_lead_is_kept():
+    # A high-pass corner at 250 Hz leads by 14 degrees at the start of the
+    # sweep, and its lead at 100 kHz stays in the lag.
+    lead = np.degrees(np.arctan(250.0 / FREQUENCY))
+    phase = one_pole_phase(FREQUENCY, 900e3) + lead
+    expected = -math.degrees(math.atan(100e3 / 900e3)) + math.degrees(math.atan(250.0 / 100e3))
+    assert phase[0] > 10.0
+    assert fit.lag(FREQUENCY, phase, 100e3) == pytest.approx(expected, abs=0.01)
+
+
 def test_swapped_sign_response_fails():
     with pytest.raises(fit.FitError, match="sign"):
         fit.lag(FREQUENCY, fit.wrapped(one_pole_phase(FREQUENCY, 900e3) + 180.0), 100e3)
