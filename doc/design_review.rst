@@ -140,3 +140,43 @@ The netlists of the first circuit were reviewed with operating points at the ske
      - stretch row missed
      - One attempt within the supply-current row: twice the follower area and 2 uA in each follower and IB2 sink. The noise reads 68.9 to 78.0 nV/rtHz at 32.0 uA.
      - stretch row ``noise``; the attempt is recorded in the design notes
+
+4 Review of the drawn core and the model
+========================================
+
+The drawn core, its extracted netlist and the model were reviewed with runs at the four sign-off corners. The table below gives each finding with the run or row that covers it. Figures come from ``signoff run signoff/maira.toml`` with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - The model's only pole was the TI pair's, so at 100 kHz it lagged 21.9 degrees against 29.0 degrees in the circuit at tt, and its bandwidth read 20 to 22% high at ff_hot. The model was compared on the 10 kHz gain alone.
+     - loses margin
+     - The model carries three poles built with ``ddt``: the TI pair's -3 dB point, a second TI pole for the rest of its phase at 100 kHz, and the transconductor's pole from an ac run of ``maira_tc`` at the corner inside the model bench. @R16@
+     - rows ``model_bandwidth`` (within 5%) and ``model_phase`` (within 2 degrees) at ctrl 0.25, 0.5 and 0.75, every corner (bench ``model``)
+   * - R17
+     - The model's offset came from no run, and its supply current was a fixed 32 uA.
+     - loses margin
+     - The model bench takes ``idd`` from the supply deck at the corner, and on each mismatch sample fits an input offset scaled by the gain and an output offset to the transistors' output offset at ctrl 0.25 and 0.75. At ctrl 0.5 the fit misses: the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the end points cannot see. Three forms were tried (design note on the model offset), the best at 1.89 against 1. The row is listed as unmet in signoff/pending.
+     - row ``model_offset``, 10 samples at tt (bench ``model``), unmet
+   * - R18
+     - The replica steering device ``xrg`` had 0.095 V against a VDSAT of 0.134 V at ``fs_hot_low`` and ctrl 0.75, because the PMOS diode above it needed 0.44 V of Vsg.
+     - loses margin
+     - The PMOS diode and its copies are w=48u l=2u (same area, four times the W/L), which lifts ``pd`` by 80 mV. The tc bench prints the replica's VDS less the VDSAT of a probe copy biased at the core's node voltages: @R18@. Larger copies met the stretch noise row too but slowed ``pd`` in a control step (design note on the replica drain room), so the stretch noise row is now missed by about 2 nV/rtHz at ``fs_hot_low``.
+     - row ``replica_room`` (at least 20 mV) at every corner (bench ``tc``)
+   * - R19
+     - The IB1 source pair and the PMOS copies were drawn mirror-symmetric, 65.7 um apart, not common-centroid.
+     - loses margin
+     - Both groups are drawn finger by finger in common centroid, the IB1 sources as A B B A A X B B A B A in a row of their own, the copies as C D E E D C three times. The layout script prints every matched group's centroid distance, listed in doc/layout.md: 0.00 um for both. The offset row reads @R19@.
+     - row ``offset``, 30 samples at tt and ss_cold; doc/layout.md section 5
+   * - R20
+     - Documents: the rppd body capacitance was said to be lost in extraction, the crossings left out ss at 1.32 V, the follower overshoot was printed without a row, the output offset at ctrl 0.5 and 0.75 was not in the datasheet, and the n-well capacitance of the follower islands was not said.
+     - cosmetic
+     - The kit's rppd model puts 10.8 fF of R's body capacitance on its terminals (ac run of the device alone), as doc/layout.md and the datasheet now say. ``make crossings`` runs ss_cold at 1.32 V as well. The follower overshoot has row ``ssf_overshoot`` (at most 10%). The datasheet gives the output offset sigma at ctrl 0.5 and 0.75, and says that the well capacitance of the follower islands is not extracted.
+     - reading; row ``ssf_overshoot`` (bench ``stability``)

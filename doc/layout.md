@@ -1,10 +1,23 @@
-# maira_tc layout
+# MAIRA layout
 
 ## 1 Design
 
-The transconductor core `maira_tc` is drawn by one script, `layout/maira_tc.py`, which places the SG13_dev PCells of the kit (nmos, pmos, rppd, ptap1, ntap1) and draws every strap and wire itself with gdstk at fixed coordinates. `make gds` writes `build/gds/maira_tc.gds`. The cell is 106.3 um wide and 73.6 um high. The floorplan aimed at less than 9,000 um2, and the drawn cell has 7,824 um2 (the figure `maira_tc.area_um2` of the sign-off run).
+Three blocks of MAIRA are drawn: the transconductor core `maira_tc`, the transresistance amplifier `maira_ti` (placed twice at the top level) and the common-mode loop `maira_cmfb`. Each is drawn by one script under `layout/`, which places the SG13_dev PCells of the kit (nmos, pmos, rppd, rhigh, cmim, ptap1, ntap1) and draws every strap, via and wire itself with gdstk at fixed coordinates. The scripts share `layout/kit.py`, which loads the PCells and draws gate straps, via stacks, labels and the centroid report of the matched groups. `make gds` writes `build/gds/BLOCK.gds`, and `make layout-png` draws `doc/BLOCK_layout.png` from it. `maira_bias` is not drawn yet.
 
-The devices lie in horizontal rows. NMOS rows sit between substrate rails at the bottom, the PMOS row with its ntap rail sits above them, and the follower islands are on top. Each row has its gate straps on the side that faces a gate channel, where the gate nets run on Metal2, and its sources on the side that faces its supply rail. The rows are listed below from the bottom up.
+The cell sizes below are the figures `BLOCK.area_um2` of `signoff run signoff/BLOCK.toml`.
+
+| Block | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| `maira_tc` | 106.3 | 76.7 | 8,153 |
+| `maira_ti` | 85.2 | 35.2 | 2,999 |
+| `maira_cmfb` | 56.1 | 53.2 | 2,983 |
+| Drawn blocks of one VGA, `maira_ti` twice | | | 17,134 |
+
+In every block the devices lie in horizontal rows between ptap1 rails. Each row has its gate straps on the side that faces a gate channel, where the gate nets run on Metal2, and its sources on the side that faces its supply rail. Metal2 runs along x, Metal3 along y, and a Metal3 column lands through Via2 only on tracks of its own net. Metal5 and TopMetal1 are used only for the MIM capacitors, which lie over resistor strips and devices.
+
+## 2 maira_tc
+
+The rows of the core are listed below from the bottom up.
 
 | Row | Height (um) | Contents, left to right |
 |---|---|---|
@@ -19,93 +32,111 @@ The devices lie in horizontal rows. NMOS rows sit between substrate rails at the
 | 9 | 28.5 to 29.6 | gate channel of the IB2 row (`vbn`) |
 | 10 | 29.9 to 30.7 | ptap1 rail |
 | 11 | 31.3 to 37.3 | dummy, xrt, dummy, then dummy, xsgp, xsdp, xsdn, xsgn, xrd, xrg, dummy |
-| 12 | 37.3 to 41.3 | gate channel (`vbn`, `vgc`, `vsteer`, `vbp`, `pd`) |
-| 13 | 41.8 to 49.8 | dummy, xib1p, xpcp, xpd, xpcn, xib1n, dummy in one n-well |
+| 12 | 37.3 to 41.3 | gate channel (`vbn`, `vgc`, `vsteer`, `pd`) |
+| 13 | 41.8 to 49.8 | PMOS copies: dummy, then xpcp, xpcn, xpd, xpd, xpcn, xpcp three times, then dummy, each finger w=8u l=2u |
 | 14 | 50.4 to 51.4 | ntap1 rail (`vdd`) |
-| 15 | 55.9 to 71.9 | follower islands with dummy, xfpa, xfna, xfnb, xfpb, dummy |
-| 16 | 71.9 to 73.6 | gate channel of the followers (`inp`, `inn`) |
+| 15 | 52.0 to 54.0 | IB1 row: dummy, then A B B A A X B B A B A with A = xib1p, B = xib1n and X a dummy, then dummy, each finger w=2u l=4u |
+| 16 | 54.0 to 55.4 | gate channel of the IB1 row (`vbp`) |
+| 17 | 59.0 to 75.0 | follower islands with dummy, xfpa, xfna, xfnb, xfpb, dummy |
+| 18 | 75.0 to 76.7 | gate channel of the followers (`inp`, `inn`) |
 
-Each follower half (w=32u l=2u) is drawn as one pmos of two 16 um fingers, so the follower row keeps its height of 16 um and grows along x only. The IB2 sinks no longer fit beside the steering row and have a row of their own, with the replica sink xrt left in the steering row between two dummies.
+Each follower half (w=32u l=2u) is one pmos of two 16 um fingers. The PMOS copies and the IB1 sources are drawn finger by finger as devices of their own, which Magic extracts and netgen merges back, so that each group can be placed in common centroid. Five fingers each of xib1p and xib1n have no common centroid in one row unless the middle slot is left out, so that slot holds a dummy. Rows 13 to 16 share one n-well tied to `vdd`, and the follower wells keep 3.6 um from it. The dummy follower islands reach the ntap rail through a Metal1 strap left of the IB1 row and a Metal2 track under the islands.
 
-## 2 Matched groups
+## 3 maira_ti
 
-The input followers, the K mirrors and the IB2 sinks are drawn in common centroid. The followers and mirrors are split into halves that the schematic lists as separate instances, so that each half draws its own mismatch in simulation. Each IB2 sink (w=12u l=12u ng=2) is drawn as two single fingers of 6 um, which LVS merges back into one device. The patterns are given in the table below, with A to D naming the devices of each group and X a dummy.
+The rows of the transresistance amplifier are listed below from the bottom up. Rf and its dummy strips stand right of the rows.
 
-| Group | Devices | Pattern |
-|---|---|---|
-| Input followers | xfpa, xfpb (A) and xfna, xfnb (B), pmos w=32u l=2u in two fingers | X A B B A X, one n-well island each |
-| K mirrors | halves of xshp (A), xmkp (B), xshn (C) and xmkn (D), nmos w=4u l=16u | X A B C D X in row A, X D C B A X in row B |
-| IB2 sinks | fingers of xib2p (A) and xib2n (B), nmos w=6u l=12u | X A B B A X |
-| Replica sink | xrt, nmos w=18u l=12u ng=3 | X rt X |
-| Steering pairs | xsgp, xsdp, xsdn, xsgn, replica xrd, xrg (nmos w=15u l=0.5u ng=3) | X sgp sdp sdn sgn rd rg X |
-| IB1 and PMOS copies | xib1p, xib1n (pmos w=10u l=4u ng=5), xpcp, xpd, xpcn (pmos w=24u l=4u ng=3) | X ib1p pcp pd pcn ib1n X |
-
-In the mirror array every device has one half in each row, on opposite sides of the centre, so that the centroids of all four devices coincide. The two mirrors of one side (xshp and xmkp, xshn and xmkn) sit next to each other in both rows. The steering row is symmetric about the middle of the main pairs, and the replica pair lies beside them with the same size and finger pitch. The PMOS row is symmetric about the diode xpd.
-
-## 3 Dummies
-
-Dummies are drawn at the ends of every matched row and are tied off completely, so that LVS drops them as shorted devices. They are listed below.
-
-| Location | Dummy | Tied to |
-|---|---|---|
-| Mirror rows | nmos w=4u l=16u at both ends of both rows | `vss` |
-| IB2 row | nmos w=6u l=12u at both ends | `vss` |
-| Replica sink | nmos w=6u l=12u on both sides of xrt | `vss` |
-| Steering row | nmos w=15u l=0.5u ng=3 at both ends | `vss` |
-| PMOS row | pmos w=2u l=4u (one IB1 finger) at both ends | `vdd` |
-| Follower row | pmos w=32u l=2u in two fingers, in its own island at both ends | `vdd`, well included |
-| Resistor | rppd w=1u l=76u below and above R | `vss` at both heads |
-
-## 4 Wells and ties
-
-Each follower body is tied to its own source, so every follower half has an n-well island of its own. Each island holds the pmos and an ntap1 of 1 um by 16 um, joined to the source by Metal1. The islands are 2.6 um apart on a pitch of 10.16 um, because the buried layer that ntap1 draws must keep 2.2 um (NBL.d) from a well of another net. The PMOS row lies in one n-well tied to `vdd` by an ntap1 rail of 98.9 um by 1 um above it.
-
-Four ptap1 rails of 106.1 um by 0.78 um cross the cell under, between and above the NMOS rows, and a Metal1 strap at the left edge joins them. Every N+ area lies within 6.7 um of a rail (from the row coordinates in section 1), against the 20 um of LU.b.
-
-## 5 Routing
-
-The metal layers are used as listed in the table below. Metal4 and above are not used.
-
-| Layer | Direction | Use |
-|---|---|---|
-| GatPoly | along x | gate straps, one Cont per finger |
-| Metal1 | along y, rails along x | source and drain strips of the PCells, gate bars, gate stubs to Via1, rails and ties |
-| Metal2 | along x | tracks over the devices for drains and non-supply sources, gate tracks in the channels, pin tracks |
-| Metal3 | along y | one column per net that joins rows (`xp`, `xn`, `yp`, `yn`, `sp`, `sn`, `ap`, `an`, `pd`, `vdd`, `vbn`) |
-
-Every drain or source strip that leaves its device lands on its own net's Metal2 track through Via1. A Metal3 column touches Metal2 only through Via2 on tracks of its own net and crosses all others. Sources at `vss` and `vdd` run straight into their rails in Metal1. The two `vbn` tracks meet in a short Metal3 column at the left edge.
-
-## 6 Pins
-
-Every port is labelled on metal in the top cell at the position listed below (cell coordinates in um).
-
-| Pin | Layer | Label at | Edge |
-|---|---|---|---|
-| vss | Metal1 | (-1.5, 0.39) | left, rail strap |
-| vdd | Metal1 | (2.0, 50.9) | left end of the ntap1 rail |
-| vbn | Metal2 | (-1.8, 38.25) | left |
-| vbp | Metal2 | (-1.8, 40.05) | left |
-| vgc | Metal2 | (97.8, 38.85) | right |
-| vsteer | Metal2 | (97.8, 39.45) | right |
-| ap | Metal2 | (97.8, 33.6) | right |
-| an | Metal2 | (97.8, 34.2) | right |
-| inp | Metal2 | (16.2, 72.85) | top, left |
-| inn | Metal2 | (77.8, 73.45) | top, right |
-
-## 7 Verification
-
-`signoff run signoff/maira_tc.toml` runs the kit's DRC deck (main and extra rules), LVS against `spice/maira_tc.spice`, the capacitance extraction and the row `core_share` on the extracted netlist at the four corners of `maira.limits.toml`. The testbench `benches/tc_core.sp` holds `ap` and `an` 0.45 V below `vdd` and biases the core from 1 uA diodes, so IB1 carries 5 uA, IB2 2 uA and xrt 3 uA. It sets the steering gates as the control network does at maximum gain, with `vgc` at 0.2 vdd + 0.7 vctrl for vctrl = 0.75 vdd and `vsteer` at 0.55 vdd. The results of the last run are given below.
-
-| Check | Result |
+| Row | Contents |
 |---|---|
-| drc | no marker |
-| lvs | 27 devices and 10 ports match |
-| pex | 432 fF of wiring capacitance |
-| core_share, at least 0.85 | 0.9248 (tt), 0.9162 (ss_cold), 0.9212 (ff_hot), 0.9071 (fs_hot_low) |
-| fault `follower_wells_merged` | caught by lvs |
+| 1 | ptap1 rail |
+| 2 | NMOS row: hold switch xms, TI NMOS xmn (five fingers of w=1u l=2u) |
+| 3 | ptap1 rail |
+| 4 | replica diode xmr, five rows of five 0.3 um fingers (two pairs of rows that share a gate strap, and a single row), and the stack xmq1 to xmq4 above it with the same finger pitch and orientation |
+| 5 | ptap1 rail |
+| 6 | no devices, under Cbat |
+| 7 | ptap1 rail |
+| 8 | PMOS row in its n-well: TI PMOS xmp (four fingers of 4 um), bias device xmb (w=0.15u l=32u), ntap1 rail above |
 
-The planted fault draws one n-well over the four follower islands, which shorts `xp` to `xn` through their well ties.
+Rf (rhigh w=0.5u l=406u) is one bent rhigh PCell of 12 stripes of 32.275 um, 0.7 um apart, with a dummy strip on each side tied to `vss`. Magic reads it as one rhigh of 406.0 um. Cbat (18 um by 18 um) lies over the replica rows and row 6 with its Metal5 bottom plate on `gq`, and Cf (19 um by 19 um) lies over Rf with its bottom plate on `fb`. The top plates leave on TopMetal1 to `in` and `out`. `fb` and `in` are separate ports, because the stability bench breaks each TI loop between them. Row 6 held 75 more replica fingers before the replica was cut to 25 (design note on the simulation time with the TI amplifiers extracted). The cell's height is set by Rf, so the row was left empty. Every N+ area lies within 5.4 um of a rail (from the row coordinates).
 
-In the full chip the vbp diode carries 1.1 uA at tt, so IB1 is 5.5 uA rather than the 5 uA of the testbench. The same testbench run by hand on the extracted netlist with a 1.1 uA reference gave a higher share at every corner (0.9135 at fs_hot_low, the lowest), so the 1 uA testbench is the conservative one.
+## 4 maira_cmfb
 
-Note that Magic puts the body capacitance of each rppd strip (about 12 fF to `vss`) on a node of its own that touches no terminal. The kit's extraction rules define rppd as a device on its body layer, so that layer is always a node apart from the heads, and no drawn tie can move it. A contact to the body of R would short the resistor, and the dummy strips are extracted the same way. Dummy strips of plain poly would put their share on `vss`, but they would no longer repeat the implant and salicide-block edges of R, so rppd dummies are kept. The extracted `xp` and `xn` therefore carry their wires (40 fF and 38 fF in all) but not the resistor's share.
+The common-mode loop holds one resistor array and three transistor rows. The rhigh strips of the array stand along y, 0.5 um wide, all with their tops on one line, and each resistor is a chain of strips joined head to head. The strips are listed below from left to right.
+
+| Strips | Resistor | Strip length (um) |
+|---|---|---|
+| 0 | dummy | 17 |
+| 1, 2 | trim degeneration xrtp, xrtn | 17 |
+| 3 | dummy | 22.535 |
+| 4 to 33 | sense pair xrsp (A), xrsn (B), interdigitated A B A B, 15 strips each | 22.535 |
+| 34 | dummy | 22.535 |
+| 35 to 60 | error amplifier degeneration xrde, 26 strips | 22.115 |
+| 61 | dummy | 22.115 |
+| 62 to 65 | Rz (xrz), 4 strips | 22 |
+| 66 | dummy | 22 |
+
+Strips of equal length share their implants and SalBlock on a pitch of 0.68 um. Where the length changes, the pitch opens to 1.35 um, so that the SalBlocks keep 0.42 um apart (Sal.b). Below the array lie the bleeds xblp, xbln and the tails xeta, xetb facing one `vbn` channel, then the error amplifier input pair, each device in two halves of 0.75 um in the pattern X A B B A X, and at the top the PMOS row with the trim sources (halves of 3 um, X A B B A X) and the error amplifier loads. Cc (41 um by 41 um) lies over the array and the NMOS rows with its Metal5 bottom plate on `ez`, and its top plate leaves on TopMetal1 to the `vdd` column. Every N+ area lies within 6.6 um of a rail (from the row coordinates).
+
+## 5 Matched groups
+
+Each script marks the gate area of every matched device where it places it and prints the distance between the centroids of each pair (`make gds`). The figures below come from that run.
+
+| Block | Group | Pattern | Centroids apart (um) |
+|---|---|---|---|
+| `maira_tc` | input followers xfp, xfn | X A B B A X, one n-well island each | 0.00 |
+| `maira_tc` | K mirrors xshp, xmkp, xshn, xmkn | X A B C D X over X D C B A X | 0.00 |
+| `maira_tc` | IB2 sinks xib2p, xib2n | X A B B A X | 0.00 |
+| `maira_tc` | IB1 sources xib1p, xib1n | A B B A A X B B A B A | 0.00 |
+| `maira_tc` | PMOS copies xpcp, xpcn and diode xpd | C D E E D C three times | 0.00 |
+| `maira_tc` | steering pairs xsgp, xsgn | X sgp sdp sdn sgn rd rg X | 11.22 |
+| `maira_tc` | main pair xsgp against replica xrg | same row | 18.70 |
+| `maira_cmfb` | error amplifier pair xea, xeb | X A B B A X | 0.00 |
+| `maira_cmfb` | trim sources xtp, xtn | X A B B A X | 0.00 |
+| `maira_cmfb` | sense pair xrsp, xrsn | interdigitated strips | 0.68 |
+| `maira_cmfb` | trim degeneration xrtp, xrtn | side by side between dummies | 0.68 |
+| `maira_cmfb` | bleeds xblp, xbln | X blp bln X | 13.48 |
+| `maira_cmfb` | tails xeta, xetb | X eta etb X | 13.48 |
+| `maira_cmfb` | loads xela, xelb | side by side in the PMOS row | 5.48 |
+
+The steering pairs are symmetric about the middle of the main pairs, and the replica pair lies beside them with the same size and finger pitch. The bleeds, tails and loads of `maira_cmfb` are matched side by side in the same orientation. The two `maira_ti` instances are matched at the top level by mirror placement, which is not drawn yet.
+
+## 6 Dummies and ties
+
+Dummies are drawn at the ends of every matched row and are tied off completely, so that LVS drops them as shorted devices. Dummy resistor strips are tied to `vss` at both heads. Each follower body of `maira_tc` is tied to its own source, so every follower half has an n-well island of its own, 2.6 um from the next because the buried layer that ntap1 draws must keep 2.2 um (NBL.d) from a well of another net. All other PMOS sit in n-wells tied to `vdd` by ntap1 rails.
+
+## 7 Pins
+
+Every port is labelled on metal in the top cell of its block at the position listed below (cell coordinates in um).
+
+| Block | Pin | Layer | Label at |
+|---|---|---|---|
+| `maira_tc` | vss | Metal1 | (-1.5, 0.39) |
+| `maira_tc` | vdd | Metal1 | (2.0, 50.9) |
+| `maira_tc` | vbn | Metal2 | (-1.8, 38.25) |
+| `maira_tc` | vbp | Metal2 | (-1.8, 55.1) |
+| `maira_tc` | vgc, vsteer | Metal2 | (97.8, 38.85), (97.8, 39.45) |
+| `maira_tc` | ap, an | Metal2 | (97.8, 33.6), (97.8, 34.2) |
+| `maira_tc` | inp, inn | Metal2 | (16.2, 75.95), (77.8, 76.55) |
+| `maira_ti` | vss, vdd | Metal1 | left end of the bottom rail, ntap rail |
+| `maira_ti` | in, hold, vbq | Metal2 | left edge |
+| `maira_ti` | out, fb | Metal2 | bottom, Rf heads |
+| `maira_cmfb` | vss, vdd | Metal1 | left end of the bottom rail, ntap rail |
+| `maira_cmfb` | vbn, vmid | Metal2 | left edge |
+| `maira_cmfb` | ap, an | Metal2 | right edge |
+| `maira_cmfb` | outp, outn | Metal2 | bottom rail side, sense pair ends |
+
+## 8 Verification
+
+`signoff run signoff/BLOCK.toml` runs the kit's DRC deck (main and extra rules), LVS against `spice/BLOCK.spice`, the capacitance extraction and one row on the extracted block at the four corners of `maira.limits.toml`. The main configuration `signoff/maira.toml` simulates the extraction of all three drawn blocks. The results of the last runs are given below.
+
+| Block | drc | lvs | Wiring (fF) | Row | Planted fault, caught by |
+|---|---|---|---|---|---|
+| `maira_tc` | no marker | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) | `follower_wells_merged`, lvs |
+| `maira_ti` | no marker | 12 devices, 7 ports | 175 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) | `cf_island_in_plate`, lvs |
+| `maira_cmfb` | no marker | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to +1.5 mV (ss_cold) | `cc_plate_on_eo`, lvs |
+
+The testbench `benches/tc_core.sp` holds `ap` and `an` 0.45 V below `vdd` and biases the core from 1 uA diodes, so IB1 carries 5 uA rather than the 5.5 uA of the chip, which gives the lower share. `benches/ti_cell.sp` ties `fb` to `in`, loads `out` with 2 pF and feeds `in` an AC current through 1 Mohm, near the load of the steering drains at middle gain. `benches/cmfb_cell.sp` holds `ap` and `an` 0.45 V below `vdd`, drives both outputs together, and finds the output common mode at which trim and bleed cancel.
+
+The planted faults draw one n-well over the four follower islands of `maira_tc` (which shorts `xp` to `xn` through their ties), put the Metal5 island of `out` inside Cf's bottom plate in `maira_ti` (which shorts `out` to `fb`), and land the stack to Cc's plate on the `eo` head of Rz in `maira_cmfb`.
+
+The kit's rppd model carries the body capacitance of R, 10.8 fF to `vss` at tt for w=1u l=76u (an ac run of the device alone), so the follower sources see it in simulation. Magic also puts the rppd body on a node of its own, which touches no terminal. The n-well to substrate capacitance of the follower islands is not extracted, because the extraction takes wiring capacitance only, and the islands' wells hang on `xp` and `xn`.
