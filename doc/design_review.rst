@@ -158,7 +158,7 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
    * - R16
      - The model's only pole was the TI pair's, so at 100 kHz it lagged 21.9 degrees against 29.0 degrees in the circuit at tt, and its bandwidth read 20 to 22% high at ff_hot. The model was compared on the 10 kHz gain alone.
      - loses margin
-     - The model carries three poles built with ``ddt``: the TI pair's -3 dB point, a second TI pole for the rest of its phase at 100 kHz, and the transconductor's pole from an ac run of ``maira_tc`` at the corner inside the model bench. @R16@
+     - The model carries three poles built with ``ddt``: the TI pair's -3 dB point, a second TI pole for the rest of its phase at 100 kHz, and the transconductor's pole from an ac run of ``maira_tc`` at the corner inside the model bench. In the sign-off run the model's bandwidth is within 3.1% (ff_hot) and its phase at 100 kHz within 0.37 degrees (ff_hot) of the transistors', and its gain within 0.24 dB (ss_cold).
      - rows ``model_bandwidth`` (within 5%) and ``model_phase`` (within 2 degrees) at ctrl 0.25, 0.5 and 0.75, every corner (bench ``model``)
    * - R17
      - The model's offset came from no run, and its supply current was a fixed 32 uA.
@@ -168,12 +168,12 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
    * - R18
      - The replica steering device ``xrg`` had 0.095 V against a VDSAT of 0.134 V at ``fs_hot_low`` and ctrl 0.75, because the PMOS diode above it needed 0.44 V of Vsg.
      - loses margin
-     - The PMOS diode and its copies are w=48u l=2u (same area, four times the W/L), which lifts ``pd`` by 80 mV. The tc bench prints the replica's VDS less the VDSAT of a probe copy biased at the core's node voltages: @R18@. Larger copies met the stretch noise row too but slowed ``pd`` in a control step (design note on the replica drain room), so the stretch noise row is now missed by about 2 nV/rtHz at ``fs_hot_low``.
+     - The PMOS diode and its copies are w=48u l=2u (same area, four times the W/L), which lifts ``pd`` by about 85 mV at ``fs_hot_low``. The tc bench prints the replica's VDS less the VDSAT of a probe copy biased at the core's node voltages: 41.1 mV at ``fs_hot_low`` and 121 mV to 166 mV at the other corners. Larger copies met the stretch noise row too but slowed ``pd`` in a control step (design note on the replica drain room), so the stretch noise row is now missed by about 2 nV/rtHz at ``fs_hot_low``.
      - row ``replica_room`` (at least 20 mV) at every corner (bench ``tc``)
    * - R19
      - The IB1 source pair and the PMOS copies were drawn mirror-symmetric, 65.7 um apart, not common-centroid.
      - loses margin
-     - Both groups are drawn finger by finger in common centroid, the IB1 sources as A B B A A X B B A B A in a row of their own, the copies as C D E E D C three times. The layout script prints every matched group's centroid distance, listed in doc/layout.md: 0.00 um for both. The offset row reads @R19@.
+     - Both groups are drawn finger by finger in common centroid, the IB1 sources as A B B A A X B B A B A in a row of their own, the copies as C D E E D C three times. The layout script prints every matched group's centroid distance, listed in doc/layout.md: 0.00 um for both. The offset row reads 0.67 mV sigma at tt and 0.71 mV at ss_cold, against 0.70 mV and 0.74 mV before.
      - row ``offset``, 30 samples at tt and ss_cold; doc/layout.md section 5
    * - R20
      - Documents: the rppd body capacitance was said to be lost in extraction, the crossings left out ss at 1.32 V, the follower overshoot was printed without a row, the output offset at ctrl 0.5 and 0.75 was not in the datasheet, and the n-well capacitance of the follower islands was not said.
