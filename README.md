@@ -1,6 +1,6 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 32.0 uA (supply row, tt).
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 31.9 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
@@ -10,17 +10,19 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
 
 ## 1 Block diagram
 
+The block diagram below marks the blocks that are drawn. `maira_bias` is simulated from its schematic.
+
 ```
  vctrl -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold
  iref  ->
                 vgc  vsteer
                  |     |
- inp --[SSF]-- X+ --R-- X- --[SSF]-- inn          maira_tc
+ inp --[SSF]-- X+ --R-- X- --[SSF]-- inn          maira_tc (drawn)
           mirror K, steering pairs, replica
           |                          |
           ap                         an
-          |  trim PMOS and bleeds    |            maira_cmfb
-     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (twice)
+          |  trim PMOS and bleeds    |            maira_cmfb (drawn)
+     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (drawn, twice)
           |                          |
         outn                       outp ---- 2 pF each
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
@@ -40,33 +42,47 @@ The pins of the top cell `maira` are listed below.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/maira.toml` with the drawn transconductor core `maira_tc` extracted (Magic, capacitance only) and the other blocks simulated from their schematics, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
+The figures below come from `signoff run signoff/maira.toml` with the drawn blocks `maira_tc`, `maira_ti` and `maira_cmfb` extracted (Magic, capacitance only) and `maira_bias` simulated from its schematic with estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Maximum gain at 10 kHz | at least 36 dB | 38.4 dB | ff_hot |
 | Minimum gain at 10 kHz | at most 8 dB | -4.6 dB | fs_hot_low |
-| -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 148 kHz | ss_cold |
-| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.74 mV | ss_cold |
-| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.4 dB | ff_hot |
-| Phase margin of each TI loop | at least 50 deg | 92.3 deg | tt |
-| Phase margin of the common-mode loop | at least 50 deg | 65.7 deg | ff_hot |
+| -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
+| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.71 mV | ss_cold |
+| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
+| Phase margin of each TI loop | at least 50 deg | 92.5 deg | tt |
+| Phase margin of the common-mode loop | at least 50 deg | 62.4 deg | ff_hot |
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
-| Supply current, reference excluded | at most 35 uA | 32.0 uA | tt |
+| Supply current, reference excluded | at most 35 uA | 31.9 uA | tt |
 | Model gain against transistors, five control points | at most 0.5 dB | 0.24 dB | ss_cold |
-| Gain range (stretch) | at least 40 dB | 45.7 dB | fs_hot_low |
-| Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 78.0 nV/rtHz | fs_hot_low |
+| Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
+| Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught. `.ci/run` on a clean clone, which runs both configurations, took 229 s, 146 s and 164 s in three runs on 8 cores. The project's own rows are met in the same run: the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold` after power-up, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, and the gain of the fitted model at both ends of the range. `signoff/pending` lists what is still open, with its figure and reason.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met and both planted circuit faults are caught, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). @CI@
 
-`signoff run signoff/maira_tc.toml` signs off the drawn core alone with SIGNOFF PASS: no DRC marker in the kit's deck (main and extra rules), an LVS match of 27 devices and 10 ports, 432 fF of extracted wiring, and the steered share of the core at maximum gain (row `core_share`, at least 0.85) between 0.907 (fs_hot_low) and 0.925 (tt). The core covers 7,824 um2 (106.3 um by 73.6 um). `doc/layout.md` describes the floorplan and `doc/maira_tc_layout.png` (made by `make layout-png` from the drawn GDS) shows the drawing.
+The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.1 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
+
+Each drawn block is signed off alone by its own configuration with SIGNOFF PASS, with no DRC marker in the kit's deck (main and extra rules), an LVS match, one row on the extracted block at the four corners, and a planted layout fault caught by LVS. The table gives the figures of those runs. `doc/layout.md` describes the floorplans, and `make layout-png` draws `doc/BLOCK_layout.png` from each GDS.
+
+| Block | Area (um2) | LVS | Wiring (fF) | Row on the block alone |
+|---|---|---|---|---|
+| `maira_tc` | 8,153 | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) |
+| `maira_ti` | 2,999 | 12 devices, 7 ports | 175 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) |
+| `maira_cmfb` | 2,983 | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to 1.5 mV (ss_cold) |
+
+The drawn blocks of one VGA, with `maira_ti` twice, cover 17,134 um2.
 
 ### 3.1 Not checked
 
-Section 11 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on the drawn core holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
+Section 11 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on every drawn block holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
 
-Only `maira_tc` is drawn. The bias, TI and common-mode blocks are simulated from their schematics with estimated wire loads. The extraction is capacitance only, and Magic puts the body capacitance of each rppd strip (about 12 fF) on a node of its own, so the follower sources `xp` and `xn` carry their wiring but not the resistor's share.
+`maira_bias` is not drawn and is simulated from its schematic with estimated wire loads, and so are the wires between the blocks at the top level. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
+
+### 3.2 Open
+
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 17.6 against 1, because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well.
 
 ## 4 Tools
 
@@ -86,8 +102,8 @@ Other targets are listed below.
 
 | Target | Does |
 |---|---|
-| `make gds` | the layout of `maira_tc`, in `build/gds/maira_tc.gds` |
-| `make layout-png` | `doc/maira_tc_layout.png` from that layout |
+| `make gds` | the layouts of the drawn blocks, in `build/gds/BLOCK.gds`, and the centroid distances of their matched groups |
+| `make layout-png` | `doc/BLOCK_layout.png` from those layouts |
 | `make model` | the compiled model, `build/model/maira.osdi` |
 | `make plots` | the datasheet curves in `doc/` from the run folders of the last sign-off run and `doc/runs` |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 85 C, in `build/gmid` |
@@ -105,10 +121,10 @@ The files of the project are listed below.
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, and the top `maira` |
-| `layout/maira_tc.py` | layout script of the transconductor core |
+| `layout/` | one layout script for each drawn block, and `kit.py`, which they share for the kit's PCells, straps, vias and labels |
 | `benches/` | ngspice testbenches, `measure.py` for the figures that need a Fourier or loop analysis, and `model.py` with its decks in `benches/model/`, the command bench that fits and compares the model |
 | `model/` | the Verilog-A model `maira.va` and the fit of its parameters `fit.py` |
-| `signoff/` | the sign-off configurations of the whole VGA and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole VGA and of each drawn block, the locked limits and the pending list |
 | `sizing/gmid.py` | gm/ID table generator |
 | `tests/` | short tests, their cases, and the planted faults |
 | `doc/` | datasheet and its curves with their generator `plots.py`, design review, design notes and recorded runs |

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 32 uA at typical, bias included.
+MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included.
 
 The signal path is a transconductance-transimpedance amplifier. PMOS super source followers force the input difference across the degeneration resistor R (rppd, 20 kohm). NMOS mirrors copy each follower's signal current into a steering pair, whose gates are `vgc` and `vsteer`. The pair passes the share alpha to the input of a class-AB transresistance (TI) amplifier and returns the rest to the supply. Each TI amplifier sets its output through Rf (rhigh, 1.3 Mohm) and Cf (cap_cmim, 0.54 pF), so that
 
@@ -19,14 +19,14 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
           mirror K, steering pairs, replica
           |                          |
           ap                         an
-          |  trim PMOS and bleeds    |            maira_cmfb
-     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (twice)
+          |  trim PMOS and bleeds    |            maira_cmfb (drawn)
+     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (drawn, twice)
           |                          |
         outn                       outp ---- 2 pF each
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
 ```
 
-Every figure below names the run that made it and what was simulated. Unless stated otherwise, the transconductor core `maira_tc` is its extracted layout (capacitance only) and the other blocks are their schematics with estimated wire loads. "Sign-off run" means `signoff run signoff/maira.toml` on the commit that holds this datasheet, whose verdict was SIGNOFF PASS.
+Every figure below names the run that made it and what was simulated. Unless stated otherwise, `maira_tc`, `maira_ti` and `maira_cmfb` are their extracted layouts (capacitance only) and `maira_bias` is its schematic with estimated wire loads. "Sign-off run" means `signoff run signoff/maira.toml` on the commit that holds this datasheet, whose verdict was SIGNOFF OPEN with only the project's own row `model_offset` open (section 9).
 
 ## 2 Pins
 
@@ -63,22 +63,25 @@ The table gives the figures of the sign-off run at each corner. Gain and bandwid
 
 | Parameter | Condition | tt | ss_cold | ff_hot | fs_hot_low | Limit |
 |---|---|---|---|---|---|---|
-| Maximum gain (dB) | ctrl 0.75 | 41.47 | 43.05 | 38.42 | 41.09 | at least 36 |
-| Minimum gain (dB) | ctrl 0.25 | -17.96 | -17.21 | -15.87 | -4.57 | at most 8 |
-| Gain range (dB) | ctrl 0.25 to 0.75 | 59.4 | 60.3 | 54.3 | 45.7 | at least 40 (stretch) |
-| -3 dB bandwidth (kHz) | ctrl 0.25 | 209.2 | 147.8 | 307.0 | 173.7 | at least 120 |
-| -3 dB bandwidth (kHz) | ctrl 0.5 | 207.9 | 148.5 | 301.9 | 173.2 | at least 120 |
-| -3 dB bandwidth (kHz) | ctrl 0.75 | 209.0 | 148.0 | 305.2 | 173.6 | at least 120 |
-| Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.132 | 0.010 | at most 0.5 (own row) |
-| THD (dB) | 400 mVpp out, ctrl 0.75 | -89.3 | -87.9 | -84.4 | -88.0 | at most -40 |
-| Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 68.9 | 69.6 | 71.4 | 78.0 | at most 80 (stretch) |
-| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim | 0.70 | 0.74 | | | at most 2.5 |
-| Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.3 | 92.3 | 92.7 | 92.5 | at least 50 |
-| Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 67.0 | 67.5 | 65.7 | 70.0 | at least 50 |
-| Supply current (uA) | ctrl 0.75, iref excluded | 32.0 | 29.5 | 34.3 | 31.1 | at most 35 at tt |
+| Maximum gain (dB) | ctrl 0.75 | 41.45 | 43.02 | 38.41 | 41.07 | at least 36 |
+| Minimum gain (dB) | ctrl 0.25 | -17.96 | -17.21 | -15.86 | -4.56 | at most 8 |
+| Gain range (dB) | ctrl 0.25 to 0.75 | 59.4 | 60.2 | 54.3 | 45.6 | at least 40 (stretch) |
+| -3 dB bandwidth (kHz) | ctrl 0.25 | 208.0 | 147.0 | 305.8 | 172.7 | at least 120 |
+| -3 dB bandwidth (kHz) | ctrl 0.5 | 206.8 | 147.8 | 300.7 | 172.4 | at least 120 |
+| -3 dB bandwidth (kHz) | ctrl 0.75 | 207.7 | 147.1 | 303.8 | 172.7 | at least 120 |
+| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.26 | 0.16 | 0.36 | 0.04 | at most 1 (own row) |
+| Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.133 | 0.011 | at most 0.5 (own row) |
+| THD (dB) | 400 mVpp out, ctrl 0.75 | -88.9 | -87.4 | -84.6 | -88.0 | at most -40 |
+| Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 72.0 | 73.5 | 73.6 | 81.2 | at most 80 (stretch) |
+| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.67 | 0.71 | | | at most 2.5 |
+| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 76 | 96 | | | |
+| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 105 | 133 | | | |
+| Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.4 | 92.5 | 92.8 | 92.7 | at least 50 |
+| Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 63.6 | 64.1 | 62.4 | 67.0 | at least 50 |
+| Supply current (uA) | iref excluded | 31.9 | 29.2 | 34.0 | 30.9 | at most 35 at tt |
 | Output common mode (V) | ctrl 0.75, after power-up | 0.602 | | | | 0.57 to 0.63 |
 
-The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (schematic of every block but the extracted core, as in the sign-off run). The supply current at the corners other than tt comes from `signoff sim signoff/maira.toml supply --corner tt,ss_cold,ff_hot,fs_hot_low`, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75.
+The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 it is larger than at 0.75, because the mismatch of the two steering pairs moves the outputs most where the steering law is steepest (row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there, 202 mV at ss_cold). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
 
 ### 4.1 Supply and common-mode rejection
 
@@ -95,11 +98,11 @@ Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The tab
 
 ### 4.2 Settling
 
-After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us (ss_cold), 87 us (ff_hot) and 141 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`). A 10 kHz tone then has its full gain, 41.48 dB at tt and 38.42 dB at ff_hot (row `function`).
+After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us (ss_cold), 87 us (ff_hot) and 141 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`). A 10 kHz tone then has its full gain, 41.46 dB at tt and 38.41 dB at ff_hot (row `function`).
 
-A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 133 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.6 us at most with no overshoot (startup and stability benches of the sign-off run).
+A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 89 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.67 dB after the ramp and 41.14 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.6 uA and 43.4 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate decays to 1/e in 2.1 ms at tt, 4.8 ms at ss_cold, 0.20 ms at ff_hot and 0.36 ms at fs_hot_low, and to within 1 mV in 9.1, 16.0, 0.9 and 2.2 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate decays to 1/e in 2.1 ms at tt, 4.8 ms at ss_cold, 0.20 ms at ff_hot and 0.36 ms at fs_hot_low, and to within 1 mV in 9.1, 16.0, 0.9 and 2.2 ms (supplystep deck extended to 30 ms with the gate saved, run by hand on the design before the TI and common-mode blocks were drawn). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ## 5 Gain law
 
@@ -156,20 +159,20 @@ Figure 5. THD at 10 kHz against differential output level, tt.
 
 ## 9 Model
 
-model/maira.va is a Verilog-A model of the whole block with the pins of the top cell. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, one pole built with `ddt`, and an input offset parameter. Only continuous-time constructs are used.
+model/maira.va is a Verilog-A model of the whole block with the pins of the top cell. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, an output offset and the supply current. Only continuous-time constructs are used.
 
     vgc - vsteer = (gc_supply - st_supply) vdd + gc_ctrl vctrl
     alpha        = alpha_max s,   s = F(u1) / (F(u1) + F(u2)),   F(u) = ln^2(1 + e^u)
     u1,2         = u +- (vgc - vsteer - x0) / (4 nut),   F(u1) + F(u2) = 2 ic0
     g            = 4 g_mid s (1 - s) + g_on s
     Av           = 2 alpha (Rf / R) A / (1 + A + g Rf)
-    vod          = Av (vinp - vinn + vos) / (1 + s / (2 pi pole_hz))
+    vod          = Av (vinp - vinn + vos) / ((1 + s/wtc)(1 + s/wti)(1 + s/wti2)) + voff
 
-The common source u of the pair is an internal node of the model, solved by the simulator. The steering drain conductance g loads the TI input most near balance, which lowers the gain there by up to 0.6 dB at tt.
+with wtc = 2 pi `tc_pole_hz`, wti = 2 pi `pole_hz` and wti2 = 2 pi `ti_pole2_hz`. The common source u of the pair is an internal node of the model, solved by the simulator. The steering drain conductance g loads the TI input most near balance, which lowers the gain there by up to 0.6 dB at tt.
 
-The model bench (`model` in signoff/maira.toml, benches/model.py) fits the parameters at each corner from block runs of the same corner. The tc bench sweeps `vctrl` from 0.2 to 0.8 `vdd` in 241 points on `maira_tc` with `maira_bias`, with `ap` and `an` held at the input voltage of the TI pair. The law is fitted to alpha in dB over the whole sweep, and the network and the drain conductance to the same sweep. R, Rf and Cf are simulated alone from the device lines of the cells, and A and the pole come from the TI pair with its common-mode loop fed a current at its inputs (benches/model/parts.sp). Cf is printed beside the pole in the bench's log but is not a model parameter. The model is then compared with the transistor amplifier at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75. The fit takes no figure from those five runs, but the form of the loading term was chosen after a first comparison at tt missed by 0.55 dB (doc/notes/model-ti-loading.md).
+The model bench (`model` in signoff/maira.toml, benches/model.py) fits the parameters at each corner from block runs of the same corner, on the extracted blocks. The tc bench sweeps `vctrl` from 0.2 to 0.8 `vdd` in 241 points on `maira_tc` with `maira_bias`, with `ap` and `an` held at the input voltage of the TI pair. The law is fitted to alpha in dB over the whole sweep, and the network and the drain conductance to the same sweep. R, Rf and Cf are simulated alone from the device lines of the cells. A, the TI pair's -3 dB point `pole_hz` and its second pole `ti_pole2_hz`, which gives the rest of its phase at 100 kHz, come from the TI pair with its common-mode loop fed a current at its inputs (benches/model/parts.sp). The transconductor's pole `tc_pole_hz` comes from its phase at 100 kHz in an ac run of `maira_tc` with its outputs held (benches/model/tc_ac.sp, ctrl 0.75). `idd` is the supply current of the supply deck at ctrl 0.5. The model is then compared with the transistor amplifier on the gain at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75, and on the -3 dB bandwidth and the phase at 100 kHz at ctrl 0.25, 0.5 and 0.75. The fit takes no figure from those runs, but the form of the loading term was chosen after a first comparison at tt missed by 0.55 dB, and the second TI pole after a first form with one pole for each block left the phase 1.9 to 2.5 degrees short (design notes on the model's TI loading and on its poles).
 
-The parameters of the sign-off run are given below, with the largest gain difference at the five control points.
+The parameters of the sign-off run are given below, with the worst differences from the transistors.
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Meaning |
 |---|---|---|---|---|---|
@@ -178,41 +181,62 @@ The parameters of the sign-off run are given below, with the largest gain differ
 | `st_supply` | 0.5497 | 0.5497 | 0.5497 | 0.5497 | vsteer per volt of vdd |
 | `rctrl` | 3.65 | 4.85 | 2.39 | 3.99 | vctrl input resistance (Mohm) |
 | `ctrl_level` | 0.6666 | 0.6666 | 0.6667 | 0.6667 | open-circuit vctrl per volt of vdd |
-| `alpha_max` | 0.9285 | 0.9166 | 0.9300 | 0.9228 | steered share at full steering |
-| `nut` | 30.99 | 27.94 | 36.48 | 36.56 | n UT of the steering pair (mV) |
-| `ic0` | 0.0539 | 0.0548 | 0.0587 | 0.0656 | inversion coefficient of each device at balance |
-| `x0` | 13.69 | 15.15 | 11.83 | 17.43 | vgc - vsteer at balance (mV) |
-| `g_mid` | 1.132 | 1.098 | 1.103 | 1.219 | peak term of the drain conductance (uS) |
-| `g_on` | 0.216 | 0.191 | 0.277 | 0.228 | drain conductance at full steering (uS) |
+| `alpha_max` | 0.9286 | 0.9167 | 0.9300 | 0.9229 | steered share at full steering |
+| `nut` | 31.00 | 27.94 | 36.50 | 36.57 | n UT of the steering pair (mV) |
+| `ic0` | 0.0540 | 0.0549 | 0.0579 | 0.0652 | inversion coefficient of each device at balance |
+| `x0` | 13.67 | 15.12 | 11.77 | 17.42 | vgc - vsteer at balance (mV) |
+| `g_mid` | 1.115 | 1.083 | 1.094 | 1.210 | peak term of the drain conductance (uS) |
+| `g_on` | 0.266 | 0.244 | 0.303 | 0.261 | drain conductance at full steering (uS) |
 | `r` | 19.60 | 21.46 | 17.84 | 21.79 | R (kohm) |
 | `rf` | 1.315 | 1.748 | 0.862 | 1.436 | Rf (Mohm) |
-| `ti_gain` | 22.5 | 23.3 | 16.6 | 20.5 | loop gain A of the TI with its loads |
-| `pole_hz` | 219.2 | 150.6 | 369.9 | 182.9 | pole (kHz) |
-| `gain_error_db` | 0.142 | 0.235 | 0.087 | 0.195 | largest difference from the transistors (dB) |
+| `ti_gain` | 22.2 | 23.1 | 16.4 | 20.4 | loop gain A of the TI with its loads |
+| `pole_hz` | 217.8 | 149.7 | 367.3 | 181.8 | TI pair pole (kHz) |
+| `ti_pole2_hz` | 4.07 | 3.91 | 3.98 | 3.53 | second TI pole (MHz) |
+| `tc_pole_hz` | 894 | 1037 | 657 | 709 | transconductor pole (kHz) |
+| `idd` | 31.7 | 29.2 | 34.0 | 30.9 | supply current (uA) |
+| `gain_error_db` | 0.146 | 0.239 | 0.101 | 0.201 | largest gain difference, five points (dB), at most 0.5 |
+| `bw_error_pct` | 1.02 | 0.60 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
+| `phase_error_deg` | 0.21 | 0.11 | 0.37 | 0.15 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
+
+The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 17.6 against 1, where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
     ndut vdd vss inp inn outp outn vctrl iref vga
     .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5497 ...
 
-The model does not carry the output swing limit, distortion, noise, power-up, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its pole is that of the TI pair alone, so it reads the bandwidth 5% high at tt and up to 22% high at ff_hot (model bench and ac bench of the sign-off run). The poles of the rest of the circuit are not in the model. `vos` is zero in the card, and a value drawn from the offset sigma of section 4 can be set for a mismatch study. The supply current is a constant `idd` (32 uA by default).
+The model does not carry the output swing limit, distortion, noise, power-up, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
 
 ## 10 Layout
 
-Only the transconductor core `maira_tc` is drawn (layout/maira_tc.py, kit PCells placed and wired with gdstk). The follower input pair and the mirror pairs are common-centroid with dummies, R is an rppd with dummy strips beside it, and substrate ties lie within 20 um of every N+ area. It covers 7,824 um2 (106.3 um by 73.6 um), passes the kit's DRC deck with no marker and LVS with 27 devices and 10 ports, and has 432 fF of extracted wiring (`signoff run signoff/maira_tc.toml`, SIGNOFF PASS). doc/layout.md describes the floorplan.
+Three blocks are drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level) and the common-mode loop `maira_cmfb`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group.
+
+| Block | Size (um) | Area (um2) | LVS | Wiring (fF) |
+|---|---|---|---|---|
+| `maira_tc` | 106.3 by 76.7 | 8,153 | 27 devices, 10 ports | 462 |
+| `maira_ti` | 85.2 by 35.2 | 2,999 | 12 devices, 7 ports | 175 |
+| `maira_cmfb` | 56.1 by 53.2 | 2,983 | 17 devices, 8 ports | 368 |
+
+The drawn blocks of one VGA cover 17,134 um2 with `maira_ti` counted twice. `maira_bias` is not drawn. Its devices hold about 5,600 um of 0.5 um rhigh strip and three MIM capacitors of 32 um to 36 um square (summed from the netlist). At the 0.68 um strip pitch of `maira_cmfb`, with the capacitors over the strips, that is of the order of 4,000 to 5,000 um2, so the whole of MAIRA would come to roughly 0.022 to 0.025 mm2 before the top-level wiring. That is an estimate, not a layout figure.
 
 ![maira_tc layout](maira_tc_layout.png)
 
 Figure 6. Layout of maira_tc.
 
-The bias, TI and common-mode blocks are not drawn. Their devices hold 6,770 um2 of cap_cmim, 7,800 um of rhigh and rppd strips 0.5 um wide, and 1,290 um2 of gate, summed from the netlists. With the strips at a 1.5 um pitch the whole block would be of the order of 0.03 mm2. That is an estimate, not a layout figure.
+![maira_ti layout](maira_ti_layout.png)
+
+Figure 7. Layout of maira_ti.
+
+![maira_cmfb layout](maira_cmfb_layout.png)
+
+Figure 8. Layout of maira_cmfb.
 
 ## 11 Not checked
 
-- The bias, TI and common-mode blocks are simulated from their schematics with estimated wire loads. No layout or extraction of them exists.
-- The extraction of `maira_tc` is capacitance only. It puts the body capacitance of each rppd strip (about 12 fF) on a node of its own, so the follower sources carry their wiring but not the resistor's share.
+- `maira_bias` is simulated from its schematic with estimated wire loads, and so are the wires between the blocks at the top level. No layout of the whole of MAIRA exists.
+- The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
 - The kit's rules LU.b and the spacing beside wide lines are checked by the kit's DRC deck that `signoff` runs, not by a script of the project's own.
-- Noise is from `.noise` only. Transient noise, and the noise of the power-up timer, are not simulated.
-- Mismatch is run for offset (tt, ss_cold), THD (ss_cold, outside CI) and rejection (tt, ss_cold, outside CI). It is not run for gain, bandwidth or phase margin.
+- Noise is from `.noise` only. Transient noise, and the noise of the power-up timer, are not simulated. The stretch noise row is missed at fs_hot_low (81.2 nV/rtHz against 80).
+- Mismatch is run for offset (tt, ss_cold), the model's offset (tt), THD (ss_cold, outside CI) and rejection (tt, ss_cold, outside CI). It is not run for gain, bandwidth or phase margin.
 - The settling of the quasi-floating gates after a supply step inside the band (section 4.2) is slower than the plan's release of `hold` assumes, and is listed as open in signoff/pending.
-- The model is compared with the transistors on the gain at 10 kHz only.
+- The model's offset at ctrl 0.5 misses the transistors' (section 9), and is listed as open in signoff/pending.
