@@ -79,6 +79,10 @@ class Drawing:
         self.top.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=x_reflection))
         return cell
 
+    def tools(self):
+        """The drawing calls that every block script uses, bound to this cell."""
+        return self.rect, self.hwire, self.vwire, self.via1, self.via2, self.label, self.mos, self.tap
+
     def tap(self, kind, x, y, w, l):
         self.place(kind, x, y, w=f"{w}u", l=f"{l}u")
 

@@ -5,16 +5,7 @@ from kit import METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, Drawin
 
 OUT = "build/gds/maira_cmfb.gds"
 draw = Drawing("maira_cmfb")
-rect, hwire, vwire, via1, via2, label = (draw.rect, draw.hwire, draw.vwire, draw.via1,
-                                          draw.via2, draw.label)
-
-
-def Mos(kind, x, y, w, l, ng=1, gate="top"):
-    return draw.mos(kind, x, y, w, l, ng, gate)
-
-
-def tap(kind, x, y, w, l):
-    draw.tap(kind, x, y, w, l)
+rect, hwire, vwire, via1, via2, label, Mos, tap = draw.tools()
 
 
 # ----------------------------------------------------------------------------

@@ -7,16 +7,7 @@ from kit import METAL1, METAL2, METAL3, NWELL, PSD, Drawing
 
 OUT = "build/gds/maira_tc.gds"
 draw = Drawing("maira_tc")
-rect, hwire, vwire, via1, via2, label = (draw.rect, draw.hwire, draw.vwire, draw.via1,
-                                          draw.via2, draw.label)
-
-
-def Mos(kind, x, y, w, l, ng=1, gate="top"):
-    return draw.mos(kind, x, y, w, l, ng, gate)
-
-
-def tap(kind, x, y, w, l):
-    draw.tap(kind, x, y, w, l)
+rect, hwire, vwire, via1, via2, label, Mos, tap = draw.tools()
 
 
 # ----------------------------------------------------------------------------

@@ -5,16 +5,7 @@ from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TO
 
 OUT = "build/gds/maira_ti.gds"
 draw = Drawing("maira_ti")
-rect, hwire, vwire, via1, via2, label = (draw.rect, draw.hwire, draw.vwire, draw.via1,
-                                          draw.via2, draw.label)
-
-
-def Mos(kind, x, y, w, l, ng=1, gate="top"):
-    return draw.mos(kind, x, y, w, l, ng, gate)
-
-
-def tap(kind, x, y, w, l):
-    draw.tap(kind, x, y, w, l)
+rect, hwire, vwire, via1, via2, label, Mos, tap = draw.tools()
 
 
 # The PCells widen a finger under 0.3 um to 0.3 um at its contacts and start
