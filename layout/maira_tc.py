@@ -178,31 +178,40 @@ label(METAL2, 97.8, track["an"], "an")
 Y_PM = 41.8
 Y_N1 = 50.4
 RAIL_P = Y_N1 + 0.5
-COPY_PITCH = 3.28
-copy_net = {"C": "ap", "D": "an", "E": "pd"}
-copy_name = {"C": "xpcp", "D": "xpcn", "E": "xpd"}
+
+
+# Single PMOS fingers in the slots of a pattern, X for a dummy, with sources
+# into the ntap rail and each drain on the Metal2 track of its net. One pSD
+# over the row fills the notches between the separate fingers.
+def finger_row(pattern, devices, x0, y, w, l, gate, gate_y, tracks, columns):
+    pitch = l + 1.28
+    reach = {net: [x] for net, x in columns.items()}
+    gates = []
+    for slot, letter in enumerate(pattern):
+        x = x0 + slot * pitch
+        device = Mos("pmos", x, y, w, l, gate=gate)
+        device.to_rail(RAIL_P, device.strips[:1])
+        if letter == "X":
+            device.tie()
+            continue
+        name, net = devices[letter]
+        draw.mark(name, x, y, x + l + 0.68, y + w)
+        via1(device.drains[0], tracks[net])
+        reach[net].append(device.drains[0])
+        device.gate_to(x + l / 2 + 0.34, gate_y)
+        gates.append(x + l / 2 + 0.34)
+    rect(PSD, x0 - 0.18, y - 0.3, x0 + (len(pattern) - 1) * pitch + l + 0.86, y + w + 0.3)
+    for net, xs in reach.items():
+        hwire(METAL2, min(xs), max(xs), tracks[net])
+        via2(columns[net], tracks[net])
+    return gates
+
+
+copies = {"C": ("xpcp", "ap"), "D": ("xpcn", "an"), "E": ("xpd", "pd")}
 copy_track = {"ap": Y_PM + 3.0, "pd": Y_PM + 4.0, "an": Y_PM + 5.0}
-copy_reach = {"ap": [X_AP], "pd": [X_PD], "an": [X_AN]}
-gate_reach = [X_PD]
-for slot, name in enumerate("X" + "CDEEDC" * 3 + "X"):
-    x = 20.0 + slot * COPY_PITCH
-    device = Mos("pmos", x, Y_PM, 8, 2, gate="bottom")
-    device.to_rail(RAIL_P, device.strips[:1])
-    if name == "X":
-        device.tie()
-        continue
-    draw.mark(copy_name[name], x, Y_PM, x + 2.68, Y_PM + 8)
-    net = copy_net[name]
-    via1(device.drains[0], copy_track[net])
-    copy_reach[net].append(device.drains[0])
-    device.gate_to(x + 1.34, Y_GPD)
-    gate_reach.append(x + 1.34)
-# One pSD over the row fills the notches between the separate fingers.
-rect(PSD, 20.0 - 0.18, Y_PM - 0.3, 20.0 + 19 * COPY_PITCH + 2.86, Y_PM + 8.3)
-for net, xs in copy_reach.items():
-    hwire(METAL2, min(xs), max(xs), copy_track[net])
-    via2({"ap": X_AP, "pd": X_PD, "an": X_AN}[net], copy_track[net])
-hwire(METAL2, min(gate_reach), max(gate_reach), Y_GPD)
+gates = finger_row("X" + "CDEEDC" * 3 + "X", copies, 20.0, Y_PM, 8, 2, "bottom", Y_GPD,
+                   copy_track, {"ap": X_AP, "pd": X_PD, "an": X_AN})
+hwire(METAL2, min(gates + [X_PD]), max(gates + [X_PD]), Y_GPD)
 via2(X_PD, Y_GPD)
 
 tap("ntap1", 1.0, Y_N1, 98.88, 1.0)
@@ -220,29 +229,10 @@ label(METAL1, 2.0, RAIL_P, "vdd")
 # gates at the top.
 Y_I = 52.0
 Y_VBP = 55.1
-IB1_PITCH = 5.28
-ib1_net = {"A": "xp", "B": "xn"}
-ib1_track = {"xp": Y_I + 0.6, "xn": Y_I + 1.4}
-ib1_reach = {"xp": [X_XP], "xn": [X_XN]}
-vbp_reach = []
-for slot, name in enumerate("XABBAAXBBABAX"):
-    x = 17.0 + slot * IB1_PITCH
-    device = Mos("pmos", x, Y_I, 2, 4)
-    device.to_rail(RAIL_P, device.strips[:1])
-    if name == "X":
-        device.tie()
-        continue
-    draw.mark({"A": "xib1p", "B": "xib1n"}[name], x, Y_I, x + 4.68, Y_I + 2)
-    net = ib1_net[name]
-    via1(device.drains[0], ib1_track[net])
-    ib1_reach[net].append(device.drains[0])
-    device.gate_to(x + 2.34, Y_VBP)
-    vbp_reach.append(x + 2.34)
-rect(PSD, 17.0 - 0.18, Y_I - 0.3, 17.0 + 12 * IB1_PITCH + 4.86, Y_I + 2.3)
-for net, xs in ib1_reach.items():
-    hwire(METAL2, min(xs), max(xs), ib1_track[net])
-    via2({"xp": X_XP, "xn": X_XN}[net], ib1_track[net])
-hwire(METAL2, -2.0, max(vbp_reach), Y_VBP)
+sources = {"A": ("xib1p", "xp"), "B": ("xib1n", "xn")}
+gates = finger_row("XABBAAXBBABAX", sources, 17.0, Y_I, 2, 4, "top", Y_VBP,
+                   {"xp": Y_I + 0.6, "xn": Y_I + 1.4}, {"xp": X_XP, "xn": X_XN})
+hwire(METAL2, -2.0, max(gates), Y_VBP)
 label(METAL2, -1.8, Y_VBP, "vbp")
 rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_VBP - 0.1)
 
