@@ -14,3 +14,5 @@ With the wider TI PMOS and a bias device of 8 um (see the steering headroom and 
 - Settling after the supply fall: the supplystep deck of the sign-off run extended to 30 ms with the gate saved, averaged over 0.1 ms, deviation from its value at 29 ms. The deviation falls to 1/e of its first value in 2.1 ms at tt, 4.8 ms at ss_cold, 0.20 ms at ff_hot and 0.36 ms at `fs_hot_low`, and within 1 mV in 9.1, 16.0, 0.9 and 2.2 ms.
 
 Both decks were run by hand with the drawn core, and the gain at 1 kHz against 10 kHz is now a row of its own (`flatness_1k`).
+
+When `maira_ti` was drawn, the replica was cut from 100 fingers at about 4 nA to 25 fingers at 1 nA, with the same Vgs and so the same stack resistance (design note on the simulation time with the TI amplifiers extracted).
