@@ -43,12 +43,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R5
      - The mirror near gm/ID 18 makes the offset 2.0 mV at tt and 2.2 mV at ss_cold, so a 30-sample sigma can exceed 2.5 mV.
      - loses margin
-     - Mirror and sink areas raised, 0.71 mV sigma at tt and 0.73 mV at ss_cold.
+     - Mirror and sink areas raised, 0.67 mV sigma at tt and 0.71 mV at ss_cold.
      - row ``offset`` (bench ``offset``, 30 samples at tt and ss_cold)
    * - R6
      - A 1.6 mV offset at 43 dB leaves a 2-sigma part 0.21 V of swing beside 400 mVpp, and no CI row combines mismatch and swing.
      - loses margin
-     - Offset target 1.3 mV at ss_cold, met with 0.73 mV. The 30-sample THD run at ss_cold gives -70.4 dB at worst.
+     - Offset target 1.3 mV at ss_cold, met with 0.71 mV. The 30-sample THD run at ss_cold gives -71.2 dB at worst in the 29 samples whose operating point converges (sample 6 does not).
      - ``make thd-mismatch`` (30 samples at ss_cold, results kept in ``doc/runs``)
    * - R7
      - A pseudo-resistor corner below 100 Hz leaves each TI far from its bias for seconds after power-up.
@@ -138,7 +138,7 @@ The netlists of the first circuit were reviewed with operating points at the ske
    * - N1
      - A ``.noise`` run at tt and ctrl 0.75 puts about half of the output noise power at 10 kHz in the input followers, 15% in the IB2 sinks and 10% in the IB1 sources. The stretch noise row read up to 93 nV/rtHz at `fs_hot_low`.
      - stretch row missed
-     - One attempt within the supply-current row: twice the follower area and 2 uA in each follower and IB2 sink. The noise reads 68.9 to 78.0 nV/rtHz at 32.0 uA.
+     - One attempt within the supply-current row: twice the follower area and 2 uA in each follower and IB2 sink. The noise read 68.9 to 78.0 nV/rtHz at 32.0 uA. After the PMOS copies were widened for R18 it reads 72.0 to 81.2 nV/rtHz, which misses the stretch row at `fs_hot_low`.
      - stretch row ``noise``; the attempt is recorded in the design notes
 
 4 Review of the drawn core and the model

@@ -102,7 +102,7 @@ After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us
 
 A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 89 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate decays to 1/e in 2.1 ms at tt, 4.8 ms at ss_cold, 0.20 ms at ff_hot and 0.36 ms at fs_hot_low, and to within 1 mV in 9.1, 16.0, 0.9 and 2.2 ms (supplystep deck extended to 30 ms with the gate saved, run by hand on the design before the TI and common-mode blocks were drawn). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ## 5 Gain law
 
@@ -121,13 +121,13 @@ Because the steering input is 0.7 (vctrl - 0.5 vdd), a fixed fraction ctrl gives
 
 | ctrl | 1.08 V (dB) | 1.2 V (dB) | 1.32 V (dB) |
 |---|---|---|---|
-| 0.25 | -12.38 | -17.96 | -23.61 |
-| 0.375 | 13.10 | 10.62 | 8.07 |
-| 0.5 | 33.06 | 33.31 | 33.54 |
-| 0.625 | 40.38 | 40.75 | 41.04 |
-| 0.75 | 41.34 | 41.47 | 41.57 |
+| 0.25 | -12.37 | -17.96 | -23.61 |
+| 0.375 | 13.10 | 10.63 | 8.07 |
+| 0.5 | 33.06 | 33.31 | 33.53 |
+| 0.625 | 40.36 | 40.73 | 41.02 |
+| 0.75 | 41.32 | 41.45 | 41.55 |
 
-Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.28 dB of the transistors at 1.08 V and 0.44 dB at 1.32 V over ctrl 0.25 to 0.75.
+Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.30 dB of the transistors at 1.08 V and 0.44 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt).
 
 ![Gain against ctrl at three supplies](gain_vs_supply.png)
 
@@ -135,7 +135,7 @@ Figure 2. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
 
 ## 6 Frequency response
 
-The bandwidth is set by Rf Cf and does not depend on the gain. Figure 3 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 73 Hz (ss_cold), 147 Hz (tt), 486 Hz (fs_hot_low) and 1.16 kHz (ff_hot) (half-power point of the gate against the TI input relative to its largest value below 100 kHz, ac deck of the sign-off run swept from 0.1 Hz and run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
+The bandwidth is set by Rf Cf and does not depend on the gain. Figure 3 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 71 Hz (ss_cold), 144 Hz (tt), 479 Hz (fs_hot_low) and 1.17 kHz (ff_hot) (half-power point of the gate against the TI input relative to its value at 10 kHz, ac deck on the schematic at ctrl 0.75, run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
 
 ![Frequency response](frequency_response.png)
 
@@ -143,7 +143,7 @@ Figure 3. Differential gain against frequency.
 
 ## 7 Noise
 
-Figure 4 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 68.9 nV/rtHz at 10 kHz at tt and 78.0 nV/rtHz at fs_hot_low. Below about 6 kHz (just under 10 kHz at fs_hot_low) flicker noise takes it above 80 nV/rtHz, and it reaches about 500 nV/rtHz at 100 Hz.
+Figure 4 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
 
 ![Input-referred noise](noise_spectrum.png)
 
@@ -151,7 +151,7 @@ Figure 4. Input-referred noise density at maximum gain.
 
 ## 8 Distortion
 
-The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 5 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -89.3 dB at 400 mVpp and -76.9 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.8 dB and -70.4 dB, and every sample runs (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt).
+The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 5 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -88.9 dB at 400 mVpp and -76.6 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.7 dB and -71.2 dB in the 29 samples that run (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt). The operating point of sample 6 fails by every method, the transient fallback included, and that sample gives no figure (design note on the operating point).
 
 ![THD against output level](thd_vs_level.png)
 

@@ -15,3 +15,7 @@ With the drawn core and with mismatch, some operating points at ss_cold still fa
 ## A second solve of the same operating point
 
 In the THD bench run on 30 mismatch samples at ss_cold (`make thd-mismatch`), sample 20 failed. Its `op` converged by the transient fallback, and the `ac` that followed solved the operating point again and failed there ("Transient op failed, timestep too small"). The rejection deck met the same failure in sample 11 at ss_cold and ctrl 0.75 when it solved a second time. The THD bench now leaves out the separate `op`, so the `ac` analysis solves once, and sample 20 then runs to the end (its deck rerun by hand). The rejection deck resets the circuit before each further analysis, so that each solve starts afresh, and all 180 of its runs converge (`make rejection`).
+
+## A sample that fails every method
+
+With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run on 30 mismatch samples at ss_cold (`make thd-mismatch`) fails its operating point by every method: dynamic and true gmin stepping, source stepping, and the 2 ms transient fallback, which stops with "timestep too small". The other 29 samples run. A first draw with PMOS copies of w=96u l=4u failed the same way in the ac and THD benches at tt and in five of the 120 offset runs, and the drawn copies of w=48u l=2u run every deck of the sign-off run. The failed sample is not mended and stays in doc/runs as a listed miss.
