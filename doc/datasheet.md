@@ -85,16 +85,16 @@ The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-s
 
 ### 4.1 Supply and common-mode rejection
 
-Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The table gives the mean and the worst of 30 fixed-seed mismatch samples from `make rejection` (doc/runs/rejection.txt). PSRR is the differential gain over the differential output per volt on `vdd`, and CMRR the differential gain over the differential output per volt of input common mode. Both are referred to the input, so PSRR is lowest at minimum gain, where the differential output per volt of supply is about -43 dB (tt mean) against -33 dB at ctrl 0.75. Without mismatch the extracted core gives 125.7 dB and 103.9 dB at tt and ctrl 0.75 (rejection deck with no mismatch, run by hand), since its layout is not exactly symmetric.
+Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The table gives the mean and the worst of 30 fixed-seed mismatch samples from `make rejection` (doc/runs/rejection.txt). PSRR is the differential gain over the differential output per volt on `vdd`, and CMRR the differential gain over the differential output per volt of input common mode. Both are referred to the input, so PSRR is lowest at minimum gain, where the differential output per volt of supply is about -46 dB (tt mean) against -32 dB at ctrl 0.75. Without mismatch the extracted blocks give 112.4 dB and 107.2 dB at tt and ctrl 0.75 (`signoff sim` of the rejection deck with no mismatch), since their layouts are not exactly symmetric.
 
 | Corner | ctrl | PSRR mean (dB) | PSRR worst (dB) | CMRR mean (dB) | CMRR worst (dB) |
 |---|---|---|---|---|---|
-| tt | 0.25 | 24.8 | 13.4 | 66.3 | 59.5 |
-| tt | 0.5 | 52.8 | 40.9 | 75.0 | 65.9 |
-| tt | 0.75 | 74.3 | 62.9 | 82.3 | 72.3 |
-| ss_cold | 0.25 | 22.6 | 11.5 | 63.0 | 55.3 |
-| ss_cold | 0.5 | 49.9 | 39.1 | 71.3 | 61.6 |
-| ss_cold | 0.75 | 70.5 | 60.8 | 79.0 | 68.9 |
+| tt | 0.25 | 28.1 | 14.9 | 64.6 | 56.9 |
+| tt | 0.5 | 55.5 | 44.0 | 73.7 | 62.1 |
+| tt | 0.75 | 73.4 | 59.1 | 83.5 | 70.0 |
+| ss_cold | 0.25 | 25.6 | 13.1 | 61.6 | 53.1 |
+| ss_cold | 0.5 | 52.7 | 41.4 | 70.2 | 57.9 |
+| ss_cold | 0.75 | 70.2 | 57.0 | 80.2 | 66.8 |
 
 ### 4.2 Settling
 

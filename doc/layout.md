@@ -75,7 +75,7 @@ The common-mode loop holds one resistor array and three transistor rows. The rhi
 | 62 to 65 | Rz (xrz), 4 strips | 22 |
 | 66 | dummy | 22 |
 
-Strips of equal length share their implants and SalBlock on a pitch of 0.68 um. Where the length changes, the pitch opens to 1.35 um, so that the SalBlocks keep 0.42 um apart (Sal.b). Below the array lie the bleeds xblp, xbln and the tails xeta, xetb facing one `vbn` channel, then the error amplifier input pair, each device in two halves of 0.75 um in the pattern X A B B A X, and at the top the PMOS row with the trim sources (halves of 3 um, X A B B A X) and the error amplifier loads. Cc (41 um by 41 um) lies over the array and the NMOS rows with its Metal5 bottom plate on `ez`, and its top plate leaves on TopMetal1 to the `vdd` column. Every N+ area lies within 6.6 um of a rail (from the row coordinates).
+Strips of equal length share their implants and SalBlock on a pitch of 0.68 um. Where the length changes, the pitch opens to 1.35 um, so that the SalBlocks keep 0.42 um apart (Sal.b). Above the array lie the bleeds xblp, xbln and the tails xeta, xetb facing one `vbn` channel, then the error amplifier input pair, each device in two halves of 0.75 um in the pattern X A B B A X, and at the top the PMOS row with the trim sources (halves of 3 um, X A B B A X) and the error amplifier loads. Cc (41 um by 41 um) lies over the array and the NMOS rows with its Metal5 bottom plate on `ez`, and its top plate leaves on TopMetal1 to the `vdd` column. Every N+ area lies within 6.6 um of a rail (from the row coordinates).
 
 ## 5 Matched groups
 
