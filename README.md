@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn bloc
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
 | Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.71 mV | ss_cold |
 | THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
-| Phase margin of each TI loop | at least 50 deg | 92.5 deg | tt |
+| Phase margin of each TI loop | at least 50 deg | 92.4 deg | tt |
 | Phase margin of the common-mode loop | at least 50 deg | 62.4 deg | ff_hot |
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn bloc
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met and both planted circuit faults are caught, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). @CI@
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met and both planted circuit faults are caught, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took 487 s on 8 cores.
 
 The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.1 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
 
@@ -82,7 +82,7 @@ Section 11 of doc/datasheet.md lists the rest of what is not checked. The specif
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 17.6 against 1, because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well.
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 17.6 against 1, because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
 
 ## 4 Tools
 
