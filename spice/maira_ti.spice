@@ -33,7 +33,7 @@ xms   gq   hold vbq  vss  sg13_lv_nmos w=0.15u l=0.13u $ hold switch, 22 fS off 
 * ----------------------------------------------------------------------------
 * Feedback
 * ----------------------------------------------------------------------------
-xrf   out  fb   vss  rhigh w=0.5u l=406u               $ Rf 1.2 Mohm
+xrf   out  fb   vss  rhigh w=0.5u l=406u               $ Rf 1.31 Mohm at tt
 xcf   out  fb   cap_cmim w=19u l=19u                   $ Cf 0.54 pF, 245 kHz with Rf alone
 
 .ends maira_ti
