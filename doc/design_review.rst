@@ -166,9 +166,9 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
      - The model bench takes ``idd`` from the supply deck at the corner, and on each mismatch sample fits an input offset scaled by the gain and an output offset to the transistors' output offset at ctrl 0.25 and 0.75. At ctrl 0.5 the fit misses: the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the end points cannot see. Three forms were tried (design note on the model offset), the best at 1.89 against 1. The row is listed as unmet in signoff/pending.
      - row ``model_offset``, 10 samples at tt (bench ``model``), unmet
    * - R18
-     - The replica steering device ``xrg`` had 0.095 V against a VDSAT of 0.134 V at ``fs_hot_low`` and ctrl 0.75, because the PMOS diode above it needed 0.44 V of Vsg.
+     - The replica steering device ``xrg`` had 0.095 V against a VDSAT of 0.134 V at ``fs_hot_low`` and ctrl 0.75, because the PMOS diode above it needed 0.43 V of Vsg.
      - loses margin
-     - The PMOS diode and its copies are w=48u l=2u (same area, four times the W/L), which lifts ``pd`` by about 85 mV at ``fs_hot_low``. The tc bench prints the replica's VDS less the VDSAT of a probe copy biased at the core's node voltages: 41.1 mV at ``fs_hot_low`` and 121 mV to 166 mV at the other corners. Larger copies met the stretch noise row too but slowed ``pd`` in a control step (design note on the replica drain room), so the stretch noise row is now missed by about 2 nV/rtHz at ``fs_hot_low``.
+     - The PMOS diode and its copies are w=48u l=2u (same area, four times the W/L), which lifts ``pd`` by about 80 mV at ``fs_hot_low`` (tc bench on the schematic, run by hand). The tc bench prints the replica's VDS less the VDSAT of a probe copy biased at the core's node voltages: 41.1 mV at ``fs_hot_low`` and 121 mV to 166 mV at the other corners. Larger copies met the stretch noise row too but slowed ``pd`` in a control step (design note on the replica drain room), so the stretch noise row is now missed by about 2 nV/rtHz at ``fs_hot_low``.
      - row ``replica_room`` (at least 20 mV) at every corner (bench ``tc``)
    * - R19
      - The IB1 source pair and the PMOS copies were drawn mirror-symmetric, 65.7 um apart, not common-centroid.

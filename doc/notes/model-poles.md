@@ -24,3 +24,7 @@ The model bench compares the bandwidth and the phase of `v(outp) - v(outn)` at 1
 The tt figures are from the nominal run of `signoff sim signoff/maira.toml model --corner tt --samples 10`, made before `maira_tc` was redrawn with the new replica sizes. The other three are from `signoff sim signoff/maira.toml model --corner C` on the redrawn cell. At tt on the redrawn cell, the ac bench's operating point at ctrl 0.75 failed (transient operating point, timestep too small), so that run gave no figures. The model's bandwidth stays 3% low at ff_hot. There the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz (716 kHz against 657 kHz in the block runs by hand), so the model loses more magnitude near 300 kHz than the circuit does.
 
 The transconductor's phase at 100 kHz moves by less than 0.3 degrees between ctrl 0.25 and 0.75 (block runs by hand at the four corners), so it is taken at ctrl 0.75 alone.
+
+## Sign check of a response with a low corner
+
+The fit first refused any block response whose phase at the start of its sweep (1 kHz) lay more than 10 degrees from zero, to catch a swapped sign. Under the planted fault `feedback_resistor_rppd` at ff_hot, the TI pair led by 11.9 degrees at 1 kHz, because the quasi-floating gates' corner lies near the bottom of the sweep, and the model bench stopped, so the fault was not caught (`signoff run signoff/maira.toml`). The fit now judges only the sign of the real part, within 90 degrees of zero, which a swapped sign near 180 degrees still fails, and a test holds a 14 degree lead to the right lag.

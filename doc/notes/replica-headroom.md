@@ -1,6 +1,6 @@
 # Drain room of the replica steering device
 
-At fs_hot_low and ctrl 0.75 the replica steering device `xrg` had 0.095 V across it against a VDSAT of 0.134 V (tc bench on the extracted core), while the main device `xsgp` had 0.163 V. Both sources sit at `vgc` less one Vgs, but the replica drain `pd` is the diode of the PMOS copies, which needed 0.44 V of Vsg (w=24u l=4u), while the TI input `ap` sits one TI PMOS Vsg of 0.36 V below `vdd`. The replica then returned less DC than the main pairs steered. The tc bench now prints `replica_room_mv`, the VDS of `xrg` less the VDSAT of a probe copy of it biased at the core's node voltages, held to at least 20 mV by row `replica_room`.
+At fs_hot_low and ctrl 0.75 the replica steering device `xrg` had 0.095 V across it against a VDSAT of 0.134 V (tc bench on the extracted core), while the main device `xsgp` had 0.163 V. Both sources sit at `vgc` less one Vgs, but the replica drain `pd` is the diode of the PMOS copies, which needed 0.43 V of Vsg (w=24u l=4u), while the TI input `ap` sits one TI PMOS Vsg of 0.36 V below `vdd`. The replica then returned less DC than the main pairs steered. The tc bench now prints `replica_room_mv`, the VDS of `xrg` less the VDSAT of a probe copy of it biased at the core's node voltages, held to at least 20 mV by row `replica_room`.
 
 The diode and its copies were widened together, so that the mirror ratio holds. The sizes tried are listed below with the room at fs_hot_low (tc bench on the schematic at 1.08 V), the stretch noise at fs_hot_low (noise bench on the schematic) and the output common-mode excursion after a control step at ff_hot (startup bench on the schematic), each run by hand with the copies changed in the deck's netlist.
 
