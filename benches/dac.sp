@@ -1,0 +1,171 @@
+* dac.sp: pin gate, tap switches and string of maira_dac
+* ============================================================================
+* dac.sp                pin gate, tap switches and string of maira_dac
+* ============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_dac.spice
+.param vdd=1.2
+
+* ----------------------------------------------------------------------------
+* Supply, mode and tap lines
+* ----------------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+ven   en    0     0
+vs0   s0    0     0
+vs1   s1    0     0
+vs2   s2    0     0
+vs3   s3    0     0
+vs4   s4    0     0
+vs5   s5    0     0
+vs6   s6    0     0
+vs7   s7    0     0
+vs8   s8    0     0
+vs9   s9    0     0
+vs10  s10   0     0
+vs11  s11   0     0
+vs12  s12   0     0
+vs13  s13   0     0
+vs14  s14   0     0
+vs15  s15   0     0
+
+* ----------------------------------------------------------------------------
+* Pin source, network load and test current
+* ----------------------------------------------------------------------------
+* The load is one rhigh of 3.65 Mohm at tt to 0.667 vdd, as the vgc network
+* loads vc. iinj is the test current into vc.
+vctrl vctrl 0     {vdd/2}
+xload vc    load  0    rhigh w=0.5u l=1127u
+vload load  0     {0.667*vdd}
+iinj  0     vc    dc 0 ac 1
+xdut  vdd 0 en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++     vctrl vc maira_dac
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Pin mode
+* ----------------------------------------------------------------------------
+op
+let string_off_na = -i(vdd) * 1e9
+let pin_leak_na = abs(i(vctrl) + i(vload)) * 1e9
+print string_off_na
+print pin_leak_na
+let supply = v(vdd)
+set supply = "$&supply"
+
+* Each point takes the resistance from a 1 Hz test current into vc, so
+* that vc stays at vctrl.
+set tg_max_kohm = 0
+foreach point 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
+  alter vctrl dc = $point * $supply
+  ac lin 1 1 1
+  let resistance = real(v(vc) / i(vctrl)) / 1k
+  if resistance > $tg_max_kohm
+    set tg_max_kohm = "$&resistance"
+  end
+  if $point = 0.25
+    set tg_low_kohm = "$&resistance"
+  end
+  if $point = 0.5
+    set tg_kohm = "$&resistance"
+  end
+  if $point = 0.75
+    set tg_high_kohm = "$&resistance"
+  end
+end
+echo "tg_kohm = $tg_kohm"
+echo "tg_low_kohm = $tg_low_kohm"
+echo "tg_high_kohm = $tg_high_kohm"
+echo "tg_max_kohm = $tg_max_kohm"
+
+* ----------------------------------------------------------------------------
+* Code mode, every tap open
+* ----------------------------------------------------------------------------
+* The load source is moved to 0.5 vdd, so that vc sits there and the load
+* current is the leakage of the open gates into vc.
+alter ven dc = $supply
+alter vctrl dc = 0.5 * $supply
+alter vload dc = 0.5 * $supply
+op
+let string_ua = -i(vdd) * 1e6
+let tap_off_na = abs(i(vload)) * 1e9
+let top_kohm = (v(vdd) - v(xdut.u192)) / string_ua * 1e3
+let bottom_kohm = v(xdut.u0) / string_ua * 1e3
+print string_ua
+print tap_off_na
+print top_kohm
+print bottom_kohm
+
+* vctrl inside the control range, then at the rails
+set pin_off_na = 0
+set pin_off_rail_na = 0
+foreach point 0.25 0.75
+  alter vctrl dc = $point * $supply
+  op
+  let leakage = abs(i(vctrl)) * 1e9
+  if leakage > $pin_off_na
+    set pin_off_na = "$&leakage"
+  end
+end
+foreach point 0 1
+  alter vctrl dc = $point * $supply
+  op
+  let leakage = abs(i(vctrl)) * 1e9
+  if leakage > $pin_off_rail_na
+    set pin_off_rail_na = "$&leakage"
+  end
+end
+echo "pin_off_na = $pin_off_na"
+echo "pin_off_rail_na = $pin_off_rail_na"
+
+* ----------------------------------------------------------------------------
+* Code mode, one tap at a time
+* ----------------------------------------------------------------------------
+* The switch carries the part of the test current that the load does not
+* take. A DC test current moved the tap by 140 mV at ss_cold and read 17%
+* high on the steep side of the resistance peak.
+alter vctrl dc = 0.5 * $supply
+alter vload dc = 0.667 * $supply
+set tap_kohm = 0
+set tap_drop_mv = 0
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vs$tap dc = $supply
+  op
+  let offset = abs(v(vc) - v(xdut.t$tap)) * 1e3
+  if offset > $tap_drop_mv
+    set tap_drop_mv = "$&offset"
+  end
+  ac lin 1 1 1
+  let resistance = real((v(vc) - v(xdut.t$tap)) / (1 - i(vload))) / 1k
+  if resistance > $tap_kohm
+    set tap_kohm = "$&resistance"
+  end
+  alter vs$tap dc = 0
+end
+echo "tap_kohm = $tap_kohm"
+echo "tap_drop_mv = $tap_drop_mv"
+
+* ----------------------------------------------------------------------------
+* Code mode, vctrl at the rails
+* ----------------------------------------------------------------------------
+* Tap 13 has the highest source resistance, so it shows the largest shift of
+* vc by the current of the open pin gate.
+alter vs13 dc = $supply
+op
+let middle = v(vc)
+set middle = "$&middle"
+set pin_rail_shift_mv = 0
+foreach point 0 1
+  alter vctrl dc = $point * $supply
+  op
+  let shift = abs(v(vc) - $middle) * 1e3
+  if shift > $pin_rail_shift_mv
+    set pin_rail_shift_mv = "$&shift"
+  end
+end
+echo "pin_rail_shift_mv = $pin_rail_shift_mv"
+.endc
+.end
