@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gds layout-png model vga test signoff thd-mismatch crossings gain-law thd-level rejection plots clean
+.PHONY: all deps gmid gds layout-png model rtl flow dac-taps vga test signoff thd-mismatch crossings gain-law thd-level rejection plots clean
 
 all: vga
 
@@ -37,6 +37,25 @@ build/model/maira.osdi: model/maira.va
 	openvaf model/maira.va -o $@
 
 # ----------------------------------------------------------------------------
+# Gain code logic
+# ----------------------------------------------------------------------------
+# The mixed bench runs this image in Icarus through d_cosim.
+rtl: build/rtl/maira_ctrl.vvp
+
+build/rtl/maira_ctrl.vvp: rtl/maira_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/maira_ctrl.sv
+
+# The stock OpenROAD flow on maira_ctrl, as the flow bench runs it.
+flow:
+	$(PYTHON) benches/flow.py
+
+# Tap positions of the DAC string from the gain law at tt. Rewrites the
+# string of spice/maira_dac.spice and sizing/dac_taps.txt.
+dac-taps:
+	$(PYTHON) sizing/dac_taps.py
+
+# ----------------------------------------------------------------------------
 # Main job: gain and bandwidth at typical
 # ----------------------------------------------------------------------------
 vga:
@@ -50,11 +69,11 @@ deps:
 
 # Every configuration runs, also after a failed one, so that each verdict is
 # printed.
-test: deps gds model
+test: deps gds model rtl
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: gds model
+signoff: gds model rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -330,7 +330,48 @@ def measure_supplystep(run):
     return figures
 
 
+def tone_gain_db(t, outp, outn, inp, inn, window):
+    output = abs(tone(t, outp - outn, *window, TONE_HZ))
+    source = abs(tone(t, inp - inn, *window, TONE_HZ))
+    if output == 0 or source == 0:
+        raise MeasureError("no tone in the window")
+    return 20 * math.log10(output / source)
+
+
+def mixed(t, outp, outn, refp, refn, inp, inn, pin_current, ref_current, windows):
+    """Gain of the amplifier under its logic and of the one without the DAC,
+    in pin mode after reset, at code 15, and in pin mode again.
+
+    Each pin-mode figure is the distance from the reference amplifier: the
+    gain in dB and the vctrl pin current in percent of the reference's.
+    """
+    missing = {"pin", "code", "return"} - windows.keys()
+    if missing:
+        raise MeasureError(f"windows.txt: no window {', '.join(sorted(missing))}")
+    figures = []
+    for name in ("pin", "return"):
+        window = windows[name]
+        gain = tone_gain_db(t, outp, outn, inp, inn, window)
+        reference = tone_gain_db(t, refp, refn, inp, inn, window)
+        current = average(t, pin_current, *window)
+        wanted = average(t, ref_current, *window)
+        if wanted == 0:
+            raise MeasureError("no current into the reference's vctrl pin")
+        figures += [(f"{name}_gain_db", gain), (f"{name}_gain_error_db", abs(gain - reference)),
+                    (f"{name}_current_error_pct", 100 * abs(current / wanted - 1))]
+    figures.append(("code15_gain_db", tone_gain_db(t, outp, outn, inp, inn, windows["code"])))
+    return figures
+
+
+def measure_mixed(run):
+    names = ("time", "v(outp)", "v(outn)", "v(refp)", "v(refn)", "v(inp)", "v(inn)",
+             "pin_current", "ref_current")
+    columns = read_wrdata(run / "mixed.txt", names)
+    return mixed(*columns, read_windows(run / "windows.txt"))
+
+
 MEASUREMENTS = {
+    "mixed":      measure_mixed,
     "thd":        measure_thd,
     "startup":    measure_startup,
     "stability":  measure_stability,

@@ -5,6 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../spice/maira_dac.spice
 .include ../spice/maira_bias.spice
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
@@ -28,7 +29,9 @@ vinn  sn    0     dc 0.35 ac -0.5
 rinp  sp    inp   1k
 rinn  sn    inn   1k
 
-xdut  vdd 0 inp inn outp outn vctrl iref maira
+* en and every tap line low: pin mode
+xdut  vdd 0 inp inn outp outn vctrl iref 0
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 maira
 cop   outp  0     2p
 con   outn  0     2p
 

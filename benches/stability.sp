@@ -5,6 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../spice/maira_dac.spice
 .include ../spice/maira_bias.spice
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
@@ -15,15 +16,19 @@
 * Top level with the loops brought out
 * ----------------------------------------------------------------------------
 * The cells are connected as in spice/maira.spice, except that each TI
-* feedback port and each sense input of the common-mode loop has its own pin.
+* feedback port and each sense input of the common-mode loop has its own pin,
+* and the DAC is held in pin mode.
 .subckt maira_loops vdd vss inp inn outp outn vctrl iref ap an fbp fbn sensep sensen
-xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+xdac  vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++     vctrl vc maira_dac
+xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
 xtip  vdd vss ap fbp outn vbq hold maira_ti
 xtin  vdd vss an fbn outp vbq hold maira_ti
 xcmfb vdd vss sensep sensen vmid vbn ap an maira_cmfb
 xcap  ap   vss  cparasitic c=20f
 xcan  an   vss  cparasitic c=20f
+xcvc  vc   vss  cparasitic c=20f
 .ends maira_loops
 
 * ----------------------------------------------------------------------------

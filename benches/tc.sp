@@ -5,6 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../spice/maira_dac.spice
 .include ../spice/maira_bias.spice
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
@@ -18,7 +19,9 @@ vdd       vdd       0         {vdd}
 iref      0         iref      1u
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
-xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+* DAC in pin mode ahead of the vgc network, as in the amplifier
+xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc maira_dac
+xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage
@@ -116,7 +119,7 @@ let ctrl_current = -i(vcontrol)
 let gout = {$plot_gout}.gout
 set wr_singlescale
 set wr_vecnames
-wrdata tc_alpha.dat ctrl_sweep alpha gm gout v(vctrl) v(vgc) v(vsteer) ctrl_current
+wrdata tc_alpha.dat ctrl_sweep alpha gm gout v(vctrl) v(vc) v(vgc) v(vsteer) ctrl_current
 
 * ----------------------------------------------------------------------------
 * Five control points

@@ -1,8 +1,11 @@
 * ============================================================================
 * maira.spice           MAIRA variable-gain amplifier top level
 * ============================================================================
-.subckt maira vdd vss inp inn outp outn vctrl iref
-xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+.subckt maira vdd vss inp inn outp outn vctrl iref en
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+xdac  vdd vss en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++     vctrl vc maira_dac
+xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
 xtip  vdd vss ap ap outn vbq hold maira_ti
 xtin  vdd vss an an outp vbq hold maira_ti
@@ -13,4 +16,5 @@ xcmfb vdd vss outp outn vmid vbn ap an maira_cmfb
 * ----------------------------------------------------------------------------
 xcap  ap   vss  cparasitic c=20f                 $ estimated wiring of ap
 xcan  an   vss  cparasitic c=20f                 $ estimated wiring of an
+xcvc  vc   vss  cparasitic c=20f                 $ estimated wiring of vc
 .ends maira

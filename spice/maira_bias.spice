@@ -2,7 +2,7 @@
 * maira_bias.spice      bias mirrors, control network and power-up hold
 * ============================================================================
 * Sizes note the operating point at tt, 1.2 V, 27 C and ctrl 0.75.
-.subckt maira_bias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold
+.subckt maira_bias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold
 
 * ----------------------------------------------------------------------------
 * Reference mirrors
@@ -32,9 +32,10 @@ xs6   s5   vss  vss  rhigh w=0.5u l=423u            $ as xs5
 * ----------------------------------------------------------------------------
 * vgc network
 * ----------------------------------------------------------------------------
-* vgc = 0.2 vdd + 0.7 vctrl from 1, 3.5 and 7 Mohm. The input sees 3.3 Mohm
-* to 0.67 vdd.
-xg1   vctrl g1  vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
+* vgc = 0.2 vdd + 0.7 vc from 1, 3.5 and 7 Mohm. The input vc, which
+* maira_dac drives from the vctrl pin or a string tap, sees 3.65 Mohm to
+* 0.67 vdd at tt.
+xg1   vc   g1   vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
 xg2   g1   vgc  vss  rhigh w=0.5u l=169u            $ as xg1
 xg3   vdd  g3   vss  rhigh w=0.5u l=169u            $ seven units, 3.5 Mohm from vdd
 xg4   g3   g4   vss  rhigh w=0.5u l=169u            $ as xg3

@@ -132,6 +132,51 @@ def test_startup_window_outside_record(tmp_path):
         measure.startup(*startup_record(0.05, -0.03), late)
 
 
+# ----------------------------------------------------------------------------
+# Mixed bench
+# ----------------------------------------------------------------------------
+
+MIXED_WINDOWS = "pin 400e-6 600e-6\ncode 700e-6 900e-6\nreturn 1000e-6 1200e-6\n"
+
+
+def mixed_record(pin_db, reference_db, code_db, return_db, pin_na, reference_na):
+    """Tones of 1 mV peak with the gains of each window, on a jittered grid."""
+    rng = np.random.default_rng(11)
+    t = np.unique(np.arange(12100) * 0.1e-6 + rng.uniform(0, 0.05e-6, 12100))
+    phase = 2 * np.pi * TONE_HZ * t
+    vid = 1e-3 * np.sin(phase)
+    gain = np.select([t < 650e-6, t < 950e-6], [pin_db, code_db], return_db)
+    vod = vid * 10 ** (gain / 20)
+    vref = vid * 10 ** (reference_db / 20)
+    current = np.where((t < 650e-6) | (t > 950e-6), pin_na * 1e-9, 0.0)
+    return (t, 0.6 + vod / 2, 0.6 - vod / 2, 0.6 - vref / 2, 0.6 + vref / 2,
+            0.35 + vid / 2, 0.35 - vid / 2, current, np.full_like(t, reference_na * 1e-9))
+
+
+@pytest.mark.parametrize("pin_db, reference_db", [(10.3, 10.0), (10.0, 10.3)])
+def test_mixed_known_answer(tmp_path, pin_db, reference_db):
+    record = mixed_record(pin_db, reference_db, 40.0, 10.1, -95.0, -100.0)
+    figures = dict(measure.mixed(*record, windows(tmp_path, MIXED_WINDOWS)))
+    assert figures["pin_gain_db"] == pytest.approx(pin_db, abs=0.01)
+    assert figures["pin_gain_error_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["return_gain_error_db"] == pytest.approx(abs(10.1 - reference_db), abs=0.01)
+    assert figures["code15_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["pin_current_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["return_current_error_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_mixed_missing_window(tmp_path):
+    record = mixed_record(10.0, 10.0, 40.0, 10.0, -100.0, -100.0)
+    with pytest.raises(measure.MeasureError, match="no window return"):
+        measure.mixed(*record, windows(tmp_path, MIXED_WINDOWS.replace("return", "back")))
+
+
+def test_mixed_without_reference_current(tmp_path):
+    record = list(mixed_record(10.0, 10.0, 40.0, 10.0, -100.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="reference"):
+        measure.mixed(*record, windows(tmp_path, MIXED_WINDOWS))
+
+
 def test_windows_reversed(tmp_path):
     with pytest.raises(measure.MeasureError, match="name, start and stop"):
         windows(tmp_path, "settled 400e-6 380e-6\n")

@@ -1,0 +1,118 @@
+* code.sp: MAIRA gain and bandwidth at every gain code
+* ============================================================================
+* code.sp               MAIRA gain and bandwidth at every gain code
+* ============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/maira_dac.spice
+.include ../spice/maira_bias.spice
+.include ../spice/maira_tc.spice
+.include ../spice/maira_ti.spice
+.include ../spice/maira_cmfb.spice
+.include ../spice/maira.spice
+.param vdd=1.2 ctrl=0.5 mode=1 code=0
+
+* ----------------------------------------------------------------------------
+* Supply, reference and control
+* ----------------------------------------------------------------------------
+vdd       vdd       0         {vdd}
+iref      0         iref      1u
+vcontrol  control   0         {ctrl*vdd}
+rcontrol  control   vctrl     10k
+
+* ----------------------------------------------------------------------------
+* Gain code lines
+* ----------------------------------------------------------------------------
+* The control block steps code from 0 to 15. The vctrl pin is driven, but
+* the DAC's pin gate is open in code mode.
+ven       en        0         {mode*vdd}
+vs0       s0        0         {mode*(code==0)*vdd}
+vs1       s1        0         {mode*(code==1)*vdd}
+vs2       s2        0         {mode*(code==2)*vdd}
+vs3       s3        0         {mode*(code==3)*vdd}
+vs4       s4        0         {mode*(code==4)*vdd}
+vs5       s5        0         {mode*(code==5)*vdd}
+vs6       s6        0         {mode*(code==6)*vdd}
+vs7       s7        0         {mode*(code==7)*vdd}
+vs8       s8        0         {mode*(code==8)*vdd}
+vs9       s9        0         {mode*(code==9)*vdd}
+vs10      s10       0         {mode*(code==10)*vdd}
+vs11      s11       0         {mode*(code==11)*vdd}
+vs12      s12       0         {mode*(code==12)*vdd}
+vs13      s13       0         {mode*(code==13)*vdd}
+vs14      s14       0         {mode*(code==14)*vdd}
+vs15      s15       0         {mode*(code==15)*vdd}
+
+* ----------------------------------------------------------------------------
+* Input through 1 kohm from the LNA common mode
+* ----------------------------------------------------------------------------
+vinp  sp    0     dc 0.35 ac 0.5
+vinn  sn    0     dc 0.35 ac -0.5
+rinp  sp    inp   1k
+rinn  sn    inn   1k
+
+xdut  vdd 0 inp inn outp outn vctrl iref en
++     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 maira
+cop   outp  0     2p
+con   outn  0     2p
+
+* The hold timer capacitor has no DC path, so the operating point is given
+* its state after power-up, and the outputs start at their common mode.
+.nodeset v(xdut.xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+
+.control
+set num_threads=1
+
+* Where Newton and source stepping fail, the transient operating point runs
+* 2 ms instead of 10 us, so that the hold timer, the filters and the
+* pseudo-resistor bias have settled when it ends.
+optran 1 1 1 1u 2m 0
+
+* Newton alone fails here and source stepping solves the circuit, so the
+* gmin steps that fail first are left out of each code's operating point.
+option gminsteps=0
+
+* ----------------------------------------------------------------------------
+* Gain and bandwidth at each code
+* ----------------------------------------------------------------------------
+let gains = vector(16)
+let bandwidths = vector(16)
+op
+let supply = v(vdd)
+set supply = $&supply
+
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter vs$k dc = 0
+  end
+  alter vs$c dc = $supply
+  ac dec 40 100 10meg
+  let vod = v(outp) - v(outn)
+  meas ac gain_db find vdb(vod) at=10k
+  let gain_corner = gain_db - 3
+  meas ac bw_hz when vdb(vod)=gain_corner fall=last
+  let const.gains[$c] = gain_db
+  let const.bandwidths[$c] = bw_hz / 1000
+  let bw_khz = bw_hz / 1000
+  echo code_db_$c = $&gain_db
+  echo code_bw_khz_$c = $&bw_khz
+end
+
+* ----------------------------------------------------------------------------
+* Figures over the codes
+* ----------------------------------------------------------------------------
+setplot const
+let code0_db = gains[0]
+let code15_db = gains[15]
+let steps = gains[1,15] - gains[0,14]
+let step_min_db = vecmin(steps)
+let step_max_db = vecmax(steps)
+let ends = vector(3)
+let ends[0] = bandwidths[0]
+let ends[1] = bandwidths[8]
+let ends[2] = bandwidths[15]
+let bw_min_khz = vecmin(ends)
+print code0_db code15_db step_min_db step_max_db bw_min_khz
+.endc
+.end
