@@ -18,6 +18,7 @@ COMPARED = [0.25, 0.375, 0.5, 0.625, 0.75]
 RESPONSE = [0.25, 0.5, 0.75]
 CURVE = [round(0.2 + 0.025 * k, 3) for k in range(25)]
 SUPPLIES = [1.08, 1.2, 1.32]
+CODES = [0, 4, 8, 12, 15]
 TONE_HZ = 10e3
 PHASE_HZ = 100e3
 
@@ -140,7 +141,7 @@ def steering(folder, header, netlist, cells, vdd, r):
     law = fit.fit_steering(x, sweep["gm"] * r / 2)
     share = fit.steering_share(x, 1.0, law["nut"], law["ic0"], law["x0"])
     law.update(fit.fit_conductance(share, sweep["gout"]))
-    network = fit.fit_network(sweep["v(vctrl)"], sweep["v(vgc)"], sweep["v(vsteer)"],
+    network = fit.fit_network(sweep["v(vctrl)"], sweep["v(vc)"], sweep["v(vgc)"], sweep["v(vsteer)"],
                               sweep["ctrl_current"], vdd)
     return law, network
 
@@ -154,19 +155,41 @@ def response(folder, name, ctrl):
     return fit.phase_at(frequency, phase, PHASE_HZ)
 
 
-def transistor_gain(folder, header, netlist, cells, vdd, ctrl):
+def transistor_gain(folder, header, netlist, cells, vdd, ctrl, code=None):
+    """Gain, bandwidth and phase of the ac bench, in pin mode at ctrl or in
+    code mode at code."""
     deck = localise((ROOT / "benches" / "ac.sp").read_text(), header, netlist, cells)
-    log = simulate(folder, f"ac_{ctrl}", finish(deck, vdd=vdd, ctrl=ctrl))
+    point = ctrl if code is None else f"code{code}"
+    mode = {} if code is None else {"mode": 1, "code": code}
+    log = simulate(folder, f"ac_{point}", finish(deck, vdd=vdd, ctrl=ctrl, **mode))
     values = fit.figures(log, ["gain_db", "bw_khz"])
-    return values["gain_db"], values["bw_khz"], response(folder, "ac", ctrl)
+    return values["gain_db"], values["bw_khz"], response(folder, "ac", point)
 
 
-def model_gain(folder, card, vdd, ctrl):
+def model_gain(folder, card, vdd, ctrl, code=None):
     deck = (ROOT / "benches" / "model" / "vga.sp").read_text()
     deck = deck.replace("@PARAMETERS@", card).replace("@OSDI@", str(OSDI))
-    log = simulate(folder, f"model_{ctrl}", finish(deck, vdd=vdd, ctrl=ctrl))
+    point = ctrl if code is None else f"code{code}"
+    mode = {} if code is None else {"mode": 1, "code": code}
+    log = simulate(folder, f"model_{point}", finish(deck, vdd=vdd, ctrl=ctrl, **mode))
     values = fit.figures(log, ["gain_db", "bw_khz"])
-    return values["gain_db"], values["bw_khz"], response(folder, "model", ctrl)
+    return values["gain_db"], values["bw_khz"], response(folder, "model", point)
+
+
+def dac(folder, header, netlist, vdd):
+    """Tap fractions, string resistance and tap gate resistance of maira_dac
+    alone."""
+    deck = (ROOT / "benches" / "model" / "dac.sp").read_text()
+    deck = deck.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    log = simulate(folder, "dac", finish(deck, vdd=vdd))
+    names = [f"tap{k}" for k in range(16)] + ["r_string", "r_tap"]
+    values = fit.figures(log, names)
+    fractions = [values[f"tap{k}"] for k in range(16)]
+    if not all(0 < low < high < 1 for low, high in zip(fractions, fractions[1:])):
+        raise BenchError("dac: tap fractions not rising inside (0, 1)")
+    if not values["r_string"] > 0 or values["r_tap"] < 0:
+        raise BenchError("dac: string or tap resistance not positive")
+    return values
 
 
 def transistor_offsets(folder, header, netlist, cells, vdd, points):
@@ -238,6 +261,7 @@ def main():
         fitted = {name: law[name] for name in ("alpha_max", "nut", "ic0", "x0", "g_mid", "g_on")}
         values["tc_pole_hz"] = transconductor_pole(folder, header, netlist, vdd, hold)
         values["idd"] = supply_current(folder, header, netlist, cells, vdd)
+        values.update(dac(folder, header, netlist, vdd))
         parameters = {**network, **fitted, **values}
         offset, model_middle, transistor_middle = offsets(folder, header, netlist, cells, vdd,
                                                           format_card(parameters))
@@ -249,6 +273,11 @@ def main():
             transistors = transistor_gain(folder, header, netlist, cells, vdd, ctrl)
             model = model_gain(folder, card, vdd, ctrl)
             rows.append((ctrl, *transistors, *model))
+        codes = []
+        for code in CODES:
+            transistors = transistor_gain(folder / "code", header, netlist, cells, vdd, OFFSET_CHECK, code)
+            model = model_gain(folder / "code", card, vdd, OFFSET_CHECK, code)
+            codes.append((code, transistors[0], model[0]))
         curve = [(supply, ctrl, *model_gain(folder / "curve", card, supply, ctrl)[:2])
                  for supply in sorted(set(SUPPLIES + [vdd])) for ctrl in CURVE]
 
@@ -260,6 +289,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    with open(folder / "model_code.dat", "w") as out:
+        out.write("code transistor_db model_db\n")
+        for row in codes:
+            out.write(" ".join(f"{value:.6g}" for value in row) + "\n")
     (folder / "model_card.txt").write_text(f".model vga maira {card}\n")
     with open(folder / "model_gain.dat", "w") as out:
         out.write("ctrl transistor_db transistor_bw_khz transistor_phase_deg model_db model_bw_khz model_phase_deg\n")
@@ -279,6 +312,9 @@ def main():
               f"model {model:.3f} dB {model_bandwidth:.1f} kHz {model_phase:.2f} deg")
     error = max(abs(row[4] - row[1]) for row in rows)
     print(f"gain_error_db = {error:.4f}")
+    for code, transistor, model in codes:
+        print(f"* code {code}: transistors {transistor:.3f} dB, model {model:.3f} dB")
+    print(f"code_gain_error_db = {max(abs(model - transistor) for _, transistor, model in codes):.4f}")
     print(f"gain_max_db = {rows[-1][4]:.4f}")
     print(f"gain_min_db = {rows[0][4]:.4f}")
     print(f"bw_khz = {min(row[5] for row in rows):.2f}")

@@ -161,35 +161,42 @@ def fit_conductance(share, conductance):
 # Control network
 # ----------------------------------------------------------------------------
 
-def fit_network(vctrl, vgc, vsteer, ctrl_current, vdd):
-    """Ratios of vgc and vsteer to vdd and vctrl, and the vctrl pin load.
+def fit_network(vctrl, vc, vgc, vsteer, ctrl_current, vdd):
+    """Ratios of vgc and vsteer to vdd and vc, the load that the network puts
+    on vc, and the resistance of the pin gate between vctrl and vc.
 
-    ctrl_current flows into the vctrl pin. The network is resistive, so the
-    parts that do not follow vctrl are taken as fractions of vdd.
+    ctrl_current flows into the vctrl pin and through the pin gate into the
+    network. The network is resistive, so the parts that do not follow vc are
+    taken as fractions of vdd.
     """
     vctrl = _checked("vctrl", vctrl)
+    vc = _checked("vc", vc)
     vgc = _checked("vgc", vgc)
     vsteer = _checked("vsteer", vsteer)
     ctrl_current = _checked("ctrl_current", ctrl_current)
-    if not (len(vctrl) == len(vgc) == len(vsteer) == len(ctrl_current)):
+    if not (len(vctrl) == len(vc) == len(vgc) == len(vsteer) == len(ctrl_current)):
         raise FitError("network columns differ in length")
-    if len(vctrl) < MIN_POINTS or np.ptp(vctrl) <= 0:
+    if len(vctrl) < MIN_POINTS or np.ptp(vctrl) <= 0 or np.ptp(vc) <= 0:
         raise FitError("vctrl sweep too short")
     if not vdd > 0:
         raise FitError("supply not positive")
 
-    gc_ctrl, gc_offset = np.polyfit(vctrl, vgc, 1)
-    conductance, current_offset = np.polyfit(vctrl, ctrl_current, 1)
+    gc_ctrl, gc_offset = np.polyfit(vc, vgc, 1)
+    conductance, current_offset = np.polyfit(vc, ctrl_current, 1)
     if gc_ctrl <= 0:
-        raise FitError("vgc does not rise with vctrl")
+        raise FitError("vgc does not rise with vc")
     if conductance <= 0:
-        raise FitError("vctrl pin current does not rise with vctrl")
+        raise FitError("vctrl pin current does not rise with vc")
+    gate, _ = np.polyfit(ctrl_current, vctrl - vc, 1)
+    if gate < 0:
+        raise FitError("pin gate resistance negative")
     return {
         "gc_ctrl": float(gc_ctrl),
         "gc_supply": float(gc_offset / vdd),
         "st_supply": float(np.mean(vsteer) / vdd),
         "rctrl": float(1.0 / conductance),
         "ctrl_level": float(-current_offset / conductance / vdd),
+        "r_gate": float(gate),
     }
 
 
@@ -372,7 +379,7 @@ def live_device(lines, model, supply="vss"):
     return found[0]
 
 
-SWEEP_COLUMNS = ["gm", "gout", "v(vctrl)", "v(vgc)", "v(vsteer)", "ctrl_current"]
+SWEEP_COLUMNS = ["gm", "gout", "v(vctrl)", "v(vc)", "v(vgc)", "v(vsteer)", "ctrl_current"]
 
 
 def read_sweep(path):

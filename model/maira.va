@@ -4,9 +4,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref);
-    inout vdd, vss, inp, inn, outp, outn, vctrl, iref;
-    electrical vdd, vss, inp, inn, outp, outn, vctrl, iref;
+module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref, en,
+             s0, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s12, s13, s14, s15);
+    inout vdd, vss, inp, inn, outp, outn, vctrl, iref, en;
+    inout s0, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s12, s13, s14, s15;
+    electrical vdd, vss, inp, inn, outp, outn, vctrl, iref, en;
+    electrical s0, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s12, s13, s14, s15;
 
     // common source of the steering pair, normalised to 2 n UT
     electrical common;
@@ -19,6 +22,27 @@ module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref);
     parameter real st_supply   = 0.55    from [0:1];
     parameter real ctrl_level  = 0.67    from [0:1];
     parameter real rctrl       = 3.3e6   from (0:inf);
+
+    // gain code DAC
+    parameter real r_gate      = 10e3    from [0:inf);
+    parameter real r_string    = 2.33e6  from (0:inf);
+    parameter real r_tap       = 10e3    from [0:inf);
+    parameter real tap0        = 0.27    from (0:1);
+    parameter real tap1        = 0.29    from (0:1);
+    parameter real tap2        = 0.31    from (0:1);
+    parameter real tap3        = 0.33    from (0:1);
+    parameter real tap4        = 0.35    from (0:1);
+    parameter real tap5        = 0.37    from (0:1);
+    parameter real tap6        = 0.39    from (0:1);
+    parameter real tap7        = 0.41    from (0:1);
+    parameter real tap8        = 0.43    from (0:1);
+    parameter real tap9        = 0.45    from (0:1);
+    parameter real tap10       = 0.47    from (0:1);
+    parameter real tap11       = 0.49    from (0:1);
+    parameter real tap12       = 0.51    from (0:1);
+    parameter real tap13       = 0.53    from (0:1);
+    parameter real tap14       = 0.55    from (0:1);
+    parameter real tap15       = 0.57    from (0:1);
 
     // steering pair, EKV
     parameter real alpha_max   = 0.93    from (0:1];
@@ -49,7 +73,8 @@ module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref);
     parameter real viref       = 0.5     from (0:inf);
     parameter real iref_nom    = 1e-6    from (0:inf);
 
-    real vsupply, vgc, vsteer, d, u1, u2, f1, f2, share, alpha, load, gain, vocm;
+    real vsupply, logic, code_mode, closed, fraction, source, rsource, vc;
+    real vgc, vsteer, d, u1, u2, f1, f2, share, alpha, load, gain, vocm;
 
     analog function real softplus;
         input u;
@@ -60,10 +85,48 @@ module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref);
     analog begin
         vsupply = V(vdd, vss);
 
+        // gain code DAC
+        // vc is the loaded source that drives the vgc network: the vctrl pin
+        // through the pin gate, or the closed tap of the string with its own
+        // resistance and that of its gate. With no tap closed in code mode vc
+        // sits at the network's own level.
+        logic     = 0.5 * vsupply;
+        code_mode = (V(en, vss) > logic) ? 1.0 : 0.0;
+        closed    = 0.0;
+        fraction  = 0.0;
+        if (V(s0, vss) > logic) begin closed = closed + 1; fraction = fraction + tap0; end
+        if (V(s1, vss) > logic) begin closed = closed + 1; fraction = fraction + tap1; end
+        if (V(s2, vss) > logic) begin closed = closed + 1; fraction = fraction + tap2; end
+        if (V(s3, vss) > logic) begin closed = closed + 1; fraction = fraction + tap3; end
+        if (V(s4, vss) > logic) begin closed = closed + 1; fraction = fraction + tap4; end
+        if (V(s5, vss) > logic) begin closed = closed + 1; fraction = fraction + tap5; end
+        if (V(s6, vss) > logic) begin closed = closed + 1; fraction = fraction + tap6; end
+        if (V(s7, vss) > logic) begin closed = closed + 1; fraction = fraction + tap7; end
+        if (V(s8, vss) > logic) begin closed = closed + 1; fraction = fraction + tap8; end
+        if (V(s9, vss) > logic) begin closed = closed + 1; fraction = fraction + tap9; end
+        if (V(s10, vss) > logic) begin closed = closed + 1; fraction = fraction + tap10; end
+        if (V(s11, vss) > logic) begin closed = closed + 1; fraction = fraction + tap11; end
+        if (V(s12, vss) > logic) begin closed = closed + 1; fraction = fraction + tap12; end
+        if (V(s13, vss) > logic) begin closed = closed + 1; fraction = fraction + tap13; end
+        if (V(s14, vss) > logic) begin closed = closed + 1; fraction = fraction + tap14; end
+        if (V(s15, vss) > logic) begin closed = closed + 1; fraction = fraction + tap15; end
+        if (code_mode > 0.5) begin
+            if (closed > 0.5) begin
+                fraction = fraction / closed;
+                source   = fraction * vsupply;
+                rsource  = r_string * fraction * (1.0 - fraction) + r_tap;
+                vc = (source * rctrl + ctrl_level * vsupply * rsource) / (rctrl + rsource);
+            end else begin
+                vc = ctrl_level * vsupply;
+            end
+        end else begin
+            vc = (V(vctrl, vss) * rctrl + ctrl_level * vsupply * r_gate) / (rctrl + r_gate);
+        end
+        I(vctrl, vss) <+ (1.0 - code_mode) * (V(vctrl, vss) - ctrl_level * vsupply) / (rctrl + r_gate);
+
         // control network
-        vgc    = gc_supply * vsupply + gc_ctrl * V(vctrl, vss);
+        vgc    = gc_supply * vsupply + gc_ctrl * vc;
         vsteer = st_supply * vsupply;
-        I(vctrl, vss) <+ (V(vctrl, vss) - ctrl_level * vsupply) / rctrl;
 
         // steering pair
         // The common source settles where the two EKV currents add up to

@@ -129,21 +129,30 @@ def test_conductance_negative_fails():
 def test_network_known_answer():
     vdd = 1.08
     vctrl = np.linspace(0.2, 0.8, 50) * vdd
-    vgc = 0.2 * vdd + 0.7 * vctrl
+    current = (vctrl - 0.67 * vdd) / (3.3e6 + 15e3)
+    vc = vctrl - 15e3 * current
+    vgc = 0.2 * vdd + 0.7 * vc
     vsteer = np.full_like(vctrl, 0.55 * vdd)
-    current = (vctrl - 0.67 * vdd) / 3.3e6
-    result = fit.fit_network(vctrl, vgc, vsteer, current, vdd)
+    result = fit.fit_network(vctrl, vc, vgc, vsteer, current, vdd)
     assert result["gc_ctrl"] == pytest.approx(0.7, rel=1e-9)
     assert result["gc_supply"] == pytest.approx(0.2, rel=1e-9)
     assert result["st_supply"] == pytest.approx(0.55, rel=1e-9)
     assert result["rctrl"] == pytest.approx(3.3e6, rel=1e-9)
     assert result["ctrl_level"] == pytest.approx(0.67, rel=1e-9)
+    assert result["r_gate"] == pytest.approx(15e3, rel=1e-6)
 
 
 def test_network_falling_vgc_fails():
     vctrl = np.linspace(0.2, 0.8, 50)
     with pytest.raises(fit.FitError, match="vgc"):
-        fit.fit_network(vctrl, 1.0 - 0.7 * vctrl, 0.6 + 0 * vctrl, vctrl / 3e6, 1.2)
+        fit.fit_network(vctrl, vctrl, 1.0 - 0.7 * vctrl, 0.6 + 0 * vctrl, vctrl / 3e6, 1.2)
+
+
+def test_network_reversed_gate_fails():
+    vctrl = np.linspace(0.2, 0.8, 50)
+    current = (vctrl - 0.8) / 3e6
+    with pytest.raises(fit.FitError, match="gate"):
+        fit.fit_network(vctrl, vctrl + 15e3 * current, 0.2 + 0.7 * vctrl, 0.6 + 0 * vctrl, current, 1.2)
 
 
 def test_ti_gain_known_answer():
@@ -404,14 +413,16 @@ def test_short_sweep_fails():
 
 MODEL_DECK = """\
 * model check
-.param vdd=1.2 ctrl=0.55
+.param vdd=1.2 ctrl=0.55 mode=0
 vdd   vdd 0 {vdd}
+ven   en 0 {mode*vdd}
+vs5   s5 0 {mode*vdd}
 iref  0 iref 1u
 vc    control 0 {ctrl*vdd}
 rc    control vctrl 10k
 vinp  inp 0 dc 0.35 ac 0.5
 vinn  inn 0 dc 0.35 ac -0.5
-ndut  vdd 0 inp inn outp outn vctrl iref vga
+ndut  vdd 0 inp inn outp outn vctrl iref en 0 0 0 0 0 s5 0 0 0 0 0 0 0 0 0 0 vga
 .model vga maira @CARD@
 .control
 pre_osdi @OSDI@
@@ -435,6 +446,7 @@ CARD = {
     "alpha_max": 0.93, "nut": 0.031, "ic0": 0.05, "x0": 0.014, "g_mid": 1.1e-6, "g_on": 0.2e-6,
     "r": 19.6e3, "rf": 1.3e6, "ti_gain": 22.0, "pole_hz": 210e3, "ti_pole2_hz": 4.5e6,
     "tc_pole_hz": 900e3, "vos": 1e-3, "voff": -20e-3,
+    "r_gate": 15e3, "r_string": 2.4e6, "r_tap": 12e3, "tap5": 0.41, "tap6": 0.44,
 }
 
 
@@ -443,26 +455,50 @@ def response(frequency):
     return np.prod([1 / complex(1, frequency / pole) for pole in poles])
 
 
-def test_model_matches_its_equations(tmp_path):
+def run_model(tmp_path, mode):
     osdi = tmp_path / "maira.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
-                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if not osdi.is_file():
+        subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     card = " ".join(f"{name}={value}" for name, value in CARD.items())
     deck = MODEL_DECK.replace("@CARD@", card).replace("@OSDI@", str(osdi))
+    deck = deck.replace("mode=0", f"mode={mode}")
     (tmp_path / "model.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=True)
-    values = fit.figures(run.stdout, ["v(vctrl)", "vod_dc", "gain", "gain_pole", "phase_pole"])
+    return fit.figures(run.stdout, ["v(vctrl)", "vod_dc", "gain", "gain_pole", "phase_pole"])
 
-    vctrl = values["v(vctrl)"]
-    vdd = 1.2
-    assert vctrl == pytest.approx((0.55 * vdd * 3.3e6 + 0.67 * vdd * 10e3) / (3.3e6 + 10e3), rel=1e-6)
-    x = CARD["gc_supply"] * vdd + CARD["gc_ctrl"] * vctrl - CARD["st_supply"] * vdd
+
+def model_gain(vc, vdd=1.2):
+    x = CARD["gc_supply"] * vdd + CARD["gc_ctrl"] * vc - CARD["st_supply"] * vdd
     share = float(fit.steering_share(np.array([x]), 1.0, CARD["nut"], CARD["ic0"], CARD["x0"])[0])
     load = 4 * CARD["g_mid"] * share * (1 - share) + CARD["g_on"] * share
-    gain = (2 * CARD["alpha_max"] * share * CARD["rf"] / CARD["r"]
+    return (2 * CARD["alpha_max"] * share * CARD["rf"] / CARD["r"]
             * CARD["ti_gain"] / (1 + CARD["ti_gain"] + load * CARD["rf"]))
+
+
+def test_model_matches_its_equations(tmp_path):
+    values = run_model(tmp_path, 0)
+    vctrl = values["v(vctrl)"]
+    vdd = 1.2
+    rctrl, level, gate = CARD["rctrl"], CARD["ctrl_level"] * vdd, CARD["r_gate"]
+    assert vctrl == pytest.approx((0.55 * vdd * (rctrl + gate) + level * 10e3) / (rctrl + gate + 10e3), rel=1e-6)
+    vc = (vctrl * rctrl + level * gate) / (rctrl + gate)
+    gain = model_gain(vc)
     assert values["vod_dc"] == pytest.approx(gain * CARD["vos"] + CARD["voff"], rel=1e-4)
     assert values["gain"] == pytest.approx(gain * abs(response(10e3)), rel=1e-4)
     assert values["gain_pole"] == pytest.approx(gain * abs(response(210e3)), rel=1e-4)
     assert values["phase_pole"] == pytest.approx(np.degrees(np.angle(response(210e3))), abs=0.01)
+
+
+def test_model_code_mode_follows_the_tap(tmp_path):
+    # tap 5 closed, tap 6 given a different fraction so that a wrong index shows
+    values = run_model(tmp_path, 1)
+    vdd = 1.2
+    fraction = CARD["tap5"]
+    source = CARD["r_string"] * fraction * (1 - fraction) + CARD["r_tap"]
+    vc = (fraction * vdd * CARD["rctrl"] + CARD["ctrl_level"] * vdd * source) / (CARD["rctrl"] + source)
+    assert values["gain"] == pytest.approx(model_gain(vc) * abs(response(10e3)), rel=1e-4)
+    assert values["gain"] != pytest.approx(model_gain(CARD["tap6"] * vdd) * abs(response(10e3)), rel=1e-2)
+    # the pin gate is open in code mode, so the pin draws nothing through rc
+    assert values["v(vctrl)"] == pytest.approx(0.55 * vdd, rel=1e-6)

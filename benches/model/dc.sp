@@ -20,7 +20,9 @@ vinn  sn    0     0.35
 rinp  sp    inp   1k
 rinn  sn    inn   1k
 
-ndut  vdd 0 inp inn outp outn vctrl iref vga
+* en and every tap line low: pin mode
+ndut  vdd 0 inp inn outp outn vctrl iref 0
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vga
 cop   outp  0     2p
 con   outn  0     2p
 

@@ -23,7 +23,9 @@ vdd       vdd       0         {vdd}
 iref      0         iref      1u
 vcontrol  control   0         {0.5*vdd}
 rcontrol  control   vctrl     10k
-xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+* DAC in pin mode ahead of the vgc network, as in the amplifier
+xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc maira_dac
+xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 xtip  vdd 0 ap ap outn vbq hold maira_ti
 xtin  vdd 0 an an outp vbq hold maira_ti
 xcmfb vdd 0 outp outn vmid vbn ap an maira_cmfb

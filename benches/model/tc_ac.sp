@@ -13,7 +13,9 @@ vdd       vdd       0         {vdd}
 iref      0         iref      1u
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
-xbias vdd 0 iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+* DAC in pin mode ahead of the vgc network, as in the amplifier
+xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc maira_dac
+xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage

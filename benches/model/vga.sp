@@ -2,7 +2,7 @@
 * ============================================================================
 * vga.sp                MAIRA Verilog-A model in the ac bench
 * ============================================================================
-.param vdd=1.2 ctrl=0.75
+.param vdd=1.2 ctrl=0.75 mode=0 code=0
 
 * ----------------------------------------------------------------------------
 * Supply, reference and control
@@ -13,6 +13,29 @@ vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 
 * ----------------------------------------------------------------------------
+* Gain code lines
+* ----------------------------------------------------------------------------
+* mode 0 is pin mode, with en and every tap line low. In code mode the tap
+* that the parameter code names is closed.
+ven       en        0         {mode*vdd}
+vs0       s0        0         {mode*(code==0)*vdd}
+vs1       s1        0         {mode*(code==1)*vdd}
+vs2       s2        0         {mode*(code==2)*vdd}
+vs3       s3        0         {mode*(code==3)*vdd}
+vs4       s4        0         {mode*(code==4)*vdd}
+vs5       s5        0         {mode*(code==5)*vdd}
+vs6       s6        0         {mode*(code==6)*vdd}
+vs7       s7        0         {mode*(code==7)*vdd}
+vs8       s8        0         {mode*(code==8)*vdd}
+vs9       s9        0         {mode*(code==9)*vdd}
+vs10      s10       0         {mode*(code==10)*vdd}
+vs11      s11       0         {mode*(code==11)*vdd}
+vs12      s12       0         {mode*(code==12)*vdd}
+vs13      s13       0         {mode*(code==13)*vdd}
+vs14      s14       0         {mode*(code==14)*vdd}
+vs15      s15       0         {mode*(code==15)*vdd}
+
+* ----------------------------------------------------------------------------
 * Input through 1 kohm from the LNA common mode
 * ----------------------------------------------------------------------------
 vinp  sp    0     dc 0.35 ac 0.5
@@ -20,7 +43,8 @@ vinn  sn    0     dc 0.35 ac -0.5
 rinp  sp    inp   1k
 rinn  sn    inn   1k
 
-ndut  vdd 0 inp inn outp outn vctrl iref vga
+ndut  vdd 0 inp inn outp outn vctrl iref en
++     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vga
 cop   outp  0     2p
 con   outn  0     2p
 
