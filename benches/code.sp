@@ -69,10 +69,6 @@ set num_threads=1
 * pseudo-resistor bias have settled when it ends.
 optran 1 1 1 1u 2m 0
 
-* Newton alone fails here and source stepping solves the circuit, so the
-* gmin steps that fail first are left out of each code's operating point.
-option gminsteps=0
-
 * ----------------------------------------------------------------------------
 * Gain and bandwidth at each code
 * ----------------------------------------------------------------------------
@@ -87,6 +83,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vs$k dc = 0
   end
   alter vs$c dc = $supply
+
+  * Source stepping lands some codes on a wrong operating point at ss_cold
+  * (40 dB low), so each code takes the transient operating point afresh.
+  optran 1 1 1 1u 2m 0
   ac dec 40 100 10meg
   let vod = v(outp) - v(outn)
   meas ac gain_db find vdb(vod) at=10k

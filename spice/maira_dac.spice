@@ -58,198 +58,198 @@ xbot  u0    en    vss  vss  sg13_lv_nmos w=1u    l=0.13u $ 0.88 kohm, 1.9 nA off
 * ----------------------------------------------------------------------------
 * 13.3 kohm units at tt, 2.55 Mohm and 0.47 uA in all.
 * ---- string: written by sizing/dac_taps.py ----
-xu0   u0   u1   vss  rhigh w=0.5u l=4u
-xu1   u1   u2   vss  rhigh w=0.5u l=4u
-xu2   u2   u3   vss  rhigh w=0.5u l=4u
-xu3   u3   u4   vss  rhigh w=0.5u l=4u
-xu4   u4   u5   vss  rhigh w=0.5u l=4u
-xu5   u5   u6   vss  rhigh w=0.5u l=4u
-xu6   u6   u7   vss  rhigh w=0.5u l=4u
-xu7   u7   u8   vss  rhigh w=0.5u l=4u
-xu8   u8   u9   vss  rhigh w=0.5u l=4u
-xu9   u9   u10  vss  rhigh w=0.5u l=4u
-xu10  u10  u11  vss  rhigh w=0.5u l=4u
-xu11  u11  u12  vss  rhigh w=0.5u l=4u
-xu12  u12  u13  vss  rhigh w=0.5u l=4u
-xu13  u13  u14  vss  rhigh w=0.5u l=4u
-xu14  u14  u15  vss  rhigh w=0.5u l=4u
-xu15  u15  u16  vss  rhigh w=0.5u l=4u
-xu16  u16  u17  vss  rhigh w=0.5u l=4u
-xu17  u17  u18  vss  rhigh w=0.5u l=4u
-xu18  u18  u19  vss  rhigh w=0.5u l=4u
-xu19  u19  u20  vss  rhigh w=0.5u l=4u
-xu20  u20  u21  vss  rhigh w=0.5u l=4u
-xu21  u21  u22  vss  rhigh w=0.5u l=4u
-xu22  u22  u23  vss  rhigh w=0.5u l=4u
-xu23  u23  u24  vss  rhigh w=0.5u l=4u
-xu24  u24  u25  vss  rhigh w=0.5u l=4u
-xu25  u25  u26  vss  rhigh w=0.5u l=4u
-xu26  u26  u27  vss  rhigh w=0.5u l=4u
-xu27  u27  u28  vss  rhigh w=0.5u l=4u
-xu28  u28  u29  vss  rhigh w=0.5u l=4u
-xu29  u29  u30  vss  rhigh w=0.5u l=4u
-xu30  u30  u31  vss  rhigh w=0.5u l=4u
-xu31  u31  u32  vss  rhigh w=0.5u l=4u
-xu32  u32  u33  vss  rhigh w=0.5u l=4u
-xu33  u33  u34  vss  rhigh w=0.5u l=4u
-xu34  u34  u35  vss  rhigh w=0.5u l=4u
-xu35  u35  u36  vss  rhigh w=0.5u l=4u
-xu36  u36  u37  vss  rhigh w=0.5u l=4u
-xu37  u37  u38  vss  rhigh w=0.5u l=4u
-xu38  u38  u39  vss  rhigh w=0.5u l=4u
-xu39  u39  u40  vss  rhigh w=0.5u l=4u
-xu40  u40  u41  vss  rhigh w=0.5u l=4u
-xu41  u41  u42  vss  rhigh w=0.5u l=4u
-xu42  u42  u43  vss  rhigh w=0.5u l=4u
-xu43  u43  u44  vss  rhigh w=0.5u l=4u
-xu44  u44  u45  vss  rhigh w=0.5u l=4u
-xu45  u45  u46  vss  rhigh w=0.5u l=4u
-xu46  u46  u47  vss  rhigh w=0.5u l=4u
-xu47  u47  u48  vss  rhigh w=0.5u l=4u
-xu48  u48  u49  vss  rhigh w=0.5u l=4u
-xu49  u49  u50  vss  rhigh w=0.5u l=4u
-xu50  u50  t0   vss  rhigh w=0.5u l=4u
-xu51  t0   u52  vss  rhigh w=0.5u l=4u
-xu52  u52  t1   vss  rhigh w=0.5u l=4u
-xu53  t1   u54  vss  rhigh w=0.5u l=4u
-xu54  u54  u55  vss  rhigh w=0.5u l=4u
-xu55  u55  t2   vss  rhigh w=0.5u l=4u
-xu56  t2   u57  vss  rhigh w=0.5u l=4u
-xu57  u57  t3   vss  rhigh w=0.5u l=4u
-xu58  t3   u59  vss  rhigh w=0.5u l=4u
-xu59  u59  u60  vss  rhigh w=0.5u l=4u
-xu60  u60  t4   vss  rhigh w=0.5u l=4u
-xu61  t4   u62  vss  rhigh w=0.5u l=4u
-xu62  u62  u63  vss  rhigh w=0.5u l=4u
-xu63  u63  t5   vss  rhigh w=0.5u l=4u
-xu64  t5   u65  vss  rhigh w=0.5u l=4u
-xu65  u65  u66  vss  rhigh w=0.5u l=4u
-xu66  u66  t6   vss  rhigh w=0.5u l=4u
-xu67  t6   u68  vss  rhigh w=0.5u l=4u
-xu68  u68  u69  vss  rhigh w=0.5u l=4u
-xu69  u69  t7   vss  rhigh w=0.5u l=4u
-xu70  t7   u71  vss  rhigh w=0.5u l=4u
-xu71  u71  u72  vss  rhigh w=0.5u l=4u
-xu72  u72  t8   vss  rhigh w=0.5u l=4u
-xu73  t8   u74  vss  rhigh w=0.5u l=4u
-xu74  u74  u75  vss  rhigh w=0.5u l=4u
-xu75  u75  t9   vss  rhigh w=0.5u l=4u
-xu76  t9   u77  vss  rhigh w=0.5u l=4u
-xu77  u77  u78  vss  rhigh w=0.5u l=4u
-xu78  u78  t10  vss  rhigh w=0.5u l=4u
-xu79  t10  u80  vss  rhigh w=0.5u l=4u
-xu80  u80  u81  vss  rhigh w=0.5u l=4u
-xu81  u81  u82  vss  rhigh w=0.5u l=4u
-xu82  u82  t11  vss  rhigh w=0.5u l=4u
-xu83  t11  u84  vss  rhigh w=0.5u l=4u
-xu84  u84  u85  vss  rhigh w=0.5u l=4u
-xu85  u85  u86  vss  rhigh w=0.5u l=4u
-xu86  u86  u87  vss  rhigh w=0.5u l=4u
-xu87  u87  t12  vss  rhigh w=0.5u l=4u
-xu88  t12  u89  vss  rhigh w=0.5u l=4u
-xu89  u89  u90  vss  rhigh w=0.5u l=4u
-xu90  u90  u91  vss  rhigh w=0.5u l=4u
-xu91  u91  u92  vss  rhigh w=0.5u l=4u
-xu92  u92  t13  vss  rhigh w=0.5u l=4u
-xu93  t13  u94  vss  rhigh w=0.5u l=4u
-xu94  u94  u95  vss  rhigh w=0.5u l=4u
-xu95  u95  u96  vss  rhigh w=0.5u l=4u
-xu96  u96  u97  vss  rhigh w=0.5u l=4u
-xu97  u97  u98  vss  rhigh w=0.5u l=4u
-xu98  u98  u99  vss  rhigh w=0.5u l=4u
-xu99  u99  u100 vss  rhigh w=0.5u l=4u
-xu100 u100 t14  vss  rhigh w=0.5u l=4u
-xu101 t14  u102 vss  rhigh w=0.5u l=4u
-xu102 u102 u103 vss  rhigh w=0.5u l=4u
-xu103 u103 u104 vss  rhigh w=0.5u l=4u
-xu104 u104 u105 vss  rhigh w=0.5u l=4u
-xu105 u105 u106 vss  rhigh w=0.5u l=4u
-xu106 u106 u107 vss  rhigh w=0.5u l=4u
-xu107 u107 u108 vss  rhigh w=0.5u l=4u
-xu108 u108 u109 vss  rhigh w=0.5u l=4u
-xu109 u109 u110 vss  rhigh w=0.5u l=4u
-xu110 u110 u111 vss  rhigh w=0.5u l=4u
-xu111 u111 u112 vss  rhigh w=0.5u l=4u
-xu112 u112 u113 vss  rhigh w=0.5u l=4u
-xu113 u113 u114 vss  rhigh w=0.5u l=4u
-xu114 u114 u115 vss  rhigh w=0.5u l=4u
-xu115 u115 t15  vss  rhigh w=0.5u l=4u
-xu116 t15  u117 vss  rhigh w=0.5u l=4u
-xu117 u117 u118 vss  rhigh w=0.5u l=4u
-xu118 u118 u119 vss  rhigh w=0.5u l=4u
-xu119 u119 u120 vss  rhigh w=0.5u l=4u
-xu120 u120 u121 vss  rhigh w=0.5u l=4u
-xu121 u121 u122 vss  rhigh w=0.5u l=4u
-xu122 u122 u123 vss  rhigh w=0.5u l=4u
-xu123 u123 u124 vss  rhigh w=0.5u l=4u
-xu124 u124 u125 vss  rhigh w=0.5u l=4u
-xu125 u125 u126 vss  rhigh w=0.5u l=4u
-xu126 u126 u127 vss  rhigh w=0.5u l=4u
-xu127 u127 u128 vss  rhigh w=0.5u l=4u
-xu128 u128 u129 vss  rhigh w=0.5u l=4u
-xu129 u129 u130 vss  rhigh w=0.5u l=4u
-xu130 u130 u131 vss  rhigh w=0.5u l=4u
-xu131 u131 u132 vss  rhigh w=0.5u l=4u
-xu132 u132 u133 vss  rhigh w=0.5u l=4u
-xu133 u133 u134 vss  rhigh w=0.5u l=4u
-xu134 u134 u135 vss  rhigh w=0.5u l=4u
-xu135 u135 u136 vss  rhigh w=0.5u l=4u
-xu136 u136 u137 vss  rhigh w=0.5u l=4u
-xu137 u137 u138 vss  rhigh w=0.5u l=4u
-xu138 u138 u139 vss  rhigh w=0.5u l=4u
-xu139 u139 u140 vss  rhigh w=0.5u l=4u
-xu140 u140 u141 vss  rhigh w=0.5u l=4u
-xu141 u141 u142 vss  rhigh w=0.5u l=4u
-xu142 u142 u143 vss  rhigh w=0.5u l=4u
-xu143 u143 u144 vss  rhigh w=0.5u l=4u
-xu144 u144 u145 vss  rhigh w=0.5u l=4u
-xu145 u145 u146 vss  rhigh w=0.5u l=4u
-xu146 u146 u147 vss  rhigh w=0.5u l=4u
-xu147 u147 u148 vss  rhigh w=0.5u l=4u
-xu148 u148 u149 vss  rhigh w=0.5u l=4u
-xu149 u149 u150 vss  rhigh w=0.5u l=4u
-xu150 u150 u151 vss  rhigh w=0.5u l=4u
-xu151 u151 u152 vss  rhigh w=0.5u l=4u
-xu152 u152 u153 vss  rhigh w=0.5u l=4u
-xu153 u153 u154 vss  rhigh w=0.5u l=4u
-xu154 u154 u155 vss  rhigh w=0.5u l=4u
-xu155 u155 u156 vss  rhigh w=0.5u l=4u
-xu156 u156 u157 vss  rhigh w=0.5u l=4u
-xu157 u157 u158 vss  rhigh w=0.5u l=4u
-xu158 u158 u159 vss  rhigh w=0.5u l=4u
-xu159 u159 u160 vss  rhigh w=0.5u l=4u
-xu160 u160 u161 vss  rhigh w=0.5u l=4u
-xu161 u161 u162 vss  rhigh w=0.5u l=4u
-xu162 u162 u163 vss  rhigh w=0.5u l=4u
-xu163 u163 u164 vss  rhigh w=0.5u l=4u
-xu164 u164 u165 vss  rhigh w=0.5u l=4u
-xu165 u165 u166 vss  rhigh w=0.5u l=4u
-xu166 u166 u167 vss  rhigh w=0.5u l=4u
-xu167 u167 u168 vss  rhigh w=0.5u l=4u
-xu168 u168 u169 vss  rhigh w=0.5u l=4u
-xu169 u169 u170 vss  rhigh w=0.5u l=4u
-xu170 u170 u171 vss  rhigh w=0.5u l=4u
-xu171 u171 u172 vss  rhigh w=0.5u l=4u
-xu172 u172 u173 vss  rhigh w=0.5u l=4u
-xu173 u173 u174 vss  rhigh w=0.5u l=4u
-xu174 u174 u175 vss  rhigh w=0.5u l=4u
-xu175 u175 u176 vss  rhigh w=0.5u l=4u
-xu176 u176 u177 vss  rhigh w=0.5u l=4u
-xu177 u177 u178 vss  rhigh w=0.5u l=4u
-xu178 u178 u179 vss  rhigh w=0.5u l=4u
-xu179 u179 u180 vss  rhigh w=0.5u l=4u
-xu180 u180 u181 vss  rhigh w=0.5u l=4u
-xu181 u181 u182 vss  rhigh w=0.5u l=4u
-xu182 u182 u183 vss  rhigh w=0.5u l=4u
-xu183 u183 u184 vss  rhigh w=0.5u l=4u
-xu184 u184 u185 vss  rhigh w=0.5u l=4u
-xu185 u185 u186 vss  rhigh w=0.5u l=4u
-xu186 u186 u187 vss  rhigh w=0.5u l=4u
-xu187 u187 u188 vss  rhigh w=0.5u l=4u
-xu188 u188 u189 vss  rhigh w=0.5u l=4u
-xu189 u189 u190 vss  rhigh w=0.5u l=4u
-xu190 u190 u191 vss  rhigh w=0.5u l=4u
-xu191 u191 u192 vss  rhigh w=0.5u l=4u
+xu0   u0    u1    vss  rhigh w=0.5u l=4u
+xu1   u1    u2    vss  rhigh w=0.5u l=4u
+xu2   u2    u3    vss  rhigh w=0.5u l=4u
+xu3   u3    u4    vss  rhigh w=0.5u l=4u
+xu4   u4    u5    vss  rhigh w=0.5u l=4u
+xu5   u5    u6    vss  rhigh w=0.5u l=4u
+xu6   u6    u7    vss  rhigh w=0.5u l=4u
+xu7   u7    u8    vss  rhigh w=0.5u l=4u
+xu8   u8    u9    vss  rhigh w=0.5u l=4u
+xu9   u9    u10   vss  rhigh w=0.5u l=4u
+xu10  u10   u11   vss  rhigh w=0.5u l=4u
+xu11  u11   u12   vss  rhigh w=0.5u l=4u
+xu12  u12   u13   vss  rhigh w=0.5u l=4u
+xu13  u13   u14   vss  rhigh w=0.5u l=4u
+xu14  u14   u15   vss  rhigh w=0.5u l=4u
+xu15  u15   u16   vss  rhigh w=0.5u l=4u
+xu16  u16   u17   vss  rhigh w=0.5u l=4u
+xu17  u17   u18   vss  rhigh w=0.5u l=4u
+xu18  u18   u19   vss  rhigh w=0.5u l=4u
+xu19  u19   u20   vss  rhigh w=0.5u l=4u
+xu20  u20   u21   vss  rhigh w=0.5u l=4u
+xu21  u21   u22   vss  rhigh w=0.5u l=4u
+xu22  u22   u23   vss  rhigh w=0.5u l=4u
+xu23  u23   u24   vss  rhigh w=0.5u l=4u
+xu24  u24   u25   vss  rhigh w=0.5u l=4u
+xu25  u25   u26   vss  rhigh w=0.5u l=4u
+xu26  u26   u27   vss  rhigh w=0.5u l=4u
+xu27  u27   u28   vss  rhigh w=0.5u l=4u
+xu28  u28   u29   vss  rhigh w=0.5u l=4u
+xu29  u29   u30   vss  rhigh w=0.5u l=4u
+xu30  u30   u31   vss  rhigh w=0.5u l=4u
+xu31  u31   u32   vss  rhigh w=0.5u l=4u
+xu32  u32   u33   vss  rhigh w=0.5u l=4u
+xu33  u33   u34   vss  rhigh w=0.5u l=4u
+xu34  u34   u35   vss  rhigh w=0.5u l=4u
+xu35  u35   u36   vss  rhigh w=0.5u l=4u
+xu36  u36   u37   vss  rhigh w=0.5u l=4u
+xu37  u37   u38   vss  rhigh w=0.5u l=4u
+xu38  u38   u39   vss  rhigh w=0.5u l=4u
+xu39  u39   u40   vss  rhigh w=0.5u l=4u
+xu40  u40   u41   vss  rhigh w=0.5u l=4u
+xu41  u41   u42   vss  rhigh w=0.5u l=4u
+xu42  u42   u43   vss  rhigh w=0.5u l=4u
+xu43  u43   u44   vss  rhigh w=0.5u l=4u
+xu44  u44   u45   vss  rhigh w=0.5u l=4u
+xu45  u45   u46   vss  rhigh w=0.5u l=4u
+xu46  u46   u47   vss  rhigh w=0.5u l=4u
+xu47  u47   u48   vss  rhigh w=0.5u l=4u
+xu48  u48   u49   vss  rhigh w=0.5u l=4u
+xu49  u49   t0    vss  rhigh w=0.5u l=4u
+xu50  t0    u51   vss  rhigh w=0.5u l=4u
+xu51  u51   u52   vss  rhigh w=0.5u l=4u
+xu52  u52   t1    vss  rhigh w=0.5u l=4u
+xu53  t1    u54   vss  rhigh w=0.5u l=4u
+xu54  u54   t2    vss  rhigh w=0.5u l=4u
+xu55  t2    u56   vss  rhigh w=0.5u l=4u
+xu56  u56   u57   vss  rhigh w=0.5u l=4u
+xu57  u57   t3    vss  rhigh w=0.5u l=4u
+xu58  t3    u59   vss  rhigh w=0.5u l=4u
+xu59  u59   u60   vss  rhigh w=0.5u l=4u
+xu60  u60   t4    vss  rhigh w=0.5u l=4u
+xu61  t4    u62   vss  rhigh w=0.5u l=4u
+xu62  u62   t5    vss  rhigh w=0.5u l=4u
+xu63  t5    u64   vss  rhigh w=0.5u l=4u
+xu64  u64   u65   vss  rhigh w=0.5u l=4u
+xu65  u65   t6    vss  rhigh w=0.5u l=4u
+xu66  t6    u67   vss  rhigh w=0.5u l=4u
+xu67  u67   u68   vss  rhigh w=0.5u l=4u
+xu68  u68   t7    vss  rhigh w=0.5u l=4u
+xu69  t7    u70   vss  rhigh w=0.5u l=4u
+xu70  u70   u71   vss  rhigh w=0.5u l=4u
+xu71  u71   t8    vss  rhigh w=0.5u l=4u
+xu72  t8    u73   vss  rhigh w=0.5u l=4u
+xu73  u73   u74   vss  rhigh w=0.5u l=4u
+xu74  u74   t9    vss  rhigh w=0.5u l=4u
+xu75  t9    u76   vss  rhigh w=0.5u l=4u
+xu76  u76   u77   vss  rhigh w=0.5u l=4u
+xu77  u77   u78   vss  rhigh w=0.5u l=4u
+xu78  u78   t10   vss  rhigh w=0.5u l=4u
+xu79  t10   u80   vss  rhigh w=0.5u l=4u
+xu80  u80   u81   vss  rhigh w=0.5u l=4u
+xu81  u81   u82   vss  rhigh w=0.5u l=4u
+xu82  u82   t11   vss  rhigh w=0.5u l=4u
+xu83  t11   u84   vss  rhigh w=0.5u l=4u
+xu84  u84   u85   vss  rhigh w=0.5u l=4u
+xu85  u85   u86   vss  rhigh w=0.5u l=4u
+xu86  u86   t12   vss  rhigh w=0.5u l=4u
+xu87  t12   u88   vss  rhigh w=0.5u l=4u
+xu88  u88   u89   vss  rhigh w=0.5u l=4u
+xu89  u89   u90   vss  rhigh w=0.5u l=4u
+xu90  u90   u91   vss  rhigh w=0.5u l=4u
+xu91  u91   u92   vss  rhigh w=0.5u l=4u
+xu92  u92   t13   vss  rhigh w=0.5u l=4u
+xu93  t13   u94   vss  rhigh w=0.5u l=4u
+xu94  u94   u95   vss  rhigh w=0.5u l=4u
+xu95  u95   u96   vss  rhigh w=0.5u l=4u
+xu96  u96   u97   vss  rhigh w=0.5u l=4u
+xu97  u97   u98   vss  rhigh w=0.5u l=4u
+xu98  u98   u99   vss  rhigh w=0.5u l=4u
+xu99  u99   u100  vss  rhigh w=0.5u l=4u
+xu100 u100  t14   vss  rhigh w=0.5u l=4u
+xu101 t14   u102  vss  rhigh w=0.5u l=4u
+xu102 u102  u103  vss  rhigh w=0.5u l=4u
+xu103 u103  u104  vss  rhigh w=0.5u l=4u
+xu104 u104  u105  vss  rhigh w=0.5u l=4u
+xu105 u105  u106  vss  rhigh w=0.5u l=4u
+xu106 u106  u107  vss  rhigh w=0.5u l=4u
+xu107 u107  u108  vss  rhigh w=0.5u l=4u
+xu108 u108  u109  vss  rhigh w=0.5u l=4u
+xu109 u109  u110  vss  rhigh w=0.5u l=4u
+xu110 u110  u111  vss  rhigh w=0.5u l=4u
+xu111 u111  u112  vss  rhigh w=0.5u l=4u
+xu112 u112  u113  vss  rhigh w=0.5u l=4u
+xu113 u113  u114  vss  rhigh w=0.5u l=4u
+xu114 u114  u115  vss  rhigh w=0.5u l=4u
+xu115 u115  t15   vss  rhigh w=0.5u l=4u
+xu116 t15   u117  vss  rhigh w=0.5u l=4u
+xu117 u117  u118  vss  rhigh w=0.5u l=4u
+xu118 u118  u119  vss  rhigh w=0.5u l=4u
+xu119 u119  u120  vss  rhigh w=0.5u l=4u
+xu120 u120  u121  vss  rhigh w=0.5u l=4u
+xu121 u121  u122  vss  rhigh w=0.5u l=4u
+xu122 u122  u123  vss  rhigh w=0.5u l=4u
+xu123 u123  u124  vss  rhigh w=0.5u l=4u
+xu124 u124  u125  vss  rhigh w=0.5u l=4u
+xu125 u125  u126  vss  rhigh w=0.5u l=4u
+xu126 u126  u127  vss  rhigh w=0.5u l=4u
+xu127 u127  u128  vss  rhigh w=0.5u l=4u
+xu128 u128  u129  vss  rhigh w=0.5u l=4u
+xu129 u129  u130  vss  rhigh w=0.5u l=4u
+xu130 u130  u131  vss  rhigh w=0.5u l=4u
+xu131 u131  u132  vss  rhigh w=0.5u l=4u
+xu132 u132  u133  vss  rhigh w=0.5u l=4u
+xu133 u133  u134  vss  rhigh w=0.5u l=4u
+xu134 u134  u135  vss  rhigh w=0.5u l=4u
+xu135 u135  u136  vss  rhigh w=0.5u l=4u
+xu136 u136  u137  vss  rhigh w=0.5u l=4u
+xu137 u137  u138  vss  rhigh w=0.5u l=4u
+xu138 u138  u139  vss  rhigh w=0.5u l=4u
+xu139 u139  u140  vss  rhigh w=0.5u l=4u
+xu140 u140  u141  vss  rhigh w=0.5u l=4u
+xu141 u141  u142  vss  rhigh w=0.5u l=4u
+xu142 u142  u143  vss  rhigh w=0.5u l=4u
+xu143 u143  u144  vss  rhigh w=0.5u l=4u
+xu144 u144  u145  vss  rhigh w=0.5u l=4u
+xu145 u145  u146  vss  rhigh w=0.5u l=4u
+xu146 u146  u147  vss  rhigh w=0.5u l=4u
+xu147 u147  u148  vss  rhigh w=0.5u l=4u
+xu148 u148  u149  vss  rhigh w=0.5u l=4u
+xu149 u149  u150  vss  rhigh w=0.5u l=4u
+xu150 u150  u151  vss  rhigh w=0.5u l=4u
+xu151 u151  u152  vss  rhigh w=0.5u l=4u
+xu152 u152  u153  vss  rhigh w=0.5u l=4u
+xu153 u153  u154  vss  rhigh w=0.5u l=4u
+xu154 u154  u155  vss  rhigh w=0.5u l=4u
+xu155 u155  u156  vss  rhigh w=0.5u l=4u
+xu156 u156  u157  vss  rhigh w=0.5u l=4u
+xu157 u157  u158  vss  rhigh w=0.5u l=4u
+xu158 u158  u159  vss  rhigh w=0.5u l=4u
+xu159 u159  u160  vss  rhigh w=0.5u l=4u
+xu160 u160  u161  vss  rhigh w=0.5u l=4u
+xu161 u161  u162  vss  rhigh w=0.5u l=4u
+xu162 u162  u163  vss  rhigh w=0.5u l=4u
+xu163 u163  u164  vss  rhigh w=0.5u l=4u
+xu164 u164  u165  vss  rhigh w=0.5u l=4u
+xu165 u165  u166  vss  rhigh w=0.5u l=4u
+xu166 u166  u167  vss  rhigh w=0.5u l=4u
+xu167 u167  u168  vss  rhigh w=0.5u l=4u
+xu168 u168  u169  vss  rhigh w=0.5u l=4u
+xu169 u169  u170  vss  rhigh w=0.5u l=4u
+xu170 u170  u171  vss  rhigh w=0.5u l=4u
+xu171 u171  u172  vss  rhigh w=0.5u l=4u
+xu172 u172  u173  vss  rhigh w=0.5u l=4u
+xu173 u173  u174  vss  rhigh w=0.5u l=4u
+xu174 u174  u175  vss  rhigh w=0.5u l=4u
+xu175 u175  u176  vss  rhigh w=0.5u l=4u
+xu176 u176  u177  vss  rhigh w=0.5u l=4u
+xu177 u177  u178  vss  rhigh w=0.5u l=4u
+xu178 u178  u179  vss  rhigh w=0.5u l=4u
+xu179 u179  u180  vss  rhigh w=0.5u l=4u
+xu180 u180  u181  vss  rhigh w=0.5u l=4u
+xu181 u181  u182  vss  rhigh w=0.5u l=4u
+xu182 u182  u183  vss  rhigh w=0.5u l=4u
+xu183 u183  u184  vss  rhigh w=0.5u l=4u
+xu184 u184  u185  vss  rhigh w=0.5u l=4u
+xu185 u185  u186  vss  rhigh w=0.5u l=4u
+xu186 u186  u187  vss  rhigh w=0.5u l=4u
+xu187 u187  u188  vss  rhigh w=0.5u l=4u
+xu188 u188  u189  vss  rhigh w=0.5u l=4u
+xu189 u189  u190  vss  rhigh w=0.5u l=4u
+xu190 u190  u191  vss  rhigh w=0.5u l=4u
+xu191 u191  u192  vss  rhigh w=0.5u l=4u
 * ---- end of string ----
 
 * ----------------------------------------------------------------------------
