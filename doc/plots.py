@@ -126,12 +126,43 @@ def distortion():
     save(figure, "thd_vs_level.png")
 
 
+def code_gains(log):
+    """Gain at each code from the echo lines of the code bench's log."""
+    if not log.is_file():
+        sys.exit(f"plots.py: {log} is missing")
+    gains = {}
+    for line in log.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("code_db_"):
+            gains[int(name[len("code_db_"):])] = float(value)
+    if sorted(gains) != list(range(16)):
+        sys.exit(f"plots.py: {log} does not hold codes 0 to 15")
+    return [gains[code] for code in range(16)]
+
+
+def gain_code(run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        gains = code_gains(run / "spec" / "code" / corner / "run.log")
+        axes.plot(range(16), gains, "o-", color=COLOURS[corner], label=f"{corner} transistors")
+        model = table(run / "spec" / "model" / corner / "model_code.dat")
+        axes.plot(model["code"], model["model_db"], "x", color=COLOURS[corner], ms=8,
+                  label=f"{corner} model")
+    axes.set_xlabel("gain code")
+    axes.set_ylabel("gain at 10 kHz (dB)")
+    axes.set_xticks(range(16))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, "gain_vs_code.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "maira"))
     run = Path(parser.parse_args().run)
     gain_law(run)
     gain_supply(run)
+    gain_code(run)
     response(run)
     noise(run)
     distortion()

@@ -19,3 +19,7 @@ In the THD bench run on 30 mismatch samples at ss_cold (`make thd-mismatch`), sa
 ## A sample that fails every method
 
 With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run on 30 mismatch samples at ss_cold (`make thd-mismatch`) fails its operating point by every method: dynamic and true gmin stepping, source stepping, and the 2 ms transient fallback, which stops with "timestep too small". The other 29 samples run. A first draw with PMOS copies of w=96u l=4u failed the same way in the ac and THD benches at tt and in five of the 120 offset runs, and the drawn copies of w=48u l=2u run every deck of the sign-off run. The failed sample is not mended and stays in doc/runs as a listed miss.
+
+## One operating point for each gain code
+
+The code bench solves the amplifier sixteen times, once for each code, in one deck. The first version left the `optran` setting to the first solve only, so that each later code fell to gmin and source stepping. At ss_cold, source stepping converged for codes 1 to 15 to a wrong state, 37 to 43 dB below the gain of its neighbours (code 1 read -41.0 dB, code 14 read 38.9 dB and code 15 read -2.5 dB), and the step rows read -41.4 and 46.0 dB. The same run at tt, ff_hot and fs_hot_low gave monotonic codes, because there source stepping reached the right state. Each code now sets `optran 1 1 1 1u 2m 0` again before its `ac`, so that every code takes the 2 ms transient operating point. At ss_cold the codes then run from -3.87 dB to 41.96 dB with steps of 2.18 to 3.52 dB (`signoff sim` of the code bench at ss_cold), at about 7 s for each code.
