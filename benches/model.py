@@ -72,14 +72,16 @@ def finish(deck, **params):
 def simulate(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    # The streams are kept apart, because a note on stderr can land in the
+    # middle of a printed figure on stdout.
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(run.stdout)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"{folder / name}.sp: ngspice exit {run.returncode}")
     # ngspice only warns about a model parameter that the compiled model
     # lacks, which a stale build/model/maira.osdi would give
-    for line in run.stdout.splitlines():
+    for line in (run.stdout + run.stderr).splitlines():
         if line.lstrip().lower().startswith("error") or "unrecognized parameter" in line:
             raise BenchError(f"{folder / name}.log: {line.strip()}")
     return run.stdout

@@ -72,11 +72,11 @@ alter vhold = $level
 op
 let current_at_tap = i(vhold)
 set first = $curplot
-let above = level + 10m
+let above = $level + 0.01
 set above = $&above
 alter vhold = $above
 op
-let r_source = 10m / ({$first}.current_at_tap - i(vhold))
+let r_source = 0.01 / ({$first}.current_at_tap - i(vhold))
 let r_tap = r_source - $resistance * $fraction * (1 - $fraction)
 print r_source r_tap
 .endc

@@ -1,19 +1,21 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set by an analog control voltage from below -4 dB to above 38 dB with a bandwidth that does not depend on the gain. doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 31.9 uA (supply row, tt).
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set from below -4 dB to above 38 dB with a bandwidth that does not depend on it, either by an analog control voltage (pin mode) or by a 4-bit gain code through a resistor-string DAC (code mode). doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 31.9 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
     Av = 2 alpha Rf / R,    f(-3 dB) = 1 / (2 pi Rf Cf)
 
-A replica steering pair returns the steered DC to each TI input, and a continuous-time common-mode loop holds the outputs at `vdd/2`.
+A replica steering pair returns the steered DC to each TI input, and a continuous-time common-mode loop holds the outputs at `vdd/2`. In code mode the DAC `maira_dac` switches one of 16 taps of a rhigh string onto the input of the control network in place of the `vctrl` pin. The code is loaded by `maira_ctrl`, synthesisable SystemVerilog that the stock OpenROAD flow hardens into a macro of its own beside the analog cell.
 
 ## 1 Block diagram
 
-The block diagram below marks the blocks that are drawn. `maira_bias` is simulated from its schematic.
+The block diagram below marks the blocks that are drawn. `maira_bias` and `maira_dac` are simulated from their schematics.
 
 ```
- vctrl -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold
+ clk rst_n load mode code[3:0] -> [maira_ctrl: logic, hardened apart] -> en, s0..s15
+ vctrl, en, s0..s15 -> [maira_dac: pin gate or string tap] -> vc
+ vc    -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold
  iref  ->
                 vgc  vsteer
                  |     |
@@ -39,6 +41,20 @@ The pins of the top cell `maira` are listed below.
 | outp, outn | output | differential output, common mode `vdd/2`, 2 pF load each |
 | vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.65 Mohm to 0.667 `vdd` at tt (model bench of the sign-off run) |
 | iref | input | bias reference, 1 uA into the pin |
+| en | input | mode, from `maira_ctrl`: low for pin mode, high for code mode (1.2 V CMOS) |
+| s0 to s15 | input | tap lines, from `maira_ctrl`: one high in code mode, all low in pin mode |
+
+In pin mode the DAC passes `vctrl` to the control network through a transmission gate, and its string is cut at both ends, so the amplifier is the one that the specification signs off. In code mode the gate is open and the closed tap sets the gain. The ports of the logic are listed below. Code and mode are taken together at a rising edge of `clk` while `load` is high, and `en` and every tap line change at the next rising edge, all on the same edge. `rst_n` is asynchronous and clears the register to code 0 in pin mode, with `en` and every tap line low.
+
+| Port of `maira_ctrl` | Direction | Description |
+|---|---|---|
+| clk | input | clock, 10 MHz to 50 MHz |
+| rst_n | input | asynchronous reset, low active, released synchronously to `clk` |
+| load | input | write strobe, sampled at the rising edge |
+| mode | input | 0 pin mode, 1 code mode |
+| code[3:0] | input | gain code, 0 (lowest gain) to 15 |
+| en | output | to the `en` pin of `maira` |
+| sel[15:0] | output | one-hot tap lines, `sel[k]` to the `sk` pin of `maira` |
 
 ## 3 Results
 
@@ -86,7 +102,7 @@ Section 11 of doc/datasheet.md lists the rest of what is not checked. The specif
 
 ## 4 Tools
 
-`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45, OpenVAF (for the model), Magic and KLayout (which `signoff` runs for extraction, LVS and DRC), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with pip. `make deps` installs the Python packages `pytest`, `numpy`, `gdstk` and `klayout`, and `make plots` installs `matplotlib`.
+`signoff` is a tool that the project needs. It runs the project's benches at every corner and with fixed-seed mismatch, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. The machine must also provide ngspice 45, OpenVAF (for the model), Magic and KLayout (which `signoff` runs for extraction, LVS and DRC), the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (for the logic bench and, through ngspice's `d_cosim`, the mixed bench), OpenROAD-flow-scripts under `$FLOW_HOME` with its platform `ihp-sg13g2`, Yosys and OpenROAD (which the flow runs), and Python 3 with pip. `make deps` installs the Python packages `pytest`, `numpy`, `gdstk` and `klayout`, and `make plots` installs `matplotlib`.
 
 ## 5 Use
 
@@ -105,6 +121,9 @@ Other targets are listed below.
 | `make gds` | the layouts of the drawn blocks, in `build/gds/BLOCK.gds`, and the centroid distances of their matched groups |
 | `make layout-png` | `doc/BLOCK_layout.png` from those layouts |
 | `make model` | the compiled model, `build/model/maira.osdi` |
+| `make rtl` | `build/rtl/maira_ctrl.vvp`, the logic compiled for the mixed bench |
+| `make flow` | `maira_ctrl` through the stock OpenROAD flow in `build/flow`, with its slack, violations and leakage |
+| `make dac-taps` | tap positions of the DAC string from the gain law at tt; rewrites the string of `spice/maira_dac.spice` and `sizing/dac_taps.txt` |
 | `make plots` | the datasheet curves in `doc/` from the run folders of the last sign-off run and `doc/runs` |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt 27 C, ss 0 C and ff 85 C, in `build/gmid` |
 | `make signoff` | the sign-off of every configuration in `signoff/` alone |
@@ -120,12 +139,15 @@ The files of the project are listed below.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit for each block, and the top `maira` |
+| `spice/` | one hand-written subcircuit for each block, and the top `maira`; the string section of `maira_dac.spice` is written by `sizing/dac_taps.py` |
+| `rtl/` | the gain code logic `maira_ctrl.sv` |
+| `flow/` | the configuration and constraints of `maira_ctrl` on the stock OpenROAD flow |
 | `layout/` | one layout script for each drawn block, and `kit.py`, which they share for the kit's PCells, straps, vias and labels |
-| `benches/` | ngspice testbenches, `measure.py` for the figures that need a Fourier or loop analysis, and `model.py` with its decks in `benches/model/`, the command bench that fits and compares the model |
+| `benches/` | ngspice testbenches, `measure.py` for the figures that need a Fourier or loop analysis, `model.py` with its decks in `benches/model/`, the command bench that fits and compares the model, the Icarus testbench of `maira_ctrl` with its runner `ctrl.py`, and the flow bench `flow.py` |
 | `model/` | the Verilog-A model `maira.va` and the fit of its parameters `fit.py` |
 | `signoff/` | the sign-off configurations of the whole VGA and of each drawn block, the locked limits and the pending list |
 | `sizing/gmid.py` | gm/ID table generator |
+| `sizing/dac_taps.py` | tap position generator of the DAC string, and the table `dac_taps.txt` that it writes |
 | `tests/` | short tests, their cases, and the planted faults |
 | `doc/` | datasheet and its curves with their generator `plots.py`, design review, design notes and recorded runs |
 | `tools/` | scripts of the longer runs that the make targets call |
