@@ -67,7 +67,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 
 * ----------------------------------------------------------------------------
 * Gain and bandwidth at each code
@@ -86,7 +86,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * Source stepping lands some codes on a wrong operating point at ss_cold
   * (40 dB low), so each code takes the transient operating point afresh.
-  optran 1 1 1 1u 2m 0
+  optran 1 1 1 10u 2m 0
   ac dec 40 100 10meg
   let vod = v(outp) - v(outn)
   meas ac gain_db find vdb(vod) at=10k

@@ -1,12 +1,6 @@
 // ============================================================================
-// maira_ctrl_tb.sv      Self-checking bench of the gain code register
+// maira_ctrl_tb.sv      Self-checking testbench of maira_ctrl
 // ============================================================================
-// Inputs move at the falling edge only. Each step checks the outputs just
-// before the next rising edge (they must not have moved yet) and just after
-// it, against a reference model kept by the steps themselves: the last
-// loaded code and mode, decoded here by a shift. A monitor fails any output
-// change away from a rising clock edge or the fall of rst_n, and any X or Z
-// once reset has been applied. Ends with the one line "failures = N".
 `timescale 1ns / 1ps
 
 module maira_ctrl_tb;

@@ -203,7 +203,7 @@ def transistor_offsets(folder, header, netlist, cells, vdd, points):
     # One deck holds every point, so that all of them see the same mismatch
     # sample. The step for the gain is left out, since the fit takes the
     # model's own gain.
-    control = [".control", "set num_threads=1", "optran 1 1 1 1u 2m 0"]
+    control = [".control", "set num_threads=1", "optran 1 1 1 10u 2m 0"]
     for number, ctrl in enumerate(points):
         control += [f"alter vcontrol = {ctrl * vdd:.6g}", "op",
                     f"let vod_{number} = v(outp) - v(outn)", f"print vod_{number}"]
@@ -275,8 +275,10 @@ def main():
             transistors = transistor_gain(folder, header, netlist, cells, vdd, ctrl)
             model = model_gain(folder, card, vdd, ctrl)
             rows.append((ctrl, *transistors, *model))
+        # A mismatch sample is judged on its offset alone, so it leaves out
+        # the code comparison, five transistor runs that no row reads there.
         codes = []
-        for code in CODES:
+        for code in [] if os.environ.get("SIGNOFF_SEED") else CODES:
             transistors = transistor_gain(folder / "code", header, netlist, cells, vdd, OFFSET_CHECK, code)
             model = model_gain(folder / "code", card, vdd, OFFSET_CHECK, code)
             codes.append((code, transistors[0], model[0]))
@@ -316,7 +318,8 @@ def main():
     print(f"gain_error_db = {error:.4f}")
     for code, transistor, model in codes:
         print(f"* code {code}: transistors {transistor:.3f} dB, model {model:.3f} dB")
-    print(f"code_gain_error_db = {max(abs(model - transistor) for _, transistor, model in codes):.4f}")
+    if codes:
+        print(f"code_gain_error_db = {max(abs(model - transistor) for _, transistor, model in codes):.4f}")
     print(f"gain_max_db = {rows[-1][4]:.4f}")
     print(f"gain_min_db = {rows[0][4]:.4f}")
     print(f"bw_khz = {min(row[5] for row in rows):.2f}")

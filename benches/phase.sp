@@ -38,7 +38,7 @@ set num_threads=1
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends. Each control point resets
 * the circuit, so that its operating point is solved afresh.
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 op
 let low = 0.25 * v(vdd)
 let mid = 0.5 * v(vdd)

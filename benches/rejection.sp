@@ -45,7 +45,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 
 * ----------------------------------------------------------------------------
 * Differential gain

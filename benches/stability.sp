@@ -19,7 +19,7 @@
 * feedback port and each sense input of the common-mode loop has its own pin,
 * and the DAC is held in pin mode.
 .subckt maira_loops vdd vss inp inn outp outn vctrl iref ap an fbp fbn sensep sensen
-xdac  vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+xdac  vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     vctrl vc maira_dac
 xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
@@ -88,7 +88,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 set wr_singlescale
 set wr_vecnames
 

@@ -38,7 +38,7 @@ con       outn      0         2p
 
 .control
 set num_threads=1
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 op
 let r_ohm = -1 / i(vr)
 let rf_ohm = -1 / i(vf)

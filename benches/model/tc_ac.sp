@@ -33,7 +33,7 @@ xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 
 .control
 set num_threads=1
-optran 1 1 1 1u 2m 0
+optran 1 1 1 10u 2m 0
 op
 
 * ----------------------------------------------------------------------------

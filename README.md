@@ -92,7 +92,7 @@ The drawn blocks of one VGA, with `maira_ti` twice, cover 17,134 um2.
 
 ### 3.1 Not checked
 
-Section 11 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on every drawn block holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
+Section 12 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on every drawn block holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
 
 `maira_bias` is not drawn and is simulated from its schematic with estimated wire loads, and so are the wires between the blocks at the top level. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
 

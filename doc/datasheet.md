@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included.
+MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included. The gain can instead be set by a 4-bit code, through a resistor-string DAC in front of the control network and the logic `maira_ctrl` that loads the code (section 6).
 
 The signal path is a transconductance-transimpedance amplifier. PMOS super source followers force the input difference across the degeneration resistor R (rppd, 20 kohm). NMOS mirrors copy each follower's signal current into a steering pair, whose gates are `vgc` and `vsteer`. The pair passes the share alpha to the input of a class-AB transresistance (TI) amplifier and returns the rest to the supply. Each TI amplifier sets its output through Rf (rhigh, 1.3 Mohm) and Cf (cap_cmim, 0.54 pF), so that
 
@@ -26,7 +26,7 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
 ```
 
-Every figure below names the run that made it and what was simulated. Unless stated otherwise, `maira_tc`, `maira_ti` and `maira_cmfb` are their extracted layouts (capacitance only) and `maira_bias` is its schematic with estimated wire loads. "Sign-off run" means `signoff run signoff/maira.toml` on the commit that holds this datasheet, whose verdict was SIGNOFF OPEN with only the project's own row `model_offset` open (section 9).
+Every figure below names the run that made it and what was simulated. Unless stated otherwise, `maira_tc`, `maira_ti` and `maira_cmfb` are their extracted layouts (capacitance only) and `maira_bias` is its schematic with estimated wire loads. "Sign-off run" means `signoff run signoff/maira.toml` on the commit that holds this datasheet, whose verdict was SIGNOFF OPEN with only the project's own row `model_offset` open (section 10).
 
 ## 2 Pins
 
@@ -40,6 +40,8 @@ The pins of the top cell `maira` (spice/maira.spice) are listed below.
 | outp, outn | output | differential output, common mode `vdd/2`, non-inverting from `inp` to `outp` |
 | vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.65 Mohm to 0.667 `vdd` at tt |
 | iref | input | bias reference, 1 uA into the pin |
+| en | input | mode from `maira_ctrl`: low for pin mode, high for code mode (section 6) |
+| s0 to s15 | input | tap lines from `maira_ctrl`: one high in code mode, all low in pin mode |
 
 ## 3 Operating conditions
 
@@ -111,7 +113,7 @@ The gain follows the steering law of the pair, whose input `vgc - vsteer` comes 
     vgc    = 0.2 vdd + 0.7 vctrl
     vsteer = 0.55 vdd
 
-so `vgc - vsteer = 0.7 (vctrl - 0.5 vdd)`. The law is exponential in the lower half of the range, where the pair is in weak inversion, and saturates at alpha near 0.93 at full steering. Figure 1 shows the gain against ctrl at the four corners, from the model bench of the sign-off run. Circles are the transistors (ac bench at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75), lines the Verilog-A model fitted at that corner (section 9).
+so `vgc - vsteer = 0.7 (vctrl - 0.5 vdd)`. The law is exponential in the lower half of the range, where the pair is in weak inversion, and saturates at alpha near 0.93 at full steering. Figure 1 shows the gain against ctrl at the four corners, from the model bench of the sign-off run. Circles are the transistors (ac bench at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75), lines the Verilog-A model fitted at that corner (section 10).
 
 ![Gain against ctrl at the four corners](gain_vs_ctrl.png)
 
@@ -133,44 +135,98 @@ Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model
 
 Figure 2. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
 
-## 6 Frequency response
+## 6 Gain code
 
-The bandwidth is set by Rf Cf and does not depend on the gain. Figure 3 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 71 Hz (ss_cold), 144 Hz (tt), 479 Hz (fs_hot_low) and 1.17 kHz (ff_hot) (half-power point of the gate against the TI input relative to its value at 10 kHz, ac deck on the schematic at ctrl 0.75, run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
+In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC `maira_dac` is a string of 192 equal rhigh units (w=0.5u l=4u, 13.3 kohm each at tt, 2.55 Mohm in all) between a PMOS switch at `vdd` and an NMOS switch at `vss`, with 16 taps that transmission gates switch onto `vc`, the input of the `vgc` network. In pin mode a transmission gate passes the `vctrl` pin to `vc` instead, and the string is cut at both ends, so that it draws no current and no tap loads `vc`. The string draws 0.47 uA at tt in code mode, and the whole cell 0.23 nA in pin mode (dac bench of the sign-off run). The pin gate measures 12.4 kohm at mid-rail at ss_cold and each tap gate at most 6.4 kohm (rows `dac_gate` and `dac_tap`).
+
+The tap positions are set from the gain law at tt with the network's load in place, so that the codes lie about 3 dB apart there (`make dac-taps`, sizing/dac_taps.txt). Each tap has the source resistance of the string beside it, up to 0.64 Mohm at mid-string, and the network loads it with 3.65 Mohm to 0.666 `vdd`. String and load are both rhigh, so the loading follows process and temperature. The table below gives the tap of each code and the gain at 10 kHz at each corner (code bench of the sign-off run).
+
+@CODE_TABLE@
+
+Figure 3 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB and every code's -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
+
+![Gain against code at the four corners](gain_vs_code.png)
+
+Figure 3. Gain at 10 kHz against code, transistors and model.
+
+@CODE_FIGURES@
+
+### 6.1 Logic and interface
+
+The code is loaded by `maira_ctrl` (rtl/maira_ctrl.sv), whose ports are listed below. Code and mode are taken together at a rising edge of `clk` while `load` is high. `en` and the one-hot tap lines `sel` are registered from the same next state, so that the string, the pin gate and the tap switches all change at that one edge, and the decoder's hazards never reach a switch gate. Every tap line is low in pin mode. `rst_n` clears the register at once, and the chip's reset controller must release it synchronously to `clk`.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | clock, 10 MHz to 50 MHz |
+| rst_n | input | asynchronous reset, low active |
+| load | input | write strobe, sampled at the rising edge of `clk` |
+| mode | input | 0 pin mode, 1 code mode |
+| code[3:0] | input | gain code, 0 (lowest gain) to 15 |
+| en | output | to `en` of `maira`, high in code mode |
+| sel[15:0] | output | one-hot tap lines, `sel[k]` to `sk` of `maira`, all low in pin mode |
+
+The register's state after reset is given below.
+
+| Output | After reset | After a load in pin mode | After a load of code k in code mode |
+|---|---|---|---|
+| en | 0 | 0 | 1 |
+| sel[15:0] | 0 | 0 | bit k set |
+
+The testbench of `maira_ctrl` (benches/maira_ctrl_tb.sv, bench `ctrl`) loads every code up and down, changes code and mode without a strobe, changes mode in both directions, asserts reset in the middle of a load, and checks that the outputs change only at a rising clock edge or at the fall of `rst_n` and are never X or Z after reset. It runs 200 checks in Icarus with no failure (row `ctrl_failures`), and fails 85 of them with the decoder left ungated by the mode (planted fault).
+
+The stock OpenROAD flow hardens `maira_ctrl` for ihp-sg13g2 from flow/config.mk at a 20 ns clock, with a 5% derate. The figures below come from the flow bench of the sign-off run, which times the final layout at each Liberty corner in a session of its own.
+
+@FLOW_TABLE@
+
+### 6.2 Modes under the logic
+
+The mixed bench runs the whole amplifier in transistors with `maira_ctrl` in Icarus through `d_cosim`, beside the same amplifier built without the DAC, its `vgc` network driven from its own `vctrl` pin. Both get the same 10 kHz tone of 1 mV peak and ctrl 0.375. After reset in pin mode, after a load of code 15 in code mode, and after a return to pin mode, the table below gives the figures at each corner (mixed bench of the sign-off run). The gain and pin current are given as their distance from the amplifier without the DAC.
+
+@MIXED_TABLE@
+
+## 7 Frequency response
+
+The bandwidth is set by Rf Cf and does not depend on the gain. Figure 4 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 71 Hz (ss_cold), 144 Hz (tt), 479 Hz (fs_hot_low) and 1.17 kHz (ff_hot) (half-power point of the gate against the TI input relative to its value at 10 kHz, ac deck on the schematic at ctrl 0.75, run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
 
 ![Frequency response](frequency_response.png)
 
-Figure 3. Differential gain against frequency.
+Figure 4. Differential gain against frequency.
 
-## 7 Noise
+## 8 Noise
 
-Figure 4 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
+Figure 5 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
 
 ![Input-referred noise](noise_spectrum.png)
 
-Figure 4. Input-referred noise density at maximum gain.
+Figure 5. Input-referred noise density at maximum gain.
 
-## 8 Distortion
+## 9 Distortion
 
-The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 5 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -88.9 dB at 400 mVpp and -76.6 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.7 dB and -71.2 dB in the 29 samples that run (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt). The operating point of sample 6 fails by every method, the transient fallback included, and that sample gives no figure (design note on the operating point).
+The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 6 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -88.9 dB at 400 mVpp and -76.6 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.7 dB and -71.2 dB in the 29 samples that run (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt). The operating point of sample 6 fails by every method, the transient fallback included, and that sample gives no figure (design note on the operating point).
 
 ![THD against output level](thd_vs_level.png)
 
-Figure 5. THD at 10 kHz against differential output level, tt.
+Figure 6. THD at 10 kHz against differential output level, tt.
 
-## 9 Model
+## 10 Model
 
 model/maira.va is a Verilog-A model of the whole block with the pins of the top cell. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, an output offset and the supply current. Only continuous-time constructs are used.
 
-    vgc - vsteer = (gc_supply - st_supply) vdd + gc_ctrl vctrl
+    vgc - vsteer = (gc_supply - st_supply) vdd + gc_ctrl vc
     alpha        = alpha_max s,   s = F(u1) / (F(u1) + F(u2)),   F(u) = ln^2(1 + e^u)
     u1,2         = u +- (vgc - vsteer - x0) / (4 nut),   F(u1) + F(u2) = 2 ic0
     g            = 4 g_mid s (1 - s) + g_on s
     Av           = 2 alpha (Rf / R) A / (1 + A + g Rf)
     vod          = Av (vinp - vinn + vos) / ((1 + s/wtc)(1 + s/wti)(1 + s/wti2)) + voff
 
-with wtc = 2 pi `tc_pole_hz`, wti = 2 pi `pole_hz` and wti2 = 2 pi `ti_pole2_hz`. The common source u of the pair is an internal node of the model, solved by the simulator. The steering drain conductance g loads the TI input most near balance, which lowers the gain there by up to 0.6 dB at tt.
+with wtc = 2 pi `tc_pole_hz`, wti = 2 pi `pole_hz` and wti2 = 2 pi `ti_pole2_hz`. The network's input `vc` is driven by the DAC. In pin mode it is the `vctrl` pin through the pin gate `r_gate`, and in code mode the closed tap, whose fraction `tapk` of the supply and source resistance follow from the string:
 
-The model bench (`model` in signoff/maira.toml, benches/model.py) fits the parameters at each corner from block runs of the same corner, on the extracted blocks. The tc bench sweeps `vctrl` from 0.2 to 0.8 `vdd` in 241 points on `maira_tc` with `maira_bias`, with `ap` and `an` held at the input voltage of the TI pair. The law is fitted to alpha in dB over the whole sweep, and the network and the drain conductance to the same sweep. R, Rf and Cf are simulated alone from the device lines of the cells. A, the TI pair's -3 dB point `pole_hz` and its second pole `ti_pole2_hz`, which gives the rest of its phase at 100 kHz, come from the TI pair with its common-mode loop fed a current at its inputs (benches/model/parts.sp). The transconductor's pole `tc_pole_hz` comes from its phase at 100 kHz in an ac run of `maira_tc` with its outputs held (benches/model/tc_ac.sp, ctrl 0.75). `idd` is the supply current of the supply deck at ctrl 0.5. The model is then compared with the transistor amplifier on the gain at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75, and on the -3 dB bandwidth and the phase at 100 kHz at ctrl 0.25, 0.5 and 0.75. The fit takes no figure from those runs, but the form of the loading term was chosen after a first comparison at tt missed by 0.55 dB, and the second TI pole after a first form with one pole for each block left the phase 1.9 to 2.5 degrees short (design notes on the model's TI loading and on its poles).
+    pin mode:   vc = (vctrl rctrl + ctrl_level vdd r_gate) / (rctrl + r_gate)
+    code mode:  vc = (f vdd rctrl + ctrl_level vdd rs) / (rctrl + rs),   rs = r_string f (1 - f) + r_tap
+
+where `rctrl` and `ctrl_level` are the load that the `vgc` network puts on `vc`, f is `tapk` of the tap line that is high, and the pin draws no current in code mode. The common source u of the pair is an internal node of the model, solved by the simulator. The steering drain conductance g loads the TI input most near balance, which lowers the gain there by up to 0.6 dB at tt.
+
+The model bench (`model` in signoff/maira.toml, benches/model.py) fits the parameters at each corner from block runs of the same corner, on the extracted blocks. The tc bench sweeps `vctrl` from 0.2 to 0.8 `vdd` in 241 points on `maira_tc` with `maira_bias` behind `maira_dac` in pin mode, with `ap` and `an` held at the input voltage of the TI pair. The law is fitted to alpha in dB over the whole sweep, and the network at `vc`, the pin gate and the drain conductance to the same sweep. The tap fractions, the string's resistance and the tap gate's resistance come from operating points of `maira_dac` alone (benches/model/dac.sp). R, Rf and Cf are simulated alone from the device lines of the cells. A, the TI pair's -3 dB point `pole_hz` and its second pole `ti_pole2_hz`, which gives the rest of its phase at 100 kHz, come from the TI pair with its common-mode loop fed a current at its inputs (benches/model/parts.sp). The transconductor's pole `tc_pole_hz` comes from its phase at 100 kHz in an ac run of `maira_tc` with its outputs held (benches/model/tc_ac.sp, ctrl 0.75). `idd` is the supply current of the supply deck at ctrl 0.5. The model is then compared with the transistor amplifier on the gain at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75 and at codes 0, 4, 8, 12 and 15, and on the -3 dB bandwidth and the phase at 100 kHz at ctrl 0.25, 0.5 and 0.75. The fit takes no figure from those runs, but the form of the loading term was chosen after a first comparison at tt missed by 0.55 dB, and the second TI pole after a first form with one pole for each block left the phase 1.9 to 2.5 degrees short (design notes on the model's TI loading and on its poles).
 
 The parameters of the sign-off run are given below, with the worst differences from the transistors.
 
@@ -202,12 +258,12 @@ The offsets `vos` and `voff` of the nominal card are those of the circuit withou
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
-    ndut vdd vss inp inn outp outn vctrl iref vga
+    ndut vdd vss inp inn outp outn vctrl iref en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vga
     .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5497 ...
 
 The model does not carry the output swing limit, distortion, noise, power-up, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
 
-## 10 Layout
+## 11 Layout
 
 Three blocks are drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level) and the common-mode loop `maira_cmfb`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group.
 
@@ -221,22 +277,24 @@ The drawn blocks of one VGA cover 17,134 um2 with `maira_ti` counted twice. `mai
 
 ![maira_tc layout](maira_tc_layout.png)
 
-Figure 6. Layout of maira_tc.
+Figure 7. Layout of maira_tc.
 
 ![maira_ti layout](maira_ti_layout.png)
 
-Figure 7. Layout of maira_ti.
+Figure 8. Layout of maira_ti.
 
 ![maira_cmfb layout](maira_cmfb_layout.png)
 
-Figure 8. Layout of maira_cmfb.
+Figure 9. Layout of maira_cmfb.
 
-## 11 Not checked
+## 12 Not checked
 
-- `maira_bias` is simulated from its schematic with estimated wire loads, and so are the wires between the blocks at the top level. No layout of the whole of MAIRA exists.
+- `maira_bias` and `maira_dac` are simulated from their schematics with estimated wire loads, and so are the wires between the blocks at the top level. No layout of the whole of MAIRA exists.
+- Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
+- The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.
 - The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
 - The kit's rules LU.b and the spacing beside wide lines are checked by the kit's DRC deck that `signoff` runs, not by a script of the project's own.
 - Noise is from `.noise` only. Transient noise, and the noise of the power-up timer, are not simulated. The stretch noise row is missed at fs_hot_low (81.2 nV/rtHz against 80).
 - Mismatch is run for offset (tt, ss_cold), the model's offset (tt), THD (ss_cold, outside CI) and rejection (tt, ss_cold, outside CI). It is not run for gain, bandwidth or phase margin.
 - The settling of the quasi-floating gates after a supply step inside the band (section 4.2) is slower than the plan's release of `hold` assumes, and is listed as open in signoff/pending.
-- The model's offset at ctrl 0.5 misses the transistors' (section 9), and is listed as open in signoff/pending.
+- The model's offset at ctrl 0.5 misses the transistors' (section 10), and is listed as open in signoff/pending.

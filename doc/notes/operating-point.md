@@ -22,4 +22,8 @@ With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run 
 
 ## One operating point for each gain code
 
-The code bench solves the amplifier sixteen times, once for each code, in one deck. The first version left the `optran` setting to the first solve only, so that each later code fell to gmin and source stepping. At ss_cold, source stepping converged for codes 1 to 15 to a wrong state, 37 to 43 dB below the gain of its neighbours (code 1 read -41.0 dB, code 14 read 38.9 dB and code 15 read -2.5 dB), and the step rows read -41.4 and 46.0 dB. The same run at tt, ff_hot and fs_hot_low gave monotonic codes, because there source stepping reached the right state. Each code now sets `optran 1 1 1 1u 2m 0` again before its `ac`, so that every code takes the 2 ms transient operating point. At ss_cold the codes then run from -3.87 dB to 41.96 dB with steps of 2.18 to 3.52 dB (`signoff sim` of the code bench at ss_cold), at about 7 s for each code.
+The code bench solves the amplifier sixteen times, once for each code, in one deck. The first version left the `optran` setting to the first solve only, so that each later code fell to gmin and source stepping. At ss_cold, source stepping converged for codes 1 to 15 to a wrong state, 37 to 43 dB below the gain of its neighbours (code 1 read -41.0 dB, code 14 read 38.9 dB and code 15 read -2.5 dB), and the step rows read -41.4 and 46.0 dB. The same run at tt, ff_hot and fs_hot_low gave monotonic codes, because there source stepping reached the right state. Each code now sets `optran` again before its `ac`, so that every code takes the 2 ms transient operating point. At ss_cold the codes then run from -3.87 dB to 41.96 dB with steps of 2.18 to 3.52 dB (`signoff sim` of the code bench at ss_cold), at about 7 s for each code.
+
+## The transient fallback's first step
+
+With `maira_dac` ahead of `maira_bias`, the mismatch draws of every later device moved, and sample 7 at tt became a circuit whose operating point failed by every method at ctrl 0.75: gmin and source stepping, and then the 2 ms transient fallback with "timestep too small" (offset bench and the ac run of the model bench, sign-off run). The same deck converged in the fallback with a first step of 10 us instead of 1 us (gain 115.7, offset -0.04 mV), and with `reltol=1e-4`. A supply ramp of 100 us in the fallback converged to a wrong state (gain 6.7), and a 5 ms fallback failed as before (each deck rerun by hand in a copy of the sample's run folder). Every bench now sets `optran 1 1 1 10u 2m 0`. A solve that needs no fallback is unchanged, and the code bench, whose every code takes the fallback, gives the same sixteen gains at tt to the printed digit (`signoff sim` of the code bench at tt, against the sign-off run with a first step of 1 us).
