@@ -17,7 +17,11 @@
 * Supply, reference and control
 * ----------------------------------------------------------------------------
 vdd       vdd       0         {vdd}
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 
@@ -67,7 +71,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 
 * ----------------------------------------------------------------------------
 * Gain and bandwidth at each code
@@ -86,7 +90,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * Source stepping lands some codes on a wrong operating point at ss_cold
   * (40 dB low), so each code takes the transient operating point afresh.
-  optran 1 1 1 10u 2m 0
+  optran 1 1 1 1u 2m 0
   ac dec 40 100 10meg
   let vod = v(outp) - v(outn)
   meas ac gain_db find vdb(vod) at=10k

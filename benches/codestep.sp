@@ -18,7 +18,11 @@
 * Supply ramp from zero, reference and control pin
 * ----------------------------------------------------------------------------
 vdd       vdd       0         pwl(0 0 {tramp} {vdd})
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         pwl(0 0 {tramp} {ctrl*vdd})
 rcontrol  control   vctrl     10k
 

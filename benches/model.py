@@ -203,7 +203,7 @@ def transistor_offsets(folder, header, netlist, cells, vdd, points):
     # One deck holds every point, so that all of them see the same mismatch
     # sample. The step for the gain is left out, since the fit takes the
     # model's own gain.
-    control = [".control", "set num_threads=1", "optran 1 1 1 10u 2m 0"]
+    control = [".control", "set num_threads=1", "optran 1 1 1 1u 2m 0"]
     for number, ctrl in enumerate(points):
         control += [f"alter vcontrol = {ctrl * vdd:.6g}", "op",
                     f"let vod_{number} = v(outp) - v(outn)", f"print vod_{number}"]

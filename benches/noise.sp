@@ -14,7 +14,11 @@
 .param vdd=1.2 ctrl=0.75
 
 vdd       vdd       0         {vdd}
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 
@@ -39,7 +43,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 noise v(outp,outn) vdm lin 1 10k 10k
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum

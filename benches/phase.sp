@@ -14,7 +14,11 @@
 .param vdd=1.2
 
 vdd       vdd       0         {vdd}
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {0.25*vdd}
 rcontrol  control   vctrl     10k
 
@@ -38,7 +42,7 @@ set num_threads=1
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends. Each control point resets
 * the circuit, so that its operating point is solved afresh.
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 op
 let low = 0.25 * v(vdd)
 let mid = 0.5 * v(vdd)

@@ -17,7 +17,11 @@
 * Supply, reference and control
 * ----------------------------------------------------------------------------
 vdd       vdd       0         dc {vdd} ac 0
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 
@@ -45,7 +49,7 @@ set num_threads=1
 * Where Newton and source stepping fail, the transient operating point runs
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 
 * ----------------------------------------------------------------------------
 * Differential gain

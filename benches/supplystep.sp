@@ -18,7 +18,11 @@
 * 5 ms ramp to 1.32 V, fall to 1.08 V at 8 ms
 * ----------------------------------------------------------------------------
 vdd       vdd       0         pwl(0 0 5m {vhigh} 8m {vhigh} 8.01m {vlow})
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 bcontrol  control   0         v = {ctrl} * v(vdd)
 rcontrol  control   vctrl     10k
 

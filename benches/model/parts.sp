@@ -20,7 +20,11 @@ xcf       cm        0         @CF@
 * TI pair and common-mode loop, fed a current at their inputs
 * ----------------------------------------------------------------------------
 vdd       vdd       0         {vdd}
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {0.5*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
@@ -38,7 +42,7 @@ con       outn      0         2p
 
 .control
 set num_threads=1
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 op
 let r_ohm = -1 / i(vr)
 let rf_ohm = -1 / i(vf)

@@ -10,7 +10,11 @@
 * Bias and control
 * ----------------------------------------------------------------------------
 vdd       vdd       0         {vdd}
+* The reference pin carries 1 pF of wiring. Without it a transient operating
+* point can drive iref far past the rails before the gate filter of the
+* bias diode charges.
 iref      0         iref      1u
+ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
@@ -33,7 +37,7 @@ xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 
 .control
 set num_threads=1
-optran 1 1 1 10u 2m 0
+optran 1 1 1 1u 2m 0
 op
 
 * ----------------------------------------------------------------------------

@@ -24,6 +24,8 @@ With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run 
 
 The code bench solves the amplifier sixteen times, once for each code, in one deck. The first version left the `optran` setting to the first solve only, so that each later code fell to gmin and source stepping. At ss_cold, source stepping converged for codes 1 to 15 to a wrong state, 37 to 43 dB below the gain of its neighbours (code 1 read -41.0 dB, code 14 read 38.9 dB and code 15 read -2.5 dB), and the step rows read -41.4 and 46.0 dB. The same run at tt, ff_hot and fs_hot_low gave monotonic codes, because there source stepping reached the right state. Each code now sets `optran` again before its `ac`, so that every code takes the 2 ms transient operating point. At ss_cold the codes then run from -3.87 dB to 41.96 dB with steps of 2.18 to 3.52 dB (`signoff sim` of the code bench at ss_cold), at about 7 s for each code.
 
-## The transient fallback's first step
+## The reference pin in the transient fallback
 
-With `maira_dac` ahead of `maira_bias`, the mismatch draws of every later device moved, and sample 7 at tt became a circuit whose operating point failed by every method at ctrl 0.75: gmin and source stepping, and then the 2 ms transient fallback with "timestep too small" (offset bench and the ac run of the model bench, sign-off run). The same deck converged in the fallback with a first step of 10 us instead of 1 us (gain 115.7, offset -0.04 mV), and with `reltol=1e-4`. A supply ramp of 100 us in the fallback converged to a wrong state (gain 6.7), and a 5 ms fallback failed as before (each deck rerun by hand in a copy of the sample's run folder). Every bench now sets `optran 1 1 1 10u 2m 0`. A solve that needs no fallback is unchanged, and the code bench, whose every code takes the fallback, gives the same sixteen gains at tt to the printed digit (`signoff sim` of the code bench at tt, against the sign-off run with a first step of 1 us).
+With `maira_dac` ahead of `maira_bias`, the mismatch draws of every later device moved, and sample 7 at tt became a circuit whose operating point failed by every method at ctrl 0.75 (offset bench and the ac run of the model bench, sign-off run). The 2 ms transient fallback stopped with "timestep too small; trouble with node iref". The fallback starts with the supplies and the ideal 1 uA reference at full value, and `iref` holds only the diode's drain capacitance, while the diode's gate charges through the 20 kohm filter. The reference then drives `iref` far past the rails in the first steps, and whether the solver recovers depends on the draw.
+
+A first step of 10 us instead of 1 us rescued sample 7 but made four more offset runs and six of the ten model samples fail the same way, and a 100 us supply ramp in the fallback converged to a wrong state (gain 6.7 instead of 116). With 1 pF of pin wiring from `iref` to ground in every transistor bench, sample 7 converges with the 1 us step (gain 115.68, offset -0.044 mV) and so does sample 1 of the model bench with the 10 us step that had failed it (gain -17.836 dB, as with 1 us). Each deck was rerun by hand in a copy of its run folder. The capacitor carries no DC and lies outside the signal path.
