@@ -72,9 +72,10 @@ set num_threads=1
 * 2 ms instead of 10 us, so that the hold timer, the filters and the
 * pseudo-resistor bias have settled when it ends.
 optran 1 1 1 1u 2m 0
-op
-let vc_v = v(xdut.vc)
-print vc_v
+
+* The ac analysis solves the operating point once. A separate op ahead of
+* it solved a second time, and with mismatch the second solve failed in two
+* of ten samples.
 ac dec 40 100 10meg
 let vod = v(outp) - v(outn)
 meas ac gain_db find vdb(vod) at=10k

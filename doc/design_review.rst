@@ -198,15 +198,15 @@ The plan for the gain code, power-down and the remaining drawn blocks was review
    * - R21
      - A registered one-hot decode of a code register that resets to 0 holds ``s0`` high in pin mode, after reset and after every change from code to pin mode. With the string cut at one end only, ``vc`` then sees the dead string, falls 9.8 mV at ctrl 0.375 (1.8 dB), and the pin sinks about 1.4 uA.
      - blocks model_gain in pin mode
-     - ``maira_ctrl`` gates the decode by the mode ahead of its output register, so every tap line is low in pin mode and at reset and still changes on one clock edge. The string of ``maira_dac`` is cut at both ends by switches on ``en``. Under the logic in Icarus, in pin mode after reset and again after code 15, no tap line is high, and the gain and the pin current stay within @PIN_GAIN@ dB and @PIN_CURRENT@% of the amplifier without the DAC at every corner. The decoder left ungated (planted fault) makes the logic bench fail.
+     - ``maira_ctrl`` gates the decode by the mode ahead of its output register, so every tap line is low in pin mode and at reset and still changes on one clock edge. The string of ``maira_dac`` is cut at both ends by switches on ``en``. Under the logic in Icarus, in pin mode after reset and again after code 15, no tap line is high, and the gain and the pin current stay within 0.062 dB and 0.20% of the amplifier without the DAC at every corner. The decoder left ungated (planted fault) makes the logic bench fail.
      - rows ``mixed_pin_gain``, ``mixed_pin_current``, ``mixed_pin_taps``, ``mixed_return_gain``, ``mixed_return_current``, ``mixed_return_taps`` (bench ``mixed``) and ``ctrl_failures`` (bench ``ctrl``, fault ``ctrl_sel_in_pin_mode``)
    * - R22
      - In power-down the long NMOS devices with their gates at ``vss`` still leak about 0.25 uA at ff_hot, and the code register's flops leak as well, so 100 nA at every corner cannot be met. With the outputs held at ``vss``, ``ap`` follows through Rf and turns the TI PMOS fully on.
      - blocks the power-down row as first written
-     - The logic's leakage is the flow's figure at its fast corner (1.32 V, -40 C), @LEAKAGE@ nW for the whole of ``maira_ctrl`` (flow bench of the sign-off run). The power-down mode, with the outputs held at ``vdd`` and its own current limits at each corner, is not built yet.
+     - The logic's leakage is the flow's figure at its fast corner (1.32 V, -40 C), 57.4 nW for the whole of ``maira_ctrl`` (flow bench of the sign-off run). The power-down mode, with the outputs held at ``vdd`` and its own current limits at each corner, is not built yet.
      - bench ``flow`` (leakage printed, no row); the power-down rows are not built
    * - R23
      - A pin gate of 1 um devices measures 78 kohm at mid-rail at ss_cold, and the ``vgc`` network draws about 37 nA through it, so ``vc`` sits 2.9 mV low (0.34 dB) while the model bench fits the network without the gate.
      - loses margin on model_gain
-     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 12.4 kohm at mid-rail at ss_cold, 12.8 kohm at worst over 0.25 to 0.75 ``vdd`` (dac bench). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within @MODEL_GAIN@ dB of the transistors at the five control points.
+     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 12.4 kohm at mid-rail at ss_cold, 12.8 kohm at worst over 0.25 to 0.75 ``vdd`` (dac bench). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within 0.28 dB of the transistors at the five control points and at codes 0, 4, 8, 12 and 15 (ss_cold).
      - rows ``dac_gate`` (at most 20 kohm, every corner, bench ``dac``) and ``model_gain`` (bench ``model``)

@@ -81,16 +81,22 @@ def signoff_sim(config, bench, out, *extra):
 # Tap positions
 # ----------------------------------------------------------------------------
 
-def gain_law(points):
-    """vc and gain at 10 kHz in pin mode, rising in both."""
-    rows = sorted((values["vc_v"], values["gain_db"]) for values in points.values()
-                  if "vc_v" in values and "gain_db" in values)
+def gain_law(points, ctrl, vc):
+    """vc and gain at 10 kHz in pin mode, rising in both. The ac bench's
+    points are keyed by ctrl, and the tc bench's sweep of the same network
+    gives vc at each ctrl."""
+    rows = []
+    for key, values in points.items():
+        match = re.fullmatch(r"ctrl=(\S+)", key)
+        if not match or "gain_db" not in values:
+            raise TapError(f"gain law: point '{key}' has no ctrl or no gain")
+        rows.append((float(np.interp(float(match.group(1)), ctrl, vc)), values["gain_db"]))
     if len(rows) < 5:
         raise TapError("gain law: fewer than five points")
-    vc, gain = np.array(rows).T
-    if np.any(np.diff(vc) <= 0) or np.any(np.diff(gain) <= 0):
+    vc_points, gain = np.array(sorted(rows)).T
+    if np.any(np.diff(vc_points) <= 0) or np.any(np.diff(gain) <= 0):
         raise TapError("gain law: gain does not rise with vc")
-    return vc, gain
+    return vc_points, gain
 
 
 def targets(top_db=TOP_DB, step_db=STEP_DB, codes=CODES):
@@ -159,17 +165,18 @@ def main():
     config.write_text("\n".join(kept) + "\n")
 
     try:
-        law = figures_by_point(signoff_sim(config, "ac", out / "ac", "-j", args.jobs,
-                                           "--at", "ctrl=" + ",".join(map(str, CONTROLS))), "ac")
-        vc, gain = gain_law(law)
-
         signoff_sim(config, "tc", out / "tc")
         sweeps = sorted((out / "tc").glob("spec/tc/*/tc_alpha.dat"))
         if len(sweeps) != 1:
             raise TapError(f"tc: expected one tc_alpha.dat, found {len(sweeps)}")
         sweep = fit.read_sweep(sweeps[0])
+        ctrl = fit.read_wrdata(sweeps[0], ["ctrl_sweep"])[0]
         network = fit.fit_network(sweep["v(vctrl)"], sweep["v(vc)"], sweep["v(vgc)"],
                                   sweep["v(vsteer)"], sweep["ctrl_current"], VDD)
+
+        law = figures_by_point(signoff_sim(config, "ac", out / "ac", "-j", args.jobs,
+                                           "--at", "ctrl=" + ",".join(map(str, CONTROLS))), "ac")
+        vc, gain = gain_law(law, ctrl, sweep["v(vc)"])
 
         block = figures_by_point(signoff_sim(config, "dac", out / "dac"), "dac")
         if len(block) != 1:
@@ -181,7 +188,7 @@ def main():
         goals = targets(args.top_db)
         taps, wanted = choose_taps(vc, gain, goals, UNITS, r_unit, r_tap, network["rctrl"],
                                    network["ctrl_level"] * VDD, VDD)
-    except (TapError, fit.FitError) as error:
+    except (TapError, fit.FitError, fit.MeasureError) as error:
         print(f"dac_taps: {error}", file=sys.stderr)
         return 1
 

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import dac_taps  # noqa: E402
 
 SIM = """\
-ac tt ctrl=0.4: vc_v=0.48, gain_db=16.07, bw_hz=2.07e+05
-ac tt ctrl=0.3: vc_v=0.36, gain_db=-6.42, bw_hz=2.08e+05
+ac tt ctrl=0.4: gain_db=16.07, bw_hz=2.07e+05
+ac tt ctrl=0.3: gain_db=-6.42, bw_hz=2.08e+05
 row gain_max, met on the schematic: 41.4 dB (at least 36) at tt ctrl=0.75
 dac tt: tg_kohm=2.82, string_ua=0.471, tap_kohm=2.52
 """
@@ -27,7 +27,7 @@ dac tt: tg_kohm=2.82, string_ua=0.471, tap_kohm=2.52
 
 def test_figures_known_answer():
     points = dac_taps.figures_by_point(SIM, "ac")
-    assert points["ctrl=0.4"] == {"vc_v": 0.48, "gain_db": 16.07, "bw_hz": 2.07e5}
+    assert points["ctrl=0.4"] == {"gain_db": 16.07, "bw_hz": 2.07e5}
     assert points["ctrl=0.3"]["gain_db"] == -6.42
     (block,) = dac_taps.figures_by_point(SIM, "dac").values()
     assert block["string_ua"] == 0.471
@@ -37,19 +37,25 @@ def test_figures_missing_and_garbled():
     with pytest.raises(dac_taps.TapError, match="no figures"):
         dac_taps.figures_by_point(SIM, "code")
     with pytest.raises(dac_taps.TapError, match="unreadable"):
-        dac_taps.figures_by_point("ac tt ctrl=0.4: vc_v=0.48, gain_db=none\n", "ac")
+        dac_taps.figures_by_point("ac tt ctrl=0.4: gain_db=none\n", "ac")
+
+
+CTRL = np.linspace(0.2, 0.8, 7)
+VC = 0.05 + 1.2 * CTRL
 
 
 def test_gain_law_sorted_and_rising():
-    vc, gain = dac_taps.gain_law({str(k): {"vc_v": 0.3 + 0.1 * k, "gain_db": 3.0 * k}
-                                  for k in (4, 0, 2, 1, 3)})
-    assert list(vc) == pytest.approx([0.3, 0.4, 0.5, 0.6, 0.7])
+    points = {f"ctrl={0.25 + 0.1 * k:g}": {"gain_db": 3.0 * k} for k in (4, 0, 2, 1, 3)}
+    vc, gain = dac_taps.gain_law(points, CTRL, VC)
+    assert list(vc) == pytest.approx([0.35, 0.47, 0.59, 0.71, 0.83])
     assert list(gain) == pytest.approx([0, 3, 6, 9, 12])
+    falling = {f"ctrl={0.25 + 0.1 * k:g}": {"gain_db": (k - 2.0) ** 2} for k in range(5)}
     with pytest.raises(dac_taps.TapError, match="does not rise"):
-        dac_taps.gain_law({str(k): {"vc_v": 0.3 + 0.1 * k, "gain_db": (k - 2.0) ** 2}
-                           for k in range(5)})
+        dac_taps.gain_law(falling, CTRL, VC)
     with pytest.raises(dac_taps.TapError, match="five"):
-        dac_taps.gain_law({"a": {"vc_v": 0.3, "gain_db": 1.0}})
+        dac_taps.gain_law({"ctrl=0.3": {"gain_db": 1.0}}, CTRL, VC)
+    with pytest.raises(dac_taps.TapError, match="no ctrl"):
+        dac_taps.gain_law({"vdd=1.2": {"gain_db": 1.0}}, CTRL, VC)
 
 
 # ----------------------------------------------------------------------------

@@ -58,27 +58,51 @@ In pin mode the DAC passes `vctrl` to the control network through a transmission
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/maira.toml` with the drawn blocks `maira_tc`, `maira_ti` and `maira_cmfb` extracted (Magic, capacitance only) and `maira_bias` simulated from its schematic with estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
+The figures below come from `signoff run signoff/maira.toml` with the drawn blocks `maira_tc`, `maira_ti` and `maira_cmfb` extracted (Magic, capacitance only) and `maira_bias` and `maira_dac` simulated from their schematics with estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Maximum gain at 10 kHz | at least 36 dB | 38.4 dB | ff_hot |
-| Minimum gain at 10 kHz | at most 8 dB | -4.6 dB | fs_hot_low |
+| Minimum gain at 10 kHz | at most 8 dB | -4.5 dB | fs_hot_low |
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
-| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.71 mV | ss_cold |
+| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.72 mV | ss_cold |
 | THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
 | Phase margin of each TI loop | at least 50 deg | 92.4 deg | tt |
 | Phase margin of the common-mode loop | at least 50 deg | 62.4 deg | ff_hot |
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
 | Supply current, reference excluded | at most 35 uA | 31.9 uA | tt |
-| Model gain against transistors, five control points | at most 0.5 dB | 0.24 dB | ss_cold |
+| Model gain against transistors, five control points | at most 0.5 dB | 0.28 dB | ss_cold |
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met and both planted circuit faults are caught, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took 487 s on 8 cores.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met and the four planted faults of the configuration are caught (three in circuits, one of them in the DAC, and one in the logic), and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took @CI_TIME@ s on 8 cores.
 
-The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.1 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
+The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
+
+The rows of the gain code, also the project's own, are met in the same run. The table gives the worst figure of each over the four corners.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain at code 0 | at most 8 dB | 5.44 dB | fs_hot_low |
+| Gain at code 15 | at least 36 dB | 37.43 dB | ff_hot |
+| Step between adjacent codes | 0.5 dB to 5 dB | 1.57 dB to 3.52 dB | fs_hot_low, ss_cold |
+| -3 dB bandwidth at codes 0, 8 and 15 | at least 120 kHz | 147 kHz | ss_cold |
+| Supply current in code mode, codes 0 and 15 | at most 35 uA | 32.25 uA | tt |
+| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 67.4 mV | ff_hot |
+| Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 12.4 kohm | ss_cold |
+| Tap gate of `maira_dac` | at most 10 kohm | 6.35 kohm | ss_cold |
+| `maira_dac` supply in pin mode | at most 30 nA | 11.6 nA | ff_hot |
+| `vctrl` pin current in code mode, pin at a rail | at most 5 nA | 2.25 nA | ff_hot |
+| Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.28 dB | ss_cold |
+| Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.062 dB | ss_cold |
+| Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.20% | fs_hot_low |
+| Under the logic: tap lines high in pin mode | none | none | every corner |
+| Under the logic: gain after a load of code 15 | at least 36 dB | 37.43 dB | ff_hot |
+| Failed checks of the logic testbench | 0 | 0 | Icarus |
+| Setup slack of `maira_ctrl`, slow corner, 20 ns clock | at least 0 | 11.80 ns | flow |
+| Hold slack of `maira_ctrl`, fast corner | at least 0 | 0.100 ns | flow |
+| Router and antenna violations of `maira_ctrl` | 0 | 0 | flow |
 
 Each drawn block is signed off alone by its own configuration with SIGNOFF PASS, with no DRC marker in the kit's deck (main and extra rules), an LVS match, one row on the extracted block at the four corners, and a planted layout fault caught by LVS. The table gives the figures of those runs. `doc/layout.md` describes the floorplans, and `make layout-png` draws `doc/BLOCK_layout.png` from each GDS.
 
@@ -94,7 +118,7 @@ The drawn blocks of one VGA, with `maira_ti` twice, cover 17,134 um2.
 
 Section 12 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on every drawn block holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
 
-`maira_bias` is not drawn and is simulated from its schematic with estimated wire loads, and so are the wires between the blocks at the top level. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
+`maira_bias` and `maira_dac` are not drawn and are simulated from their schematics with estimated wire loads, and so are the wires between the blocks at the top level. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
 
 ### 3.2 Open
 

@@ -66,24 +66,25 @@ The table gives the figures of the sign-off run at each corner. Gain and bandwid
 | Parameter | Condition | tt | ss_cold | ff_hot | fs_hot_low | Limit |
 |---|---|---|---|---|---|---|
 | Maximum gain (dB) | ctrl 0.75 | 41.45 | 43.02 | 38.41 | 41.07 | at least 36 |
-| Minimum gain (dB) | ctrl 0.25 | -17.96 | -17.21 | -15.86 | -4.56 | at most 8 |
+| Minimum gain (dB) | ctrl 0.25 | -17.93 | -17.18 | -15.84 | -4.54 | at most 8 |
 | Gain range (dB) | ctrl 0.25 to 0.75 | 59.4 | 60.2 | 54.3 | 45.6 | at least 40 (stretch) |
 | -3 dB bandwidth (kHz) | ctrl 0.25 | 208.0 | 147.0 | 305.8 | 172.7 | at least 120 |
 | -3 dB bandwidth (kHz) | ctrl 0.5 | 206.8 | 147.8 | 300.7 | 172.4 | at least 120 |
 | -3 dB bandwidth (kHz) | ctrl 0.75 | 207.7 | 147.1 | 303.8 | 172.7 | at least 120 |
-| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.26 | 0.16 | 0.36 | 0.04 | at most 1 (own row) |
+| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.27 | 0.16 | 0.36 | 0.04 | at most 1 (own row) |
 | Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.133 | 0.011 | at most 0.5 (own row) |
 | THD (dB) | 400 mVpp out, ctrl 0.75 | -88.9 | -87.4 | -84.6 | -88.0 | at most -40 |
 | Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 72.0 | 73.5 | 73.6 | 81.2 | at most 80 (stretch) |
-| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.67 | 0.71 | | | at most 2.5 |
-| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 76 | 96 | | | |
-| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 105 | 133 | | | |
+| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.69 | 0.72 | | | at most 2.5 |
+| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 79 | 99 | | | |
+| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 64 | 79 | | | |
 | Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.4 | 92.5 | 92.8 | 92.7 | at least 50 |
 | Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 63.6 | 64.1 | 62.4 | 67.0 | at least 50 |
-| Supply current (uA) | iref excluded | 31.9 | 29.2 | 34.0 | 30.9 | at most 35 at tt |
+| Supply current (uA) | iref excluded, pin mode | 31.9 | 29.2 | 34.0 | 30.9 | at most 35 at tt |
+| Supply current (uA) | iref excluded, code mode, codes 0 and 15 | 32.3 | | | | at most 35 at tt (own row) |
 | Output common mode (V) | ctrl 0.75, after power-up | 0.602 | | | | 0.57 to 0.63 |
 
-The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 it is larger than at 0.75, because the mismatch of the two steering pairs moves the outputs most where the steering law is steepest (row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there, 202 mV at ss_cold). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
+The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 the mismatch of the two steering pairs adds an offset that follows the slope of the steering law, which is steepest there, so the spread at ctrl 0.5 depends much on the draw. The 30 samples of this run give 64 mV and 79 mV, and those of the previous sign-off, drawn before `maira_dac` was placed ahead of the other cells in the netlist, gave 105 mV and 133 mV (row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there, 130 mV at ss_cold in this run). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
 
 ### 4.1 Supply and common-mode rejection
 
@@ -102,7 +103,7 @@ Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The tab
 
 After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us (ss_cold), 87 us (ff_hot) and 141 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`). A 10 kHz tone then has its full gain, 41.46 dB at tt and 38.41 dB at ff_hot (row `function`).
 
-A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 89 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
+A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 94 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
 
 The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
@@ -141,15 +142,43 @@ In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC
 
 The tap positions are set from the gain law at tt with the network's load in place, so that the codes lie about 3 dB apart there (`make dac-taps`, sizing/dac_taps.txt). Each tap has the source resistance of the string beside it, up to 0.64 Mohm at mid-string, and the network loads it with 3.65 Mohm to 0.666 `vdd`. String and load are both rhigh, so the loading follows process and temperature. The table below gives the tap of each code and the gain at 10 kHz at each corner (code bench of the sign-off run).
 
-@CODE_TABLE@
+| Code | Tap (units) | tt (dB) | ss_cold (dB) | ff_hot (dB) | fs_hot_low (dB) |
+|---|---|---|---|---|---|
+| 0 | 50 | -4.62 | -3.87 | -3.44 | 5.44 |
+| 1 | 53 | -1.10 | -0.35 | -0.18 | 8.05 |
+| 2 | 55 | 1.20 | 1.95 | 1.95 | 9.76 |
+| 3 | 58 | 4.61 | 5.36 | 5.09 | 12.25 |
+| 4 | 61 | 7.93 | 8.69 | 8.15 | 14.68 |
+| 5 | 63 | 10.11 | 10.87 | 10.14 | 16.25 |
+| 6 | 66 | 13.29 | 14.06 | 13.04 | 18.53 |
+| 7 | 69 | 16.36 | 17.14 | 15.82 | 20.71 |
+| 8 | 72 | 19.30 | 20.11 | 18.48 | 22.79 |
+| 9 | 75 | 22.09 | 22.93 | 20.98 | 24.75 |
+| 10 | 79 | 25.53 | 26.42 | 24.05 | 27.16 |
+| 11 | 83 | 28.61 | 29.56 | 26.77 | 29.35 |
+| 12 | 87 | 31.28 | 32.30 | 29.13 | 31.29 |
+| 13 | 93 | 34.55 | 35.67 | 32.02 | 33.77 |
+| 14 | 101 | 37.64 | 38.91 | 34.80 | 36.36 |
+| 15 | 116 | 40.49 | 41.96 | 37.43 | 39.35 |
 
-Figure 3 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB and every code's -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
+Figure 3 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB, and the -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz, at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
 
 ![Gain against code at the four corners](gain_vs_code.png)
 
 Figure 3. Gain at 10 kHz against code, transistors and model.
 
-@CODE_FIGURES@
+The table below gives the code figures at each corner (code and codestep benches of the sign-off run).
+
+| Parameter | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
+|---|---|---|---|---|---|
+| Gain at code 0 (dB) | -4.62 | -3.87 | -3.44 | 5.44 | at most 8 |
+| Gain at code 15 (dB) | 40.49 | 41.96 | 37.43 | 39.35 | at least 36 |
+| Smallest step (dB) | 2.17 | 2.18 | 1.99 | 1.57 | at least 0.5 |
+| Largest step (dB) | 3.52 | 3.52 | 3.26 | 3.00 | at most 5 |
+| -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.3 | 147.0 | 302.4 | 172.5 | at least 120 |
+| Output common-mode excursion, code 0 to 15 and back (mV) | 40.3 | 18.8 | 67.4 | 23.2 | at most 150 |
+
+In code mode the supply current at tt is 32.16 uA at code 0 and 32.25 uA at code 15, against 31.92 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA). A code step moves `vc` through the tap's source resistance, and the filter on `vgc` and the replica steering pair keep the output common mode within the excursion above.
 
 ### 6.1 Logic and interface
 
@@ -176,13 +205,32 @@ The testbench of `maira_ctrl` (benches/maira_ctrl_tb.sv, bench `ctrl`) loads eve
 
 The stock OpenROAD flow hardens `maira_ctrl` for ihp-sg13g2 from flow/config.mk at a 20 ns clock, with a 5% derate. The figures below come from the flow bench of the sign-off run, which times the final layout at each Liberty corner in a session of its own.
 
-@FLOW_TABLE@
+| Figure | Value | Limit (own row) |
+|---|---|---|
+| Setup slack at the slow corner, 1.08 V, 125 C (ns) | 11.80 | at least 0 |
+| Hold slack at the fast corner, 1.32 V, -40 C (ns) | 0.100 | at least 0 |
+| Violations left by the detailed router | 0 | 0 |
+| Nets over the antenna rule | 0 | 0 |
+| Leakage at the fast corner (nW) | 57.4 | |
+| Die (um) | 140 by 140, core of 99.8 by 94.5 | |
+| Standard cells | 122, of which 21 flip-flops | |
+
+The die is the smallest on which the stock power grid of the platform is known to close. Synthesis merges `en` with the mode register, since both are registered from the same next state. The leakage is that of the whole logic at -40 C, the corner of the kit's fast Liberty, so it is a lower bound for a hot part (design note on the logic's leakage). Die size and cell count come from a run of the flow bench by hand on 2 cores, with the same fixed seed.
 
 ### 6.2 Modes under the logic
 
 The mixed bench runs the whole amplifier in transistors with `maira_ctrl` in Icarus through `d_cosim`, beside the same amplifier built without the DAC, its `vgc` network driven from its own `vctrl` pin. Both get the same 10 kHz tone of 1 mV peak and ctrl 0.375. After reset in pin mode, after a load of code 15 in code mode, and after a return to pin mode, the table below gives the figures at each corner (mixed bench of the sign-off run). The gain and pin current are given as their distance from the amplifier without the DAC.
 
-@MIXED_TABLE@
+| Figure | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
+|---|---|---|---|---|---|
+| Pin mode after reset, gain (dB) | 10.63 | 11.42 | 10.60 | 16.62 | |
+| Pin mode after reset, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.024 | 0.024 | at most 0.2 |
+| Pin mode after reset, vctrl pin current against it (%) | 0.04 | 0.09 | 0.16 | 0.20 | at most 1 |
+| Pin mode after reset, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
+| Code 15 after a load, gain (dB) | 40.50 | 41.97 | 37.43 | 39.35 | at least 36 |
+| Pin mode again, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.047 | 0.026 | at most 0.2 |
+| Pin mode again, vctrl pin current against it (%) | 0.04 | 0.09 | 0.16 | 0.20 | at most 1 |
+| Pin mode again, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
 
 ## 7 Frequency response
 
@@ -232,14 +280,17 @@ The parameters of the sign-off run are given below, with the worst differences f
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Meaning |
 |---|---|---|---|---|---|
-| `gc_ctrl` | 0.7000 | 0.7000 | 0.7000 | 0.7000 | vgc per volt of vctrl |
+| `gc_ctrl` | 0.7000 | 0.7000 | 0.7000 | 0.7000 | vgc per volt of vc |
 | `gc_supply` | 0.2000 | 0.2000 | 0.2000 | 0.2000 | vgc per volt of vdd |
 | `st_supply` | 0.5497 | 0.5497 | 0.5497 | 0.5497 | vsteer per volt of vdd |
-| `rctrl` | 3.65 | 4.85 | 2.39 | 3.99 | vctrl input resistance (Mohm) |
-| `ctrl_level` | 0.6666 | 0.6666 | 0.6667 | 0.6667 | open-circuit vctrl per volt of vdd |
+| `rctrl` | 3.65 | 4.85 | 2.38 | 3.98 | load of the vgc network at vc (Mohm) |
+| `ctrl_level` | 0.6662 | 0.6664 | 0.6661 | 0.6668 | open-circuit vc per volt of vdd |
+| `r_gate` | 1.11 | 2.43 | 0.79 | 1.36 | pin gate, vctrl to vc (kohm) |
+| `r_string` | 2.548 | 3.373 | 1.663 | 2.750 | DAC string with its end switches (Mohm) |
+| `r_tap` | 1.69 | 2.15 | 5.87 | 6.51 | tap gate, with what the Thevenin form of the string leaves out (kohm) |
 | `alpha_max` | 0.9286 | 0.9167 | 0.9300 | 0.9229 | steered share at full steering |
 | `nut` | 31.00 | 27.94 | 36.50 | 36.57 | n UT of the steering pair (mV) |
-| `ic0` | 0.0540 | 0.0549 | 0.0579 | 0.0652 | inversion coefficient of each device at balance |
+| `ic0` | 0.0541 | 0.0549 | 0.0580 | 0.0652 | inversion coefficient of each device at balance |
 | `x0` | 13.67 | 15.12 | 11.77 | 17.42 | vgc - vsteer at balance (mV) |
 | `g_mid` | 1.115 | 1.083 | 1.094 | 1.210 | peak term of the drain conductance (uS) |
 | `g_on` | 0.266 | 0.244 | 0.303 | 0.261 | drain conductance at full steering (uS) |
@@ -250,11 +301,12 @@ The parameters of the sign-off run are given below, with the worst differences f
 | `ti_pole2_hz` | 4.07 | 3.91 | 3.98 | 3.53 | second TI pole (MHz) |
 | `tc_pole_hz` | 894 | 1037 | 657 | 709 | transconductor pole (kHz) |
 | `idd` | 31.7 | 29.2 | 34.0 | 30.9 | supply current (uA) |
-| `gain_error_db` | 0.146 | 0.239 | 0.101 | 0.201 | largest gain difference, five points (dB), at most 0.5 |
-| `bw_error_pct` | 1.02 | 0.60 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
+| `gain_error_db` | 0.155 | 0.280 | 0.104 | 0.210 | largest gain difference, five points (dB), at most 0.5 |
+| `bw_error_pct` | 1.03 | 0.60 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
 | `phase_error_deg` | 0.21 | 0.11 | 0.37 | 0.15 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
+| `code_gain_error_db` | 0.195 | 0.279 | 0.159 | 0.225 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
 
-The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 17.6 against 1, where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
+The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 17.6 against 1, where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
@@ -273,7 +325,7 @@ Three blocks are drawn, each by one script under `layout/` that places the kit's
 | `maira_ti` | 85.2 by 35.2 | 2,999 | 12 devices, 7 ports | 175 |
 | `maira_cmfb` | 56.1 by 53.2 | 2,983 | 17 devices, 8 ports | 368 |
 
-The drawn blocks of one VGA cover 17,134 um2 with `maira_ti` counted twice. `maira_bias` is not drawn. Its devices hold about 5,600 um of 0.5 um rhigh strip and three MIM capacitors of 32 um to 36 um square (summed from the netlist). At the 0.68 um strip pitch of `maira_cmfb`, with the capacitors over the strips, that is of the order of 4,000 to 5,000 um2, so the whole of MAIRA would come to roughly 0.022 to 0.025 mm2 before the top-level wiring. That is an estimate, not a layout figure.
+The drawn blocks of one VGA cover 17,134 um2 with `maira_ti` counted twice. `maira_bias` is not drawn. Its devices hold about 5,600 um of 0.5 um rhigh strip and three MIM capacitors of 32 um to 36 um square (summed from the netlist). At the 0.68 um strip pitch of `maira_cmfb`, with the capacitors over the strips, that is of the order of 4,000 to 5,000 um2, so the whole of MAIRA would come to roughly 0.022 to 0.025 mm2 before the top-level wiring. `maira_dac` is not drawn either. Its string is 192 strips of 4 um, about 770 um of strip, beside 34 small switch and inverter devices. These are estimates, not layout figures.
 
 ![maira_tc layout](maira_tc_layout.png)
 
