@@ -122,7 +122,7 @@ Section 12 of doc/datasheet.md lists the rest of what is not checked. The specif
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 17.6 against 1, because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 32.7 against 1 on the samples of the sign-off run (4.5 to 17.6 on those of the previous sign-off, drawn before `maira_dac` was placed first in the netlist), because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
 
 ## 4 Tools
 

@@ -306,7 +306,7 @@ The parameters of the sign-off run are given below, with the worst differences f
 | `phase_error_deg` | 0.21 | 0.11 | 0.37 | 0.15 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
 | `code_gain_error_db` | 0.195 | 0.279 | 0.159 | 0.225 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
 
-The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 17.6 against 1, where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
+The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 32.7 against 1 on the samples of the sign-off run (4.5 to 17.6 on those of the previous sign-off, drawn before `maira_dac` was placed first in the netlist), where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
