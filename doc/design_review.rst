@@ -208,5 +208,5 @@ The plan for the gain code, power-down and the remaining drawn blocks was review
    * - R23
      - A pin gate of 1 um devices measures 78 kohm at mid-rail at ss_cold, and the ``vgc`` network draws about 37 nA through it, so ``vc`` sits 2.9 mV low (0.34 dB) while the model bench fits the network without the gate.
      - loses margin on model_gain
-     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 12.4 kohm at mid-rail at ss_cold, 12.8 kohm at worst over 0.25 to 0.75 ``vdd`` (dac bench). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within 0.28 dB of the transistors at the five control points and at codes 0, 4, 8, 12 and 15 (ss_cold).
+     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 12.4 kohm at mid-rail at ss_cold, 12.8 kohm at worst over 0.25 to 0.75 ``vdd`` (dac bench of the sign-off run). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within 0.28 dB of the transistors at the five control points and at codes 0, 4, 8, 12 and 15 (ss_cold).
      - rows ``dac_gate`` (at most 20 kohm, every corner, bench ``dac``) and ``model_gain`` (bench ``model``)

@@ -178,7 +178,7 @@ The table below gives the code figures at each corner (code and codestep benches
 | -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.3 | 147.0 | 302.4 | 172.5 | at least 120 |
 | Output common-mode excursion, code 0 to 15 and back (mV) | 40.3 | 18.8 | 67.4 | 23.2 | at most 150 |
 
-In code mode the supply current at tt is 32.16 uA at code 0 and 32.25 uA at code 15, against 31.92 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA). A code step moves `vc` through the tap's source resistance, and the filter on `vgc` and the replica steering pair keep the output common mode within the excursion above.
+In code mode the supply current at tt is 32.16 uA at code 0 and 32.25 uA at code 15, against 31.92 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA).
 
 ### 6.1 Logic and interface
 
@@ -201,7 +201,7 @@ The register's state after reset is given below.
 | en | 0 | 0 | 1 |
 | sel[15:0] | 0 | 0 | bit k set |
 
-The testbench of `maira_ctrl` (benches/maira_ctrl_tb.sv, bench `ctrl`) loads every code up and down, changes code and mode without a strobe, changes mode in both directions, asserts reset in the middle of a load, and checks that the outputs change only at a rising clock edge or at the fall of `rst_n` and are never X or Z after reset. It runs 200 checks in Icarus with no failure (row `ctrl_failures`), and fails 85 of them with the decoder left ungated by the mode (planted fault).
+The testbench of `maira_ctrl` (benches/maira_ctrl_tb.sv, bench `ctrl`) loads every code up and down, changes code and mode without a strobe, changes mode in both directions, asserts reset in the middle of a load, and checks that the outputs change only at a rising clock edge or at the fall of `rst_n` and are never X or Z after reset. It runs 200 checks in Icarus with no failure (row `ctrl_failures`), and fails 85 of them with the decoder left ungated by the mode (planted fault, faults check of the sign-off run).
 
 The stock OpenROAD flow hardens `maira_ctrl` for ihp-sg13g2 from flow/config.mk at a 20 ns clock, with a 5% derate. The figures below come from the flow bench of the sign-off run, which times the final layout at each Liberty corner in a session of its own.
 
@@ -215,7 +215,7 @@ The stock OpenROAD flow hardens `maira_ctrl` for ihp-sg13g2 from flow/config.mk 
 | Die (um) | 140 by 140, core of 99.8 by 94.5 | |
 | Standard cells | 122, of which 21 flip-flops | |
 
-The die is the smallest on which the stock power grid of the platform is known to close. Synthesis merges `en` with the mode register, since both are registered from the same next state. The leakage is that of the whole logic at -40 C, the corner of the kit's fast Liberty, so it is a lower bound for a hot part (design note on the logic's leakage). Die size and cell count come from a run of the flow bench by hand on 2 cores, with the same fixed seed.
+The core of about 100 um is the smallest that the platform's power ring is known to serve. Synthesis merges `en` with the mode register, since both are registered from the same next state. The leakage is that of the whole logic at -40 C, the corner of the kit's fast Liberty, so it is a lower bound for a hot part (design note on the logic's leakage). Die size and cell count come from a run of the flow bench by hand on 2 cores, with the same fixed seed.
 
 ### 6.2 Modes under the logic
 
