@@ -76,7 +76,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn bloc
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met and the four planted faults of the configuration are caught (three in circuits, one of them in the DAC, and one in the logic), and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took @CI_TIME@ s on 8 cores.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met and the four planted faults of the configuration are caught (three in circuits, one of them in the DAC, and one in the logic), and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took 2,171 s on 8 cores, 1,878 s of it in the specification rows of `signoff/maira.toml`.
 
 The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
 
