@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With `vsteer` at `vdd/2` and a weak-inversion pair, alpha at ctrl 0.25 is 1e-4 and the tails fall at 260 dB/V, so a logistic model misses the five control points by 1 to 1.65 dB.
      - blocks model_gain
-     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, raised to 0.7 for R11. The model uses the EKV pair law fitted to a dense sweep of `maira_tc` alone, and misses the five control points by 0.24 dB at most (ss_cold).
+     - The steering input is 0.6 (`vctrl` - 0.5 `vdd`) from rhigh networks, raised to 0.7 for R11. The model uses the EKV pair law fitted to a dense sweep of `maira_tc` alone, and misses the five control points by 0.28 dB at most (ss_cold).
      - bench ``tc`` (rows ``steering_max``, ``steering_min``); bench ``model`` (row ``model_gain``)
    * - R2
      - At ctrl 0.375 the steering input moves 30 mV between 1.08 V and 1.32 V, which is 5 to 8 dB of gain, so the control is not ratiometric.
@@ -158,7 +158,7 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
    * - R16
      - The model's only pole was the TI pair's, so at 100 kHz it lagged 21.9 degrees against 29.0 degrees in the circuit at tt, and its bandwidth read 20 to 22% high at ff_hot. The model was compared on the 10 kHz gain alone.
      - loses margin
-     - The model carries three poles built with ``ddt``: the TI pair's -3 dB point, a second TI pole for the rest of its phase at 100 kHz, and the transconductor's pole from an ac run of ``maira_tc`` at the corner inside the model bench. In the sign-off run the model's bandwidth is within 3.1% (ff_hot) and its phase at 100 kHz within 0.37 degrees (ff_hot) of the transistors', and its gain within 0.24 dB (ss_cold).
+     - The model carries three poles built with ``ddt``: the TI pair's -3 dB point, a second TI pole for the rest of its phase at 100 kHz, and the transconductor's pole from an ac run of ``maira_tc`` at the corner inside the model bench. In the sign-off run the model's bandwidth is within 3.1% (ff_hot) and its phase at 100 kHz within 0.37 degrees (ff_hot) of the transistors', and its gain within 0.28 dB (ss_cold).
      - rows ``model_bandwidth`` (within 5%) and ``model_phase`` (within 2 degrees) at ctrl 0.25, 0.5 and 0.75, every corner (bench ``model``)
    * - R17
      - The model's offset came from no run, and its supply current was a fixed 32 uA.

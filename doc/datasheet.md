@@ -130,7 +130,7 @@ Because the steering input is 0.7 (vctrl - 0.5 vdd), a fixed fraction ctrl gives
 | 0.625 | 40.36 | 40.73 | 41.02 |
 | 0.75 | 41.32 | 41.45 | 41.55 |
 
-Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.30 dB of the transistors at 1.08 V and 0.44 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt).
+Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.32 dB of the transistors at 1.08 V and 0.43 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt, which was recorded before `maira_dac` was added and differs from the present ac bench by 0.03 dB at tt and ctrl 0.25).
 
 ![Gain against ctrl at three supplies](gain_vs_supply.png)
 
