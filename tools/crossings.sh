@@ -15,7 +15,7 @@ rm -rf "$out"
 # ----------------------------------------------------------------------------
 # Fast and hot at the low supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc; do
+for bench in ac startup tc dac; do
   echo "== $bench ff_hot vdd=1.08"
   signoff sim $config $bench --corner ff_hot --at vdd=1.08 --out "$out/low_supply" | grep -v '^Not a sign-off'
 done
@@ -23,7 +23,7 @@ done
 # ----------------------------------------------------------------------------
 # Slow and hot at the low supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc; do
+for bench in ac startup tc dac; do
   echo "== $bench ss_cold temp=85"
   signoff sim $config $bench --corner ss_cold --at temp=85 --out "$out/slow_hot" | grep -v '^Not a sign-off'
 done
@@ -31,7 +31,7 @@ done
 # ----------------------------------------------------------------------------
 # Slow and cold at the high supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc; do
+for bench in ac startup tc dac; do
   echo "== $bench ss_cold vdd=1.32"
   signoff sim $config $bench --corner ss_cold --at vdd=1.32 --out "$out/slow_high" | grep -v '^Not a sign-off'
 done
@@ -42,13 +42,13 @@ done
 for pair in "ss_cold wcs bcs" "ff_hot bcs wcs"; do
   set -- $pair
   corner=$1; own=$2; other=$3
-  signoff sim $config ac tc --corner "$corner" --out "$out/$corner" >/dev/null
+  signoff sim $config ac tc dac --corner "$corner" --out "$out/$corner" >/dev/null
   for deck in "$out/$corner"/spec/*/*/run.sp; do
     dir=$(dirname "$deck")
     sed -e "s/res_$own/res_$other/; s/cap_$own/cap_$other/" "$deck" > "$dir/crossed.sp"
     cp "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
     (cd "$dir" && PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} ngspice -b crossed.sp > crossed.log 2>&1) || { echo "ngspice failed in $dir"; exit 1; }
     echo "== $corner with res_$other cap_$other: $(basename "$(dirname "$dir")") $(basename "$dir")"
-    grep -E '^(gain_db|bw_khz|alpha_c[0-9]+) ' "$dir/crossed.log" || echo "no figure: see $dir/crossed.log"
+    grep -E '^(gain_db|bw_khz|alpha_c[0-9]+|tg_kohm|tap_kohm|string_ua) ' "$dir/crossed.log" || echo "no figure: see $dir/crossed.log"
   done
 done

@@ -342,7 +342,7 @@ Figure 9. Layout of maira_cmfb.
 ## 12 Not checked
 
 - `maira_bias` and `maira_dac` are simulated from their schematics with estimated wire loads, and so are the wires between the blocks at the top level. No layout of the whole of MAIRA exists.
-- The recorded runs in doc/runs (`make crossings`, `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection`) were made before `maira_dac` was added ahead of the control network and have not been rerun. The crossings were not run for the DAC or the code benches either.
+- The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network and have not been rerun. `make crossings` was rerun with `maira_dac` in place and now runs the dac bench at the crossings as well (doc/runs/crossings.txt). It does not run the code, code-step or mixed benches there.
 - Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
 - The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.
 - The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
