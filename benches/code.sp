@@ -57,7 +57,7 @@ rinp  sp    inp   1k
 rinn  sn    inn   1k
 
 xdut  vdd 0 inp inn outp outn vctrl iref en
-+     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 maira
++     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 0 maira
 cop   outp  0     2p
 con   outn  0     2p
 

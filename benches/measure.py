@@ -14,6 +14,8 @@ THD_PERIODS = 5
 HARMONICS = range(2, 10)
 SAMPLES_PER_PERIOD = 1000
 CM_BAND_V = 1e-3
+WAKE_GAIN_DB = 1.0
+WAKE_CM_V = 30e-3
 
 
 class MeasureError(Exception):
@@ -363,6 +365,55 @@ def mixed(t, outp, outn, refp, refn, inp, inn, pin_current, ref_current, windows
     return figures
 
 
+def wake(t, outp, outn, inp, inn, windows, freq=TONE_HZ, step=5e-6,
+         gain_band_db=WAKE_GAIN_DB, cm_band_v=WAKE_CM_V):
+    """Times from the fall of pd until the gain of each period and the output
+    common mode stay within their bands around the final values.
+
+    The gain and common mode are taken over one period of the tone, ending
+    at each step; a settled output therefore reads one period.
+    """
+    missing = {"wake", "final"} - windows.keys()
+    if missing:
+        raise MeasureError(f"windows.txt: no window {', '.join(sorted(missing))}")
+    start, stop = windows["wake"]
+    period = 1 / freq
+    vod, vid, vocm = outp - outn, inp - inn, (outp + outn) / 2
+
+    final_gain = tone_gain_db(t, outp, outn, inp, inn, windows["final"])
+    final_cm = average(t, vocm, *windows["final"])
+
+    ends = np.arange(start + period, stop + step / 2, step)
+    gains, levels = [], []
+    for end in ends:
+        output = abs(tone(t, vod, end - period, end, freq))
+        source = abs(tone(t, vid, end - period, end, freq))
+        if source == 0:
+            raise MeasureError("no tone at the input")
+        gains.append(20 * math.log10(output / source) if output > 0 else -math.inf)
+        levels.append(average(t, vocm, end - period, end))
+    gains, levels = np.array(gains), np.array(levels)
+
+    def settled(outside):
+        if outside[-1]:
+            raise MeasureError("not settled at the end of the record")
+        late = np.flatnonzero(outside)
+        end = ends[late[-1] + 1] if late.size else ends[0]
+        return 1e6 * (end - start)
+
+    return ([("wake_gain_us", settled(np.abs(gains - final_gain) > gain_band_db)),
+             ("wake_cm_us", settled(np.abs(levels - final_cm) > cm_band_v)),
+             ("final_gain_db", final_gain), ("final_cm_v", final_cm)],
+            (ends - start, gains - final_gain, levels - final_cm))
+
+
+def measure_wake(run):
+    names = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+    columns = read_wrdata(run / "wake.txt", names)
+    figures, _ = wake(*columns, read_windows(run / "windows.txt"))
+    return figures
+
+
 def measure_mixed(run):
     names = ("time", "v(outp)", "v(outn)", "v(refp)", "v(refn)", "v(inp)", "v(inn)",
              "pin_current", "ref_current")
@@ -376,6 +427,7 @@ MEASUREMENTS = {
     "startup":    measure_startup,
     "stability":  measure_stability,
     "supplystep": measure_supplystep,
+    "wake":       measure_wake,
 }
 
 

@@ -20,10 +20,10 @@
 * The cells are connected as in spice/maira.spice, except that the vctrl pin
 * drives the vgc network directly.
 .subckt maira_nodac vdd vss inp inn outp outn vctrl iref
-xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold maira_bias
+xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
-xtip  vdd vss ap ap outn vbq hold maira_ti
-xtin  vdd vss an an outp vbq hold maira_ti
+xtip  vdd vss ap ap outn vbq hold pdn maira_ti
+xtin  vdd vss an an outp vbq hold pdn maira_ti
 xcmfb vdd vss outp outn vmid vbn ap an maira_cmfb
 xcap  ap   vss  cparasitic c=20f
 xcan  an   vss  cparasitic c=20f
@@ -91,7 +91,7 @@ rinp2     sp        inp2      1k
 rinn2     sn        inn2      1k
 
 xdut  vdd 0 inp inn outp outn vctrl iref en
-+     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 maira
++     s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 0 maira
 cop   outp  0     2p
 con   outn  0     2p
 xref  vdd 0 inp2 inn2 refp refn vctrl2 iref2 maira_nodac

@@ -35,7 +35,7 @@ rinn  sn    inn   1k
 
 * en and every tap line low: pin mode
 xdut  vdd 0 inp inn outp outn vctrl iref 0
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 maira
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 maira
 cop   outp  0     2p
 con   outn  0     2p
 

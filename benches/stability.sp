@@ -20,11 +20,11 @@
 * and the DAC is held in pin mode.
 .subckt maira_loops vdd vss inp inn outp outn vctrl iref ap an fbp fbn sensep sensen
 xdac  vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+     vctrl vc maira_dac
-xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
++     vctrl vc 0 maira_dac
+xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
-xtip  vdd vss ap fbp outn vbq hold maira_ti
-xtin  vdd vss an fbn outp vbq hold maira_ti
+xtip  vdd vss ap fbp outn vbq hold pdn maira_ti
+xtin  vdd vss an fbn outp vbq hold pdn maira_ti
 xcmfb vdd vss sensep sensen vmid vbn ap an maira_cmfb
 xcap  ap   vss  cparasitic c=20f
 xcan  an   vss  cparasitic c=20f

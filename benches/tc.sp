@@ -24,8 +24,8 @@ ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
-xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
+xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
+xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
 
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage
@@ -34,8 +34,8 @@ xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
 * input voltage that the TI cells have in the amplifier. Its operating point
 * then sets the two sources that hold ap and an, which stay fixed through
 * every sweep.
-xtip  vdd 0 tip tip toutn vbq hold maira_ti
-xtin  vdd 0 tin tin toutp vbq hold maira_ti
+xtip  vdd 0 tip tip toutn vbq hold pdn maira_ti
+xtin  vdd 0 tin tin toutp vbq hold pdn maira_ti
 xcmfb vdd 0 toutp toutn vmid vbn tip tin maira_cmfb
 vhp   apx   0     0.8
 vhn   anx   0     0.8

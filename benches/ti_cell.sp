@@ -26,7 +26,7 @@ xnq   vbq   vbq   0    0    sg13_lv_nmos w=1u l=2u
 iin   0     in    dc 0 ac 1
 rsrc  in    rs    1meg
 csrc  rs    0     1u
-xdut  vdd 0 in in out vbq 0 maira_ti
+xdut  vdd 0 in in out vbq 0 vdd maira_ti
 cout  out   0     2p
 
 .control

@@ -184,7 +184,7 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
 5 Review of the plan beyond the specification
 =============================================
 
-The plan for the gain code, power-down and the remaining drawn blocks was reviewed against the signed-off netlists, at mode changes, limits and budgets. The table below gives each finding that bears on the gain code with the run or row that covers it. Figures come from ``signoff run signoff/maira.toml`` with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` extracted and ``maira_dac`` and ``maira_bias`` from their schematics, unless the entry names another run.
+The plan for the gain code, power-down and the remaining drawn blocks was reviewed against the signed-off netlists, at mode changes, limits and budgets. The table below gives each finding with the run or row that covers it. Figures come from ``signoff run signoff/maira.toml`` with all five blocks extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +198,20 @@ The plan for the gain code, power-down and the remaining drawn blocks was review
    * - R21
      - A registered one-hot decode of a code register that resets to 0 holds ``s0`` high in pin mode, after reset and after every change from code to pin mode. With the string cut at one end only, ``vc`` then sees the dead string, falls 9.8 mV at ctrl 0.375 (1.8 dB), and the pin sinks about 1.4 uA.
      - blocks model_gain in pin mode
-     - ``maira_ctrl`` gates the decode by the mode ahead of its output register, so every tap line is low in pin mode and at reset and still changes on one clock edge. The string of ``maira_dac`` is cut at both ends by switches on ``en``. Under the logic in Icarus, in pin mode after reset and again after code 15, no tap line is high, and the gain and the pin current stay within 0.062 dB and 0.20% of the amplifier without the DAC at every corner. The decoder left ungated (planted fault) makes the logic bench fail.
+     - ``maira_ctrl`` gates the decode by the mode ahead of its output register, so every tap line is low in pin mode and at reset and still changes on one clock edge. The string of ``maira_dac`` is cut at both ends by switches on ``en``. Under the logic in Icarus, in pin mode after reset and again after code 15, no tap line is high, and the gain and the pin current stay within 0.062 dB and 0.21% of the amplifier without the DAC at every corner. The decoder left ungated (planted fault) makes the logic bench fail.
      - rows ``mixed_pin_gain``, ``mixed_pin_current``, ``mixed_pin_taps``, ``mixed_return_gain``, ``mixed_return_current``, ``mixed_return_taps`` (bench ``mixed``) and ``ctrl_failures`` (bench ``ctrl``, fault ``ctrl_sel_in_pin_mode``)
    * - R22
      - In power-down the long NMOS devices with their gates at ``vss`` still leak about 0.25 uA at ff_hot, and the code register's flops leak as well, so 100 nA at every corner cannot be met. With the outputs held at ``vss``, ``ap`` follows through Rf and turns the TI PMOS fully on.
      - blocks the power-down row as first written
-     - The logic's leakage is the flow's figure at its fast corner (1.32 V, -40 C), 57.4 nW for the whole of ``maira_ctrl`` (flow bench of the sign-off run). The power-down mode, with the outputs held at ``vdd`` and its own current limits at each corner, is not built yet.
-     - bench ``flow`` (leakage printed, no row); the power-down rows are not built
+     - ``pd`` cuts the reference diode and every rhigh string at its supply end, sends the bias lines to their off rails, empties the hold capacitor and holds both outputs at ``vdd`` through a PMOS in each ``maira_ti``. The DAC's string and pin gate open as well, so that ``vgc`` falls to ``vss`` and no trim current of ``maira_cmfb`` finds a path (design note on the trim current in power-down). The analog part draws 36.6 nA at tt and 1.9 nA at ss_cold (at most 100 nA), and 254.4 nA at ff_hot and 141.9 nA at fs_hot_low (at most 500 nA), the larger of pin and code mode. The logic's leakage is the flow's figure at its fast corner (1.32 V, -40 C), 57.4 nW for the whole of ``maira_ctrl``. All figures from the sign-off run.
+     - rows ``pd_current``, ``pd_current_hot``, ``pd_output``, ``wake_gain`` and ``wake_cm`` (benches ``pdown`` and ``wake``, fault ``dac_pd_tied_low``); bench ``flow`` (leakage printed, no row)
    * - R23
      - A pin gate of 1 um devices measures 78 kohm at mid-rail at ss_cold, and the ``vgc`` network draws about 37 nA through it, so ``vc`` sits 2.9 mV low (0.34 dB) while the model bench fits the network without the gate.
      - loses margin on model_gain
-     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 12.4 kohm at mid-rail at ss_cold, 12.8 kohm at worst over 0.25 to 0.75 ``vdd`` (dac bench of the sign-off run). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within 0.28 dB of the transistors at the five control points and at codes 0, 4, 8, 12 and 15 (ss_cold).
-     - rows ``dac_gate`` (at most 20 kohm, every corner, bench ``dac``) and ``model_gain`` (bench ``model``)
+     - The pin gate has an NMOS of 1.5 um by 0.13 um and a PMOS of 8 um by 0.4 um: 11.3 kohm at mid-rail at ss_cold, 12.4 kohm at worst over 0.25 to 0.75 ``vdd`` (dacpin bench of the sign-off run, drawn gate). The longer PMOS has the lower threshold in this kit, and the short NMOS leaks least into ``vc`` with ``vctrl`` at a rail in code mode. The tc bench of the model fit drives the ``vgc`` network through ``maira_dac`` in pin mode, and the fit takes the network at ``vc`` and the gate's resistance from the same sweep. The model's gain is within 0.28 dB of the transistors at the five control points and at codes 0, 4, 8, 12 and 15 (ss_cold).
+     - rows ``dac_gate`` (at most 20 kohm, every corner, bench ``dacpin``, fault ``pin_gate_pmos_on_pin``) and ``model_gain`` (bench ``model``)
+   * - R24
+     - Outside the core the bias, TI and common-mode blocks hold about 7,800 um of 0.5 um rhigh strip, so that with the core, the pseudo-resistor replicas, the DAC string and the switches the whole comes to 0.026 to 0.03 mm2. MIM over devices does not help, since the MIM already fits over the strips. The plan's DAC loading figure was also wrong: 16 mV at mid-string and 31 mV at code 0, not 8 mV.
+     - loses margin (a budget that can't be met)
+     - Every leaf block is drawn. The blocks of one VGA, with ``maira_ti`` twice, cover 25,176 um2 (``maira_tc`` 8,153, ``maira_ti`` 2,999, ``maira_cmfb`` 2,983, ``maira_bias`` 6,312, ``maira_dac`` 1,730), inside the 0.03 mm2 budget before the top-level wiring and above the 0.021 mm2 aim. ``maira_bias`` puts its four MIM capacitors over its rhigh array and devices, and its height is set by the two 1.9 pF filters stacked. The DAC's loading is set in the tap positions, computed with the network's load in place.
+     - figure ``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml`` for each block; datasheet section 11

@@ -8,7 +8,8 @@ import sys
 
 import klayout.lay as lay
 
-BLOCKS = {"maira_tc": (900, 640), "maira_ti": (900, 380), "maira_cmfb": (700, 660)}
+BLOCKS = {"maira_tc": (900, 640), "maira_ti": (900, 380), "maira_cmfb": (700, 660),
+          "maira_bias": (800, 650), "maira_dac": (1000, 130)}
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 for block, (width, height) in BLOCKS.items():

@@ -156,6 +156,31 @@ def gain_code(run):
     save(figure, "gain_vs_code.png")
 
 
+def wake_up(run):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure
+
+    figure, (gain_axes, cm_axes) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in CORNERS:
+        folders = sorted((run / "spec" / "wake").glob(f"{corner}_mode_0*"))
+        if len(folders) != 1:
+            sys.exit(f"plots.py: no single pin-mode wake run at {corner} in {run}")
+        names = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
+        columns = measure.read_wrdata(folders[0] / "wake.txt", names)
+        _, (since, gain, level) = measure.wake(*columns, measure.read_windows(folders[0] / "windows.txt"))
+        gain_axes.plot(1e6 * since, gain, color=COLOURS[corner], label=corner)
+        cm_axes.plot(1e6 * since, 1e3 * level, color=COLOURS[corner], label=corner)
+    for axes, band in ((gain_axes, measure.WAKE_GAIN_DB), (cm_axes, 1e3 * measure.WAKE_CM_V)):
+        axes.axhspan(-band, band, color="0.9")
+        axes.axvline(400, color="0.5", linestyle="--")
+        axes.grid(True, alpha=0.3)
+    gain_axes.set_ylabel("gain against final (dB)")
+    cm_axes.set_ylabel("common mode against final (mV)")
+    cm_axes.set_xlabel("end of the one-period window after pd falls (us)")
+    gain_axes.legend(fontsize=7)
+    save(figure, "wake_up.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "maira"))
@@ -163,6 +188,7 @@ def main():
     gain_law(run)
     gain_supply(run)
     gain_code(run)
+    wake_up(run)
     response(run)
     noise(run)
     distortion()

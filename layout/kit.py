@@ -2,14 +2,25 @@
 # kit.py                kit PCells, straps, vias and labels for the layouts
 # ============================================================================
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them while it loads, so two scripts
+# that load it at once fail. Each load gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="maira_pycells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 # ----------------------------------------------------------------------------
 # Layers

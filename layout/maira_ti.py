@@ -33,9 +33,9 @@ def pad(x, bottom):
 # Floorplan
 # ----------------------------------------------------------------------------
 # From the bottom: substrate rail, NMOS row (xms, xmn), rail, replica and
-# stack rows, rail, replica rows, rail, PMOS row in its n-well with the ntap
-# rail. Rf and its dummies stand right of the rows. Cbat lies over the left
-# of the replica rows and Cf over Rf.
+# stack rows, rail, replica rows, rail, PMOS row (xmp, xmb, xpo) in its n-well
+# with the ntap rail. Rf and its dummies stand right of the rows. Cbat lies
+# over the left of the replica rows and Cf over Rf.
 RAIL_X, RAIL_W = -3.0, 66.0
 ROW, PAIR = 0.95, 1.8
 Y_P0, Y_PA = 0.0, 3.8
@@ -123,10 +123,10 @@ hwire(METAL2, top_row.strips[-1], X_PB, top_row.bar)
 via2(X_PB, top_row.bar)
 
 # ----------------------------------------------------------------------------
-# PMOS row: class-AB PMOS and replica bias
+# PMOS row: class-AB PMOS, replica bias and power-down
 # ----------------------------------------------------------------------------
 Y_PM = Y_PC + 2.8
-Y_IN, Y_OUT_P, Y_PB_P = Y_PM - 1.1, Y_PM + 2.0, Y_PM + 0.15
+Y_IN, Y_PDN, Y_OUT_P, Y_PB_P = Y_PM - 1.1, Y_PM + 1.05, Y_PM + 2.0, Y_PM + 0.15
 Y_NT = Y_PM + 4.6
 
 xmp = Mos("pmos", 20.0, Y_PM, 16, 1, ng=4, gate="bottom")
@@ -148,6 +148,17 @@ via2(X_PB, Y_PB_P)
 
 hwire(METAL2, -3.0, bias_gate[0], Y_IN)
 label(METAL2, -2.8, Y_IN, "in")
+
+# xpo stands over the bias PMOS with its drain under the out track. The drain
+# pad goes up from Activ, because one at the usual 0.06 um below would come
+# within 0.14 um of the gate bar.
+power_down = Mos("pmos", 28.0, Y_OUT_P - 0.15, 0.3, 0.3, gate="bottom")
+power_down.to_rail(Y_NT + 0.5)
+power_down.gate_to(power_down.x + 0.49, Y_PDN)
+pad(power_down.drains[0], power_down.y)
+via1(power_down.drains[0], Y_OUT_P)
+hwire(METAL2, -3.0, power_down.x + 0.49, Y_PDN)
+label(METAL2, -2.8, Y_PDN, "pdn")
 
 tap("ntap1", 18.5, Y_NT, 42.5, 1.0)
 rect(NWELL, 18.0, Y_PM - 0.8, 61.5, Y_NT + 1.5)

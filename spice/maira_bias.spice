@@ -2,12 +2,29 @@
 * maira_bias.spice      bias mirrors, control network and power-up hold
 * ============================================================================
 * Sizes note the operating point at tt, 1.2 V, 27 C and ctrl 0.75.
-.subckt maira_bias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold
+.subckt maira_bias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold pd pdn
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* pd high cuts the reference diode from the pin and every rhigh string at its
+* supply end, and sends each bias line to the rail that turns its devices
+* off. Leakages are at ff_hot (1.32 V, 85 C) with the full supply across the
+* device, resistances at ss_cold.
+xipn  pdn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ minimum, longer NMOS leak more
+xipp  pdn  pd   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ 0.38 nA off in power-down, drives the TI output switches
+xrsn  iref pdn  ir   vss  sg13_lv_nmos w=0.5u  l=0.13u $ reference gate, a few mV at 1 uA
+xrsp  iref pd   ir   vdd  sg13_lv_pmos w=1u    l=0.13u $ with xrsn, conducts at every corner near 0.5 V
+xrpin iref pd   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u $ takes a reference left running to vss, 0.53 nA off
+xpbn  vbn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ vbn to vss, 0.53 nA off beside the 1 uA diode
+xpbq  vbq  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ vbq to vss, 0.53 nA off beside 0.47 uA
+xpbp  vbp  pdn  vdd  vdd  sg13_lv_pmos w=0.3u  l=0.3u  $ vbp to vdd, 0.26 nA off
+xphc  hc   pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ empties hc, 0.53 nA off against the 5 nA charge
 
 * ----------------------------------------------------------------------------
 * Reference mirrors
 * ----------------------------------------------------------------------------
-xnd   iref vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ 1 uA, gm/ID 15, long for matching
+xnd   ir   vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ 1 uA, gm/ID 15, long for matching
 xnp   vbp  vbn  vss  vss  sg13_lv_nmos w=6u  l=12u     $ copy of the diode, feeds the vbp diode
 xpd   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u  l=4u      $ 1.1 uA, gm/ID 8
 xpq   vbq  vbp  vdd  vdd  sg13_lv_pmos w=1u  l=5u      $ 0.47 uA, longer for the narrow-width gain
@@ -15,49 +32,93 @@ xnq   vbq  vbq  vss  vss  sg13_lv_nmos w=1u  l=2u      $ gm/ID 18, one finger of
 
 * The diode closes through a filter so that bench noise on iref stays out of
 * every NMOS current source.
-xrfl  iref vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
+xrfl  ir   vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
 xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 1.7 MHz with the vbn gates at tt
 
 * ----------------------------------------------------------------------------
 * vsteer and vmid string
 * ----------------------------------------------------------------------------
-* 5 Mohm in all, 0.24 uA at 1.2 V. vsteer sits at 0.55 vdd.
-xs1   vdd  s1   vss  rhigh w=0.5u l=254u            $ 0.75 Mohm
-xs2   s1   s2   vss  rhigh w=0.5u l=254u            $ as xs1
-xs3   s2   vsteer vss rhigh w=0.5u l=254u           $ as xs1
-xs4   vsteer vmid vss rhigh w=0.5u l=84.4u          $ 0.25 Mohm
-xs5   vmid s5   vss  rhigh w=0.5u l=423u            $ 1.25 Mohm
-xs6   s5   vss  vss  rhigh w=0.5u l=423u            $ as xs5
+* Both networks are built from one rhigh unit of 84.5 um (0.274 Mohm at tt),
+* so that their ratios hold over process and temperature. The string is 20
+* units, 5.5 Mohm and 0.22 uA at 1.2 V: vsteer sits 11 units up (0.55 vdd)
+* and vmid 10 (0.5 vdd). In power-down the string hangs from vss, so vsteer
+* and vmid go to vss.
+xss   st   pd   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u $ 2.6 kohm at ss_cold, 0.05% of the string, 4.3 nA off
+xs1   st    s1    vss  rhigh w=0.5u l=84.5u $ nine units, 2.46 Mohm from vdd
+xs2   s1    s2    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs3   s2    s3    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs4   s3    s4    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs5   s4    s5    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs6   s5    s6    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs7   s6    s7    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs8   s7    s8    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs9   s8    vsteer vss  rhigh w=0.5u l=84.5u $ as xs1
+xs10  vsteer vmid  vss  rhigh w=0.5u l=84.5u $ one unit
+xs11  vmid  s11   vss  rhigh w=0.5u l=84.5u $ ten units to vss
+xs12  s11   s12   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs13  s12   s13   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs14  s13   s14   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs15  s14   s15   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs16  s15   s16   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs17  s16   s17   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs18  s17   s18   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs19  s18   s19   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs20  s19   vss   vss  rhigh w=0.5u l=84.5u $ as xs11
 
 * ----------------------------------------------------------------------------
 * vgc network
 * ----------------------------------------------------------------------------
-* vgc = 0.2 vdd + 0.7 vc from 1, 3.5 and 7 Mohm. The input vc, which
+* vgc = 0.2 vdd + 0.7 vc from 4, 14 and 28 units. The input vc, which
 * maira_dac drives from the vctrl pin or a string tap, sees 3.65 Mohm to
-* 0.67 vdd at tt.
-xg1   vc   g1   vss  rhigh w=0.5u l=169u            $ 0.5 Mohm units
-xg2   g1   vgc  vss  rhigh w=0.5u l=169u            $ as xg1
-xg3   vdd  g3   vss  rhigh w=0.5u l=169u            $ seven units, 3.5 Mohm from vdd
-xg4   g3   g4   vss  rhigh w=0.5u l=169u            $ as xg3
-xg5   g4   g5   vss  rhigh w=0.5u l=169u            $ as xg3
-xg6   g5   g6   vss  rhigh w=0.5u l=169u            $ as xg3
-xg7   g6   g7   vss  rhigh w=0.5u l=169u            $ as xg3
-xg8   g7   g8   vss  rhigh w=0.5u l=169u            $ as xg3
-xg9   g8   vgc  vss  rhigh w=0.5u l=169u            $ as xg3
-xg10  vgc  g10  vss  rhigh w=0.5u l=169u            $ fourteen units, 7 Mohm to vss
-xg11  g10  g11  vss  rhigh w=0.5u l=169u            $ as xg10
-xg12  g11  g12  vss  rhigh w=0.5u l=169u            $ as xg10
-xg13  g12  g13  vss  rhigh w=0.5u l=169u            $ as xg10
-xg14  g13  g14  vss  rhigh w=0.5u l=169u            $ as xg10
-xg15  g14  g15  vss  rhigh w=0.5u l=169u            $ as xg10
-xg16  g15  g16  vss  rhigh w=0.5u l=169u            $ as xg10
-xg17  g16  g17  vss  rhigh w=0.5u l=169u            $ as xg10
-xg18  g17  g18  vss  rhigh w=0.5u l=169u            $ as xg10
-xg19  g18  g19  vss  rhigh w=0.5u l=169u            $ as xg10
-xg20  g19  g20  vss  rhigh w=0.5u l=169u            $ as xg10
-xg21  g20  g21  vss  rhigh w=0.5u l=169u            $ as xg10
-xg22  g21  g22  vss  rhigh w=0.5u l=169u            $ as xg10
-xg23  g22  vss  vss  rhigh w=0.5u l=169u            $ as xg10
+* 0.67 vdd at tt. In power-down the network hangs from vss, so vgc goes to
+* vss and turns the steering pairs off; maira_dac then leaves vc open.
+xg1   vc    g1    vss  rhigh w=0.5u l=84.5u $ four units, 1.1 Mohm from vc
+xg2   g1    g2    vss  rhigh w=0.5u l=84.5u $ as xg1
+xg3   g2    g3    vss  rhigh w=0.5u l=84.5u $ as xg1
+xg4   g3    vgc   vss  rhigh w=0.5u l=84.5u $ as xg1
+xgst  gt   pd   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u $ as xss, 0.07% of 3.8 Mohm
+xg5   gt    g5    vss  rhigh w=0.5u l=84.5u $ fourteen units, 3.8 Mohm from vdd
+xg6   g5    g6    vss  rhigh w=0.5u l=84.5u $ as xg5
+xg7   g6    g7    vss  rhigh w=0.5u l=84.5u $ as xg5
+xg8   g7    g8    vss  rhigh w=0.5u l=84.5u $ as xg5
+xg9   g8    g9    vss  rhigh w=0.5u l=84.5u $ as xg5
+xg10  g9    g10   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg11  g10   g11   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg12  g11   g12   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg13  g12   g13   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg14  g13   g14   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg15  g14   g15   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg16  g15   g16   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg17  g16   g17   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg18  g17   vgc   vss  rhigh w=0.5u l=84.5u $ as xg5
+xg19  vgc   g19   vss  rhigh w=0.5u l=84.5u $ 28 units, 7.7 Mohm to vss
+xg20  g19   g20   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg21  g20   g21   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg22  g21   g22   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg23  g22   g23   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg24  g23   g24   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg25  g24   g25   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg26  g25   g26   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg27  g26   g27   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg28  g27   g28   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg29  g28   g29   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg30  g29   g30   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg31  g30   g31   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg32  g31   g32   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg33  g32   g33   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg34  g33   g34   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg35  g34   g35   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg36  g35   g36   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg37  g36   g37   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg38  g37   g38   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg39  g38   g39   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg40  g39   g40   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg41  g40   g41   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg42  g41   g42   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg43  g42   g43   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg44  g43   g44   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg45  g44   g45   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg46  g45   vss   vss  rhigh w=0.5u l=84.5u $ as xg19
 
 * ----------------------------------------------------------------------------
 * Steering gate filters
@@ -84,10 +145,4 @@ xi2n  h2   h1   vss  vss  sg13_lv_nmos w=0.3u l=1u $ with xi2p
 xi3p  hold h2   vdd  vdd  sg13_lv_pmos w=0.3u l=1u $ drives the two hold switch gates
 xi3n  hold h2   vss  vss  sg13_lv_nmos w=0.3u l=1u $ with xi3p
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xchb  hc   vss  cparasitic c=200f                   $ hold cap bottom plate
-xcgb  vgc  vss  cparasitic c=250f                   $ filter bottom plates
-xcsb  vsteer vss cparasitic c=250f                  $ as xcgb
 .ends maira_bias

@@ -5,7 +5,7 @@
 * pin gates are the worst over 0.25 to 0.75 vdd. Leakages are at ff_hot
 * (1.32 V, 85 C), with the full supply across the end switches.
 .subckt maira_dac vdd vss en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13
-+ s14 s15 vctrl vc
++ s14 s15 vctrl vc pd
 
 * ----------------------------------------------------------------------------
 * Local inverters
@@ -48,10 +48,34 @@ xin15 s15_n s15   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xien
 xip15 s15_n s15   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.3u  $ as xiep
 
 * ----------------------------------------------------------------------------
+* String enable
+* ----------------------------------------------------------------------------
+* The string runs only in code mode and out of power-down: run = en and not
+* pd, a NOR of en_n and pd, and run_n beside it for the top switch. The code
+* lines keep their state in power-down; with the string cut a closed tap
+* draws nothing.
+xrnn1 run   en_n  vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xien, two in parallel
+xrnn2 run   pd    vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xrnn1
+xrnp1 rm    en_n  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ two in series, twice the width of xiep
+xrnp2 run   pd    rm   vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ as xrnp1
+xirn  run_n run   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xien
+xirp  run_n run   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.3u  $ as xiep
+
+* The pin gate passes vctrl only in pin mode and out of power-down: pin =
+* not en and not pd, so that in power-down vc hangs from vss through the
+* vgc network and the vctrl pin draws nothing.
+xpnn1 pin   en    vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xrnn1
+xpnn2 pin   pd    vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xrnn1
+xpnp1 pm    en    vdd  vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ as xrnp1
+xpnp2 pin   pd    pm   vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ as xrnp1
+xipn  pin_n pin   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ as xien
+xipp  pin_n pin   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.3u  $ as xiep
+
+* ----------------------------------------------------------------------------
 * End switches
 * ----------------------------------------------------------------------------
-xtop  u192  en_n  vdd  vdd  sg13_lv_pmos w=4u    l=0.3u  $ 1.3 kohm, 1.7 nA off, a quarter of an l=0.13u one of equal resistance
-xbot  u0    en    vss  vss  sg13_lv_nmos w=1u    l=0.13u $ 0.88 kohm, 1.9 nA off, longer ones leak more
+xtop  u192  run_n vdd  vdd  sg13_lv_pmos w=4u    l=0.3u  $ 1.3 kohm, 1.7 nA off, a quarter of an l=0.13u one of equal resistance
+xbot  u0    run   vss  vss  sg13_lv_nmos w=1u    l=0.13u $ 0.88 kohm, 1.9 nA off, longer ones leak more
 
 * ----------------------------------------------------------------------------
 * Tap string
@@ -299,6 +323,6 @@ xgp15 t15   s15_n vc   vdd  sg13_lv_pmos w=2.5u  l=0.2u  $ as xgp0
 * PMOS long, which holds that leakage to 2.3 nA. Devices of l=0.5u and
 * l=0.2u were 1.6 kohm lower at worst, but passed 13.7 nA from vctrl at vss
 * and moved vc on tap 13 by 5 mV.
-xpn   vctrl en_n  vc   vss  sg13_lv_nmos w=1.5u  l=0.13u $ 1.8 nA off at zero gate drive
-xpp   vctrl en    vc   vdd  sg13_lv_pmos w=8u    l=0.4u  $ 12.8 kohm worst with xpn, 2.3 nA off at zero gate drive
+xpn   vctrl pin   vc   vss  sg13_lv_nmos w=1.5u  l=0.13u $ 1.8 nA off at zero gate drive
+xpp   vctrl pin_n vc   vdd  sg13_lv_pmos w=8u    l=0.4u  $ 12.8 kohm worst with xpn, 2.3 nA off at zero gate drive
 .ends maira_dac

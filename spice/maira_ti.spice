@@ -2,13 +2,14 @@
 * maira_ti.spice        class-AB transresistance amplifier
 * ============================================================================
 * Sizes note the operating point at tt, 1.2 V, 27 C and ctrl 0.75.
-.subckt maira_ti vdd vss in fb out vbq hold
+.subckt maira_ti vdd vss in fb out vbq hold pdn
 
 * ----------------------------------------------------------------------------
 * Class-AB inverter
 * ----------------------------------------------------------------------------
 xmp   out  in   vdd  vdd  sg13_lv_pmos w=16u l=1u ng=4 $ 2.5 uA, Vsg 0.36 V at fs_hot_low, 0.29 V at ff_hot
 xmn   out  gq   vss  vss  sg13_lv_nmos w=5u  l=2u ng=5 $ gm/ID 18, five fingers of the vbq diode
+xpo   out  pdn  vdd  vdd  sg13_lv_pmos w=0.3u l=0.3u  $ power-down: out to vdd against 42 nA of xmn leakage at ff_hot; 0.26 nA off
 xcb   in   gq   cap_cmim w=18u l=18u                   $ Cbat 0.49 pF, 0.74 of the input swing reaches gq at 10 kHz
 
 * ----------------------------------------------------------------------------

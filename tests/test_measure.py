@@ -183,6 +183,62 @@ def test_windows_reversed(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+WAKE_WINDOWS = "wake 150e-6 1100e-6\nfinal 900e-6 1100e-6\n"
+
+
+def wake_record(gain_until, cm_until, low_db=-6.0, cm_step=0.1, drop_after=math.inf):
+    """Outputs held at 1.2 V until 150 us, then a gain low_db under 40 dB
+    until gain_until, and again after drop_after, and a common mode cm_step
+    high until cm_until."""
+    t = np.arange(0, 1150e-6, 0.2e-6)
+    vid = 1e-3 * np.sin(2 * np.pi * TONE_HZ * t)
+    low = (t < gain_until) | (t >= drop_after)
+    gain = np.where(t < 150e-6, -np.inf, np.where(low, 40.0 + low_db, 40.0))
+    vod = vid * 10 ** (gain / 20)
+    vocm = np.select([t < 150e-6, t < cm_until], [1.2, 0.6 + cm_step], 0.6)
+    return t, vocm + vod / 2, vocm - vod / 2, 0.35 + vid / 2, 0.35 - vid / 2
+
+
+def first_settled_end(until, share):
+    """End of the first one-period window, on the 5 us grid from 250 us,
+    that holds less than share of a period before until."""
+    end = until + 100e-6 * (1 - share)
+    return 250e-6 + math.ceil(round((end - 250e-6) / 5e-6, 6)) * 5e-6
+
+
+@pytest.mark.parametrize("gain_until, cm_until", [(401e-6, 302e-6), (612e-6, 155e-6)])
+def test_wake_known_answer(tmp_path, gain_until, cm_until):
+    figures, _ = measure.wake(*wake_record(gain_until, cm_until), windows(tmp_path, WAKE_WINDOWS))
+    figures = dict(figures)
+    assert figures["final_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["final_cm_v"] == pytest.approx(0.6, abs=1e-6)
+
+    # Half the gain is inside 1 dB while under about 21.8% of the window is
+    # low (the share is not exact for part of a period), and the common mode
+    # inside 30 mV while under 30% is high.
+    share = (10 ** (-1 / 20) - 1) / (0.5 - 1)
+    gain_end = max(first_settled_end(gain_until, share), 250e-6)
+    cm_end = max(first_settled_end(cm_until, 0.3), 250e-6)
+    assert figures["wake_gain_us"] == pytest.approx(1e6 * (gain_end - 150e-6), abs=20)
+    assert figures["wake_cm_us"] == pytest.approx(1e6 * (cm_end - 150e-6), abs=0.01)
+
+
+def test_wake_small_errors_settle_at_once(tmp_path):
+    record = wake_record(600e-6, 600e-6, low_db=-0.5, cm_step=0.02)
+    figures, _ = measure.wake(*record, windows(tmp_path, WAKE_WINDOWS))
+    assert dict(figures)["wake_gain_us"] == pytest.approx(100)
+    assert dict(figures)["wake_cm_us"] == pytest.approx(100)
+
+
+def test_wake_unsettled(tmp_path):
+    record = wake_record(300e-6, 300e-6, drop_after=1030e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.wake(*record, windows(tmp_path, WAKE_WINDOWS.replace("final 900e-6 1100e-6", "final 800e-6 1000e-6")))
+
+
+# ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
 

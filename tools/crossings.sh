@@ -15,7 +15,7 @@ rm -rf "$out"
 # ----------------------------------------------------------------------------
 # Fast and hot at the low supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc dac; do
+for bench in ac startup tc dacpin dac; do
   echo "== $bench ff_hot vdd=1.08"
   signoff sim $config $bench --corner ff_hot --at vdd=1.08 --out "$out/low_supply" | grep -v '^Not a sign-off'
 done
@@ -23,7 +23,7 @@ done
 # ----------------------------------------------------------------------------
 # Slow and hot at the low supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc dac; do
+for bench in ac startup tc dacpin dac; do
   echo "== $bench ss_cold temp=85"
   signoff sim $config $bench --corner ss_cold --at temp=85 --out "$out/slow_hot" | grep -v '^Not a sign-off'
 done
@@ -31,7 +31,7 @@ done
 # ----------------------------------------------------------------------------
 # Slow and cold at the high supply
 # ----------------------------------------------------------------------------
-for bench in ac startup tc dac; do
+for bench in ac startup tc dacpin dac; do
   echo "== $bench ss_cold vdd=1.32"
   signoff sim $config $bench --corner ss_cold --at vdd=1.32 --out "$out/slow_high" | grep -v '^Not a sign-off'
 done
@@ -42,7 +42,7 @@ done
 for pair in "ss_cold wcs bcs" "ff_hot bcs wcs"; do
   set -- $pair
   corner=$1; own=$2; other=$3
-  signoff sim $config ac tc dac --corner "$corner" --out "$out/$corner" >/dev/null
+  signoff sim $config ac tc dacpin dac --corner "$corner" --out "$out/$corner" >/dev/null
   for deck in "$out/$corner"/spec/*/*/run.sp; do
     dir=$(dirname "$deck")
     sed -e "s/res_$own/res_$other/; s/cap_$own/cap_$other/" "$deck" > "$dir/crossed.sp"

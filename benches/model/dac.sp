@@ -14,7 +14,7 @@ ven       en        0         {vdd}
 vs8       s8        0         0
 vpin      vctrl     0         {0.5*vdd}
 vhold     vc        0         {0.5*vdd}
-xdac  vdd 0 en 0 0 0 0 0 0 0 0 s8 0 0 0 0 0 0 0 vctrl vc maira_dac
+xdac  vdd 0 en 0 0 0 0 0 0 0 0 s8 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
 
 .control
 set num_threads=1

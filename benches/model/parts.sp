@@ -28,10 +28,10 @@ ciref     iref      0         1p
 vcontrol  control   0         {0.5*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
-xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold maira_bias
-xtip  vdd 0 ap ap outn vbq hold maira_ti
-xtin  vdd 0 an an outp vbq hold maira_ti
+xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
+xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xtip  vdd 0 ap ap outn vbq hold pdn maira_ti
+xtin  vdd 0 an an outp vbq hold pdn maira_ti
 xcmfb vdd 0 outp outn vmid vbn ap an maira_cmfb
 iinp      0         ap        dc 0 ac 0
 iinn      0         an        dc 0 ac 0

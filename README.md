@@ -10,12 +10,12 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
 
 ## 1 Block diagram
 
-The block diagram below marks the blocks that are drawn. `maira_bias` and `maira_dac` are simulated from their schematics.
+The block diagram below names the blocks. Every block is drawn, and the top level is not.
 
 ```
  clk rst_n load mode code[3:0] -> [maira_ctrl: logic, hardened apart] -> en, s0..s15
- vctrl, en, s0..s15 -> [maira_dac: pin gate or string tap] -> vc
- vc    -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold
+ vctrl, en, s0..s15, pd -> [maira_dac: pin gate or string tap] -> vc
+ vc, pd -> [maira_bias: rhigh networks, power-down] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold, pdn
  iref  ->
                 vgc  vsteer
                  |     |
@@ -24,7 +24,7 @@ The block diagram below marks the blocks that are drawn. `maira_bias` and `maira
           |                          |
           ap                         an
           |  trim PMOS and bleeds    |            maira_cmfb (drawn)
-     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (drawn, twice)
+     [TI: Rf || Cf]             [TI: Rf || Cf]    maira_ti (drawn, twice, output to vdd on pdn)
           |                          |
         outn                       outp ---- 2 pF each
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
@@ -43,8 +43,11 @@ The pins of the top cell `maira` are listed below.
 | iref | input | bias reference, 1 uA into the pin |
 | en | input | mode, from `maira_ctrl`: low for pin mode, high for code mode (1.2 V CMOS) |
 | s0 to s15 | input | tap lines, from `maira_ctrl`: one high in code mode, all low in pin mode |
+| pd | input | power-down, high active (1.2 V CMOS) |
 
 In pin mode the DAC passes `vctrl` to the control network through a transmission gate, and its string is cut at both ends, so the amplifier is the one that the specification signs off. In code mode the gate is open and the closed tap sets the gain. The ports of the logic are listed below. Code and mode are taken together at a rising edge of `clk` while `load` is high, and `en` and every tap line change at the next rising edge, all on the same edge. `rst_n` is asynchronous and clears the register to code 0 in pin mode, with `en` and every tap line low.
+
+While `pd` is high the reference diode is cut from `iref` and `iref` is tied to `vss`, every rhigh string is cut at its supply end, the bias lines sit at the rails that turn their devices off, `hold` is asserted and both outputs are held at `vdd`. The logic is not powered down and keeps its code, and the DAC's string and pin gate stay open until `pd` falls.
 
 | Port of `maira_ctrl` | Direction | Description |
 |---|---|---|
@@ -58,14 +61,14 @@ In pin mode the DAC passes `vctrl` to the control network through a transmission
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/maira.toml` with the drawn blocks `maira_tc`, `maira_ti` and `maira_cmfb` extracted (Magic, capacitance only) and `maira_bias` and `maira_dac` simulated from their schematics with estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
+The figures below come from `signoff run signoff/maira.toml` with all five drawn blocks extracted (Magic, capacitance only) and the wires between them as estimated loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Maximum gain at 10 kHz | at least 36 dB | 38.4 dB | ff_hot |
-| Minimum gain at 10 kHz | at most 8 dB | -4.5 dB | fs_hot_low |
+| Minimum gain at 10 kHz | at most 8 dB | -4.6 dB | fs_hot_low |
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
-| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.72 mV | ss_cold |
+| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.80 mV | ss_cold |
 | THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
 | Phase margin of each TI loop | at least 50 deg | 92.4 deg | tt |
 | Phase margin of the common-mode loop | at least 50 deg | 62.4 deg | ff_hot |
@@ -76,7 +79,7 @@ The figures below come from `signoff run signoff/maira.toml` with the drawn bloc
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met and the four planted faults of the configuration are caught (three in circuits, one of them in the DAC, and one in the logic), and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). `.ci/run` on a clean clone, which runs all four configurations, took 2,171 s on 8 cores, 1,878 s of it in the specification rows of `signoff/maira.toml`.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic. In that run the build of the two layout faults at once failed in the kit's PCell library, which the faults check counts as a miss (design note on two layout builds at once). With that mended, the whole run of `.ci/run` on a clean clone of this commit is the one that judges the faults.
 
 The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
 
@@ -84,19 +87,19 @@ The rows of the gain code, also the project's own, are met in the same run. The 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain at code 0 | at most 8 dB | 5.44 dB | fs_hot_low |
+| Gain at code 0 | at most 8 dB | 5.41 dB | fs_hot_low |
 | Gain at code 15 | at least 36 dB | 37.43 dB | ff_hot |
 | Step between adjacent codes | 0.5 dB to 5 dB | 1.57 dB to 3.52 dB | fs_hot_low, ss_cold |
 | -3 dB bandwidth at codes 0, 8 and 15 | at least 120 kHz | 147 kHz | ss_cold |
 | Supply current in code mode, codes 0 and 15 | at most 35 uA | 32.25 uA | tt |
-| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 67.4 mV | ff_hot |
-| Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 12.4 kohm | ss_cold |
-| Tap gate of `maira_dac` | at most 10 kohm | 6.35 kohm | ss_cold |
-| `maira_dac` supply in pin mode | at most 30 nA | 11.6 nA | ff_hot |
-| `vctrl` pin current in code mode, pin at a rail | at most 5 nA | 2.25 nA | ff_hot |
+| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 73.1 mV | ff_hot |
+| Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 11.3 kohm | ss_cold |
+| Tap gate of `maira_dac` | at most 10 kohm | 6.93 kohm | ss_cold |
+| `maira_dac` supply in pin mode | at most 30 nA | 14.2 nA | ff_hot |
+| `vctrl` pin current in code mode, pin at a rail | at most 5 nA | 3.03 nA | ff_hot |
 | Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.28 dB | ss_cold |
 | Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.062 dB | ss_cold |
-| Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.20% | fs_hot_low |
+| Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.21% | ff_hot |
 | Under the logic: tap lines high in pin mode | none | none | every corner |
 | Under the logic: gain after a load of code 15 | at least 36 dB | 37.43 dB | ff_hot |
 | Failed checks of the logic testbench | 0 | 0 | Icarus |
@@ -104,25 +107,39 @@ The rows of the gain code, also the project's own, are met in the same run. The 
 | Hold slack of `maira_ctrl`, fast corner | at least 0 | 0.100 ns | flow |
 | Router and antenna violations of `maira_ctrl` | 0 | 0 | flow |
 
+The power-down rows, also the project's own, are met in the same run, in pin mode and in code mode at code 15 (datasheet section 4.3).
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Supply current in power-down, tt and ss_cold | at most 100 nA | 36.6 nA | tt, code mode |
+| Supply current in power-down, ff_hot and fs_hot_low | at most 500 nA | 254.4 nA | ff_hot, pin mode |
+| Differential output in power-down | at most 10 mV | under 0.001 mV | every corner |
+| Wake-up until the gain of each period is within 1 dB of final | at most 400 us | 100 us, the shortest the bench reads | every corner |
+| Wake-up until the output common mode is within 30 mV of final | at most 400 us | 100 us | every corner |
+
+The logic is not powered down. Its leakage at the fast Liberty corner is 57.4 nW (flow bench of the same run).
+
 Each drawn block is signed off alone by its own configuration with SIGNOFF PASS, with no DRC marker in the kit's deck (main and extra rules), an LVS match, one row on the extracted block at the four corners, and a planted layout fault caught by LVS. The table gives the figures of those runs. `doc/layout.md` describes the floorplans, and `make layout-png` draws `doc/BLOCK_layout.png` from each GDS.
 
 | Block | Area (um2) | LVS | Wiring (fF) | Row on the block alone |
 |---|---|---|---|---|
 | `maira_tc` | 8,153 | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) |
-| `maira_ti` | 2,999 | 12 devices, 7 ports | 175 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) |
+| `maira_ti` | 2,999 | 13 devices, 8 ports | 177 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) |
 | `maira_cmfb` | 2,983 | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to 1.5 mV (ss_cold) |
+| `maira_bias` | 6,312 | 94 devices, 13 ports | 955 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70007 (tt) to 0.70008 (ff_hot) |
+| `maira_dac` | 1,730 | 274 devices, 22 ports | 270 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.35 kohm (ss_cold) |
 
-The drawn blocks of one VGA, with `maira_ti` twice, cover 17,134 um2.
+The blocks of one VGA, with `maira_ti` twice, cover 25,176 um2 (0.0252 mm2) before the top-level wiring, inside the budget of 0.03 mm2 and above the aim of 0.021 mm2.
 
 ### 3.1 Not checked
 
 Section 12 of doc/datasheet.md lists the rest of what is not checked. The specification asks for two of the kit's rules to be measured by a script of the project's own as well: the distance of every N+ area outside a well to a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. No such script is written. The kit's KLayout deck that `signoff` runs on every drawn block holds both rules (LU.b, M1.e, Mn.e and the TopMetal2 ones), and the project writes no second check of what `signoff` checks.
 
-`maira_bias` and `maira_dac` are not drawn and are simulated from their schematics with estimated wire loads, and so are the wires between the blocks at the top level. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
+The wires between the blocks at the top level are estimated loads, since the top level is not drawn. The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, an ac run of the device alone), and Magic puts the rppd body on a node of its own as well. The n-well to substrate capacitance of the follower islands, which hangs on `xp` and `xn`, is not extracted.
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 4.5 to 32.7 against 1 on the samples of the sign-off run (4.5 to 17.6 on those of the previous sign-off, drawn before `maira_dac` was placed first in the netlist), because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 0.15 to 19.1 against 1, with 8 of the 10 samples outside, on the samples of the sign-off run, whose draws are new because the extracted `maira_bias` and `maira_dac` changed the order of the netlist (4.5 to 32.7 and 4.5 to 17.6 on the draws of the two sign-offs before), because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
 
 ## 4 Tools
 

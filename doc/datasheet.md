@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included. The gain can instead be set by a 4-bit code, through a resistor-string DAC in front of the control network and the logic `maira_ctrl` that loads the code (section 6).
+MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included. The gain can instead be set by a 4-bit code, through a resistor-string DAC in front of the control network and the logic `maira_ctrl` that loads the code (section 6). A `pd` pin powers the analog part down to its leakage, 37 nA at typical, and it wakes up within 100 us (section 4.3).
 
 The signal path is a transconductance-transimpedance amplifier. PMOS super source followers force the input difference across the degeneration resistor R (rppd, 20 kohm). NMOS mirrors copy each follower's signal current into a steering pair, whose gates are `vgc` and `vsteer`. The pair passes the share alpha to the input of a class-AB transresistance (TI) amplifier and returns the rest to the supply. Each TI amplifier sets its output through Rf (rhigh, 1.3 Mohm) and Cf (cap_cmim, 0.54 pF), so that
 
@@ -11,8 +11,9 @@ The signal path is a transconductance-transimpedance amplifier. PMOS super sourc
 A replica steering pair returns the steered DC to each TI input, and a continuous-time common-mode loop senses the outputs through rhigh resistors and holds them at `vdd/2`. The gate of each TI NMOS is quasi-floating, coupled to the input through Cbat and biased through a MOS pseudo-resistor, and a power-up timer holds it at its bias for about 140 us (`hold`).
 
 ```
- vctrl -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold
- iref  ->
+ vctrl, en, s0..s15, pd -> [maira_dac: pin gate or string tap] -> vc        maira_dac (drawn)
+ vc, iref, pd -> [maira_bias: rhigh networks] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold, pdn
+                                                                            maira_bias (drawn)
                 vgc  vsteer
                  |     |
  inp --[SSF]-- X+ --R-- X- --[SSF]-- inn          maira_tc (drawn)
@@ -26,7 +27,7 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
 ```
 
-Every figure below names the run that made it and what was simulated. Unless stated otherwise, `maira_tc`, `maira_ti` and `maira_cmfb` are their extracted layouts (capacitance only) and `maira_bias` is its schematic with estimated wire loads. "Sign-off run" means `signoff run signoff/maira.toml` on the commit that holds this datasheet, whose verdict was SIGNOFF OPEN with only the project's own row `model_offset` open (section 10).
+Every figure below names the run that made it and what was simulated. Unless stated otherwise, all five blocks (`maira_tc`, `maira_ti`, `maira_cmfb`, `maira_bias` and `maira_dac`) are their extracted layouts (capacitance only), and the wires between them are estimated loads. "Sign-off run" means `signoff run signoff/maira.toml` on the circuits, benches and layouts of the commit that holds this datasheet. In its rows only the project's own `model_offset` was open (section 10). Its faults check failed on a clash of two layout builds in the kit's PCell library, which `layout/kit.py` now avoids (design note on two layout builds at once).
 
 ## 2 Pins
 
@@ -42,6 +43,7 @@ The pins of the top cell `maira` (spice/maira.spice) are listed below.
 | iref | input | bias reference, 1 uA into the pin |
 | en | input | mode from `maira_ctrl`: low for pin mode, high for code mode (section 6) |
 | s0 to s15 | input | tap lines from `maira_ctrl`: one high in code mode, all low in pin mode |
+| pd | input | power-down, high active (section 4.3) |
 
 ## 3 Operating conditions
 
@@ -66,25 +68,25 @@ The table gives the figures of the sign-off run at each corner. Gain and bandwid
 | Parameter | Condition | tt | ss_cold | ff_hot | fs_hot_low | Limit |
 |---|---|---|---|---|---|---|
 | Maximum gain (dB) | ctrl 0.75 | 41.45 | 43.02 | 38.41 | 41.07 | at least 36 |
-| Minimum gain (dB) | ctrl 0.25 | -17.93 | -17.18 | -15.84 | -4.54 | at most 8 |
+| Minimum gain (dB) | ctrl 0.25 | -17.98 | -17.22 | -15.88 | -4.57 | at most 8 |
 | Gain range (dB) | ctrl 0.25 to 0.75 | 59.4 | 60.2 | 54.3 | 45.6 | at least 40 (stretch) |
-| -3 dB bandwidth (kHz) | ctrl 0.25 | 208.0 | 147.0 | 305.8 | 172.7 | at least 120 |
+| -3 dB bandwidth (kHz) | ctrl 0.25 | 208.1 | 147.0 | 305.8 | 172.8 | at least 120 |
 | -3 dB bandwidth (kHz) | ctrl 0.5 | 206.8 | 147.8 | 300.7 | 172.4 | at least 120 |
-| -3 dB bandwidth (kHz) | ctrl 0.75 | 207.7 | 147.1 | 303.8 | 172.7 | at least 120 |
-| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.27 | 0.16 | 0.36 | 0.04 | at most 1 (own row) |
+| -3 dB bandwidth (kHz) | ctrl 0.75 | 207.8 | 147.2 | 303.8 | 172.7 | at least 120 |
+| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.26 | 0.15 | 0.37 | 0.04 | at most 1 (own row) |
 | Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.133 | 0.011 | at most 0.5 (own row) |
 | THD (dB) | 400 mVpp out, ctrl 0.75 | -88.9 | -87.4 | -84.6 | -88.0 | at most -40 |
 | Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 72.0 | 73.5 | 73.6 | 81.2 | at most 80 (stretch) |
-| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.69 | 0.72 | | | at most 2.5 |
-| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 79 | 99 | | | |
-| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 64 | 79 | | | |
+| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.76 | 0.80 | | | at most 2.5 |
+| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 86 | 109 | | | |
+| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 103 | 130 | | | |
 | Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.4 | 92.5 | 92.8 | 92.7 | at least 50 |
 | Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 63.6 | 64.1 | 62.4 | 67.0 | at least 50 |
 | Supply current (uA) | iref excluded, pin mode | 31.9 | 29.2 | 34.0 | 30.9 | at most 35 at tt |
 | Supply current (uA) | iref excluded, code mode, codes 0 and 15 | 32.3 | | | | at most 35 at tt (own row) |
 | Output common mode (V) | ctrl 0.75, after power-up | 0.602 | | | | 0.57 to 0.63 |
 
-The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 the mismatch of the two steering pairs adds an offset that follows the slope of the steering law, which is steepest there, so the spread at ctrl 0.5 depends much on the draw. The 30 samples of this run give 64 mV and 79 mV, and those of the previous sign-off, drawn before `maira_dac` was placed ahead of the other cells in the netlist, gave 105 mV and 133 mV (row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there, 130 mV at ss_cold in this run). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
+The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 the mismatch of the two steering pairs adds an offset that follows the slope of the steering law, which is steepest there, so the spread at ctrl 0.5 depends much on the draw. ngspice hands out the draws in netlist order, and the extracted `maira_bias` and `maira_dac` changed that order, so these 30 samples are new draws: they give 103 mV and 130 mV, against 64 mV and 79 mV in the previous sign-off and 105 mV and 133 mV in the one before. Row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there (206 mV at ss_cold in this run). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
 
 ### 4.1 Supply and common-mode rejection
 
@@ -101,11 +103,35 @@ Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The tab
 
 ### 4.2 Settling
 
-After a 50 us supply ramp the power-up timer releases `hold` 137 us (tt), 200 us (ss_cold), 87 us (ff_hot) and 141 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`). A 10 kHz tone then has its full gain, 41.46 dB at tt and 38.41 dB at ff_hot (row `function`).
+After a 50 us supply ramp the power-up timer releases `hold` 124 us (tt), 181 us (ss_cold), 81 us (ff_hot) and 129 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`, at least 75 us). The drawn hold capacitor has its bottom plate on `vss`, so the timer is about a tenth faster than with the 200 fF of bottom plate that the schematic estimated. A 10 kHz tone then has its full gain, 41.46 dB at tt and 38.41 dB at ff_hot (row `function`).
 
 A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 94 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
 
 The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+
+### 4.3 Power-down
+
+While `pd` is high MAIRA draws only leakage. A transmission gate cuts the reference diode from `iref`, and `iref` is tied to `vss`, so that a reference left running flows to `vss` and not from `vdd`. The `vsteer` string and the `vgc` network are cut at their `vdd` ends and hang from `vss`, which takes `vsteer`, `vmid`, `vgc` and `vc` to `vss`. `vbn` and `vbq` go to `vss` and `vbp` to `vdd`, the hold capacitor is emptied so that `hold` is asserted, and a PMOS in each `maira_ti` holds its output at `vdd`, so that `ap` and `an` follow through Rf and the TI PMOS are off. `maira_dac` opens its string and its pin gate whatever the mode, so that neither `vdd` nor the `vctrl` pin feeds the `vgc` network. `maira_ctrl` is not powered down and keeps its code and mode, and a closed tap stays closed on the open string.
+
+The table below gives the figures of the pdown and wake benches of the sign-off run, the larger of pin mode (ctrl 0.75) and code mode (code 15) where the two differ. The pdown bench powers the amplifier up, raises `pd` 350 us later and reads the supply current 100 us to 150 us after that, with the 1 uA bench reference still running. The wake bench powers up with `pd` high and lowers it 100 us after the end of the supply ramp, with a 10 kHz tone of 1 mV peak at the input.
+
+| Parameter | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
+|---|---|---|---|---|---|
+| Supply current in power-down (nA) | 36.6 | 1.9 | 254.4 | 141.9 | at most 100 at tt and ss_cold, 500 at ff_hot and fs_hot_low |
+| Differential output in power-down (mV) | under 0.001 | under 0.001 | under 0.001 | under 0.001 | at most 10 |
+| Each output below `vdd` in power-down (mV) | 0.02 | 0.001 | 0.51 | 0.38 | |
+| Wake-up, gain within 1 dB of final (us) | 100 | 100 | 100 | 100 | at most 400 |
+| Wake-up, output common mode within 30 mV of final (us) | 100 | 100 | 100 | 100 | at most 400 |
+| Gain after wake-up, pin mode (dB) | 41.46 | 43.03 | 38.41 | 41.07 | |
+| Gain after wake-up, code 15 (dB) | 40.50 | 41.96 | 37.43 | 39.35 | |
+
+At ff_hot and fs_hot_low the current is the leakage of the long NMOS devices whose gates sit at `vss` with the full supply across them. Pin and code mode differ by less than 1.4 nA. The logic is not in these figures: its leakage at the fast Liberty corner (1.32 V, -40 C) is 57.4 nW for the whole of `maira_ctrl` (flow bench of the sign-off run), a lower bound for a hot part.
+
+After `pd` falls the bias is back within microseconds, and `hold` is released by its timer some 80 us to 180 us later. Until then the quasi-floating gate of each TI NMOS is held at `vbq`, which is its settled level, so the gain and output common mode are in their bands from the first period of the tone. Each wake-up figure is the end of the first one-period window after which every window stays in its band, so 100 us is the shortest that the bench can read. Figure 1 shows the gain and common mode of each period against their final values.
+
+![Wake-up from power-down](wake_up.png)
+
+Figure 1. Gain and output common mode over each period of a 10 kHz tone after `pd` falls, against their final values, pin mode, ctrl 0.75.
 
 ## 5 Gain law
 
@@ -114,11 +140,11 @@ The gain follows the steering law of the pair, whose input `vgc - vsteer` comes 
     vgc    = 0.2 vdd + 0.7 vctrl
     vsteer = 0.55 vdd
 
-so `vgc - vsteer = 0.7 (vctrl - 0.5 vdd)`. The law is exponential in the lower half of the range, where the pair is in weak inversion, and saturates at alpha near 0.93 at full steering. Figure 1 shows the gain against ctrl at the four corners, from the model bench of the sign-off run. Circles are the transistors (ac bench at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75), lines the Verilog-A model fitted at that corner (section 10).
+so `vgc - vsteer = 0.7 (vctrl - 0.5 vdd)`. The law is exponential in the lower half of the range, where the pair is in weak inversion, and saturates at alpha near 0.93 at full steering. Figure 2 shows the gain against ctrl at the four corners, from the model bench of the sign-off run. Circles are the transistors (ac bench at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75), lines the Verilog-A model fitted at that corner (section 10).
 
 ![Gain against ctrl at the four corners](gain_vs_ctrl.png)
 
-Figure 1. Gain at 10 kHz against ctrl, transistors and model.
+Figure 2. Gain at 10 kHz against ctrl, transistors and model.
 
 Because the steering input is 0.7 (vctrl - 0.5 vdd), a fixed fraction ctrl gives a gain that depends on the supply below ctrl 0.5. The table below gives the gain at tt process and 27 C at three supplies, from `make gain-law` (doc/runs/gain_law_vdd.txt).
 
@@ -130,53 +156,53 @@ Because the steering input is 0.7 (vctrl - 0.5 vdd), a fixed fraction ctrl gives
 | 0.625 | 40.36 | 40.73 | 41.02 |
 | 0.75 | 41.32 | 41.45 | 41.55 |
 
-Figure 2 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.32 dB of the transistors at 1.08 V and 0.43 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt, which was recorded before `maira_dac` was added and differs from the present ac bench by 0.03 dB at tt and ctrl 0.25).
+Figure 3 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.32 dB of the transistors at 1.08 V and 0.43 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt, which was recorded before `maira_dac` was added and differs from the present ac bench by 0.03 dB at tt and ctrl 0.25).
 
 ![Gain against ctrl at three supplies](gain_vs_supply.png)
 
-Figure 2. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
+Figure 3. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
 
 ## 6 Gain code
 
-In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC `maira_dac` is a string of 192 equal rhigh units (w=0.5u l=4u, 13.3 kohm each at tt, 2.55 Mohm in all) between a PMOS switch at `vdd` and an NMOS switch at `vss`, with 16 taps that transmission gates switch onto `vc`, the input of the `vgc` network. In pin mode a transmission gate passes the `vctrl` pin to `vc` instead, and the string is cut at both ends, so that it draws no current and no tap loads `vc`. The string draws 0.47 uA at tt in code mode, and the whole cell 0.23 nA in pin mode (dac bench of the sign-off run). The pin gate measures 12.4 kohm at mid-rail at ss_cold and each tap gate at most 6.4 kohm (rows `dac_gate` and `dac_tap`).
+In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC `maira_dac` is a string of 192 equal rhigh units (w=0.5u l=4u, 13.3 kohm each at tt, 2.55 Mohm in all) between a PMOS switch at `vdd` and an NMOS switch at `vss`, with 16 taps that transmission gates switch onto `vc`, the input of the `vgc` network. In pin mode a transmission gate passes the `vctrl` pin to `vc` instead, and the string is cut at both ends, so that it draws no current and no tap loads `vc`. The string draws 0.47 uA at tt in code mode, and the whole cell 0.27 nA in pin mode (dacpin and dac benches of the sign-off run). The pin gate measures 11.3 kohm at mid-rail at ss_cold and each tap gate at most 6.9 kohm (rows `dac_gate` and `dac_tap`). `pd` opens the string and the pin gate in either mode (section 4.3).
 
 The tap positions are set from the gain law at tt with the network's load in place, so that the codes lie about 3 dB apart there (`make dac-taps`, sizing/dac_taps.txt). Each tap has the source resistance of the string beside it, up to 0.64 Mohm at mid-string, and the network loads it with 3.65 Mohm to 0.666 `vdd`. String and load are both rhigh, so the loading follows process and temperature. The table below gives the tap of each code and the gain at 10 kHz at each corner (code bench of the sign-off run).
 
 | Code | Tap (units) | tt (dB) | ss_cold (dB) | ff_hot (dB) | fs_hot_low (dB) |
 |---|---|---|---|---|---|
-| 0 | 50 | -4.62 | -3.87 | -3.44 | 5.44 |
-| 1 | 53 | -1.10 | -0.35 | -0.18 | 8.05 |
-| 2 | 55 | 1.20 | 1.95 | 1.95 | 9.76 |
-| 3 | 58 | 4.61 | 5.36 | 5.09 | 12.25 |
-| 4 | 61 | 7.93 | 8.69 | 8.15 | 14.68 |
-| 5 | 63 | 10.11 | 10.87 | 10.14 | 16.25 |
-| 6 | 66 | 13.29 | 14.06 | 13.04 | 18.53 |
-| 7 | 69 | 16.36 | 17.14 | 15.82 | 20.71 |
-| 8 | 72 | 19.30 | 20.11 | 18.48 | 22.79 |
-| 9 | 75 | 22.09 | 22.93 | 20.98 | 24.75 |
-| 10 | 79 | 25.53 | 26.42 | 24.05 | 27.16 |
-| 11 | 83 | 28.61 | 29.56 | 26.77 | 29.35 |
-| 12 | 87 | 31.28 | 32.30 | 29.13 | 31.29 |
-| 13 | 93 | 34.55 | 35.67 | 32.02 | 33.77 |
-| 14 | 101 | 37.64 | 38.91 | 34.80 | 36.36 |
+| 0 | 50 | -4.67 | -3.92 | -3.49 | 5.41 |
+| 1 | 53 | -1.16 | -0.41 | -0.23 | 8.02 |
+| 2 | 55 | 1.15 | 1.90 | 1.90 | 9.73 |
+| 3 | 58 | 4.56 | 5.31 | 5.04 | 12.23 |
+| 4 | 61 | 7.88 | 8.64 | 8.10 | 14.65 |
+| 5 | 63 | 10.06 | 10.81 | 10.09 | 16.22 |
+| 6 | 66 | 13.24 | 14.01 | 13.00 | 18.50 |
+| 7 | 69 | 16.31 | 17.10 | 15.78 | 20.69 |
+| 8 | 72 | 19.26 | 20.07 | 18.44 | 22.76 |
+| 9 | 75 | 22.05 | 22.89 | 20.95 | 24.72 |
+| 10 | 79 | 25.50 | 26.38 | 24.01 | 27.14 |
+| 11 | 83 | 28.58 | 29.53 | 26.74 | 29.33 |
+| 12 | 87 | 31.26 | 32.27 | 29.11 | 31.27 |
+| 13 | 93 | 34.53 | 35.65 | 32.01 | 33.76 |
+| 14 | 101 | 37.63 | 38.87 | 34.79 | 36.35 |
 | 15 | 116 | 40.49 | 41.96 | 37.43 | 39.35 |
 
-Figure 3 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB, and the -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz, at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
+Figure 4 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB, and the -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz, at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
 
 ![Gain against code at the four corners](gain_vs_code.png)
 
-Figure 3. Gain at 10 kHz against code, transistors and model.
+Figure 4. Gain at 10 kHz against code, transistors and model.
 
 The table below gives the code figures at each corner (code and codestep benches of the sign-off run).
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
 |---|---|---|---|---|---|
-| Gain at code 0 (dB) | -4.62 | -3.87 | -3.44 | 5.44 | at most 8 |
+| Gain at code 0 (dB) | -4.67 | -3.92 | -3.49 | 5.41 | at most 8 |
 | Gain at code 15 (dB) | 40.49 | 41.96 | 37.43 | 39.35 | at least 36 |
-| Smallest step (dB) | 2.17 | 2.18 | 1.99 | 1.57 | at least 0.5 |
-| Largest step (dB) | 3.52 | 3.52 | 3.26 | 3.00 | at most 5 |
-| -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.3 | 147.0 | 302.4 | 172.5 | at least 120 |
-| Output common-mode excursion, code 0 to 15 and back (mV) | 40.3 | 18.8 | 67.4 | 23.2 | at most 150 |
+| Smallest step (dB) | 2.17 | 2.17 | 1.99 | 1.57 | at least 0.5 |
+| Largest step (dB) | 3.52 | 3.51 | 3.26 | 3.00 | at most 5 |
+| -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.4 | 147.0 | 302.4 | 172.5 | at least 120 |
+| Output common-mode excursion, code 0 to 15 and back (mV) | 43.9 | 19.8 | 73.1 | 25.1 | at most 150 |
 
 In code mode the supply current at tt is 32.16 uA at code 0 and 32.25 uA at code 15, against 31.92 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA).
 
@@ -223,38 +249,38 @@ The mixed bench runs the whole amplifier in transistors with `maira_ctrl` in Ica
 
 | Figure | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
 |---|---|---|---|---|---|
-| Pin mode after reset, gain (dB) | 10.63 | 11.42 | 10.60 | 16.62 | |
+| Pin mode after reset, gain (dB) | 10.59 | 11.38 | 10.57 | 16.60 | |
 | Pin mode after reset, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.024 | 0.024 | at most 0.2 |
-| Pin mode after reset, vctrl pin current against it (%) | 0.04 | 0.09 | 0.16 | 0.20 | at most 1 |
+| Pin mode after reset, vctrl pin current against it (%) | 0.04 | 0.09 | 0.21 | 0.20 | at most 1 |
 | Pin mode after reset, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
-| Code 15 after a load, gain (dB) | 40.50 | 41.97 | 37.43 | 39.35 | at least 36 |
+| Code 15 after a load, gain (dB) | 40.50 | 41.96 | 37.43 | 39.35 | at least 36 |
 | Pin mode again, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.047 | 0.026 | at most 0.2 |
-| Pin mode again, vctrl pin current against it (%) | 0.04 | 0.09 | 0.16 | 0.20 | at most 1 |
+| Pin mode again, vctrl pin current against it (%) | 0.04 | 0.09 | 0.17 | 0.20 | at most 1 |
 | Pin mode again, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
 
 ## 7 Frequency response
 
-The bandwidth is set by Rf Cf and does not depend on the gain. Figure 4 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 71 Hz (ss_cold), 144 Hz (tt), 479 Hz (fs_hot_low) and 1.17 kHz (ff_hot) (half-power point of the gate against the TI input relative to its value at 10 kHz, ac deck on the schematic at ctrl 0.75, run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
+The bandwidth is set by Rf Cf and does not depend on the gain. Figure 5 shows the response from 100 Hz to 10 MHz at ctrl 0.25, 0.5 and 0.75 and the four corners (ac bench of the sign-off run). The low end of the channel is 1 kHz. There the gain is within 0.13 dB of its value at 10 kHz at every corner (row `flatness_1k`), because the quasi-floating gate of each TI NMOS follows the signal down to its corner of 71 Hz (ss_cold), 144 Hz (tt), 479 Hz (fs_hot_low) and 1.17 kHz (ff_hot) (half-power point of the gate against the TI input relative to its value at 10 kHz, ac deck on the schematic at ctrl 0.75, run by hand). Below that corner only the PMOS of each class-AB stage amplifies, and the loop gain of the TI falls a little.
 
 ![Frequency response](frequency_response.png)
 
-Figure 4. Differential gain against frequency.
+Figure 5. Differential gain against frequency.
 
 ## 8 Noise
 
-Figure 5 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
+Figure 6 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
 
 ![Input-referred noise](noise_spectrum.png)
 
-Figure 5. Input-referred noise density at maximum gain.
+Figure 6. Input-referred noise density at maximum gain.
 
 ## 9 Distortion
 
-The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 6 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -88.9 dB at 400 mVpp and -76.6 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.7 dB and -71.2 dB in the 29 samples that run (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt). The operating point of sample 6 fails by every method, the transient fallback included, and that sample gives no figure (design note on the operating point).
+The THD bench scales its input so that the differential output is 400 mVpp at 10 kHz, then reads the harmonics of five periods after 300 us. Figure 7 shows THD against output level at tt and ctrl 0.75 (`make thd-level`, doc/runs/thd_level_tt.txt). It is -88.9 dB at 400 mVpp and -76.6 dB at 800 mVpp. Over 30 mismatch samples at ss_cold the THD at 400 mVpp lies between -87.7 dB and -71.2 dB in the 29 samples that run (`make thd-mismatch`, doc/runs/thd_mismatch_ss_cold.txt). The operating point of sample 6 fails by every method, the transient fallback included, and that sample gives no figure (design note on the operating point).
 
 ![THD against output level](thd_vs_level.png)
 
-Figure 6. THD at 10 kHz against differential output level, tt.
+Figure 7. THD at 10 kHz against differential output level, tt.
 
 ## 10 Model
 
@@ -280,68 +306,82 @@ The parameters of the sign-off run are given below, with the worst differences f
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Meaning |
 |---|---|---|---|---|---|
-| `gc_ctrl` | 0.7000 | 0.7000 | 0.7000 | 0.7000 | vgc per volt of vc |
-| `gc_supply` | 0.2000 | 0.2000 | 0.2000 | 0.2000 | vgc per volt of vdd |
-| `st_supply` | 0.5497 | 0.5497 | 0.5497 | 0.5497 | vsteer per volt of vdd |
-| `rctrl` | 3.65 | 4.85 | 2.38 | 3.98 | load of the vgc network at vc (Mohm) |
-| `ctrl_level` | 0.6662 | 0.6664 | 0.6661 | 0.6668 | open-circuit vc per volt of vdd |
-| `r_gate` | 1.11 | 2.43 | 0.79 | 1.36 | pin gate, vctrl to vc (kohm) |
-| `r_string` | 2.548 | 3.373 | 1.663 | 2.750 | DAC string with its end switches (Mohm) |
-| `r_tap` | 1.69 | 2.15 | 5.87 | 6.51 | tap gate, with what the Thevenin form of the string leaves out (kohm) |
-| `alpha_max` | 0.9286 | 0.9167 | 0.9300 | 0.9229 | steered share at full steering |
+| `gc_ctrl` | 0.7000 | 0.7000 | 0.7001 | 0.7001 | vgc per volt of vc |
+| `gc_supply` | 0.1999 | 0.1999 | 0.1999 | 0.1999 | vgc per volt of vdd |
+| `st_supply` | 0.5498 | 0.5498 | 0.5498 | 0.5498 | vsteer per volt of vdd |
+| `rctrl` | 3.65 | 4.85 | 2.39 | 3.98 | load of the vgc network at vc (Mohm) |
+| `ctrl_level` | 0.6661 | 0.6662 | 0.6663 | 0.6667 | open-circuit vc per volt of vdd |
+| `r_gate` | 1.10 | 2.41 | 0.77 | 1.34 | pin gate, vctrl to vc (kohm) |
+| `r_string` | 2.548 | 3.373 | 1.657 | 2.746 | DAC string with its end switches (Mohm) |
+| `r_tap` | 1.83 | 2.32 | 7.15 | 7.56 | tap gate, with what the Thevenin form of the string leaves out (kohm) |
+| `alpha_max` | 0.9286 | 0.9167 | 0.9299 | 0.9228 | steered share at full steering |
 | `nut` | 31.00 | 27.94 | 36.50 | 36.57 | n UT of the steering pair (mV) |
-| `ic0` | 0.0541 | 0.0549 | 0.0580 | 0.0652 | inversion coefficient of each device at balance |
-| `x0` | 13.67 | 15.12 | 11.77 | 17.42 | vgc - vsteer at balance (mV) |
-| `g_mid` | 1.115 | 1.083 | 1.094 | 1.210 | peak term of the drain conductance (uS) |
+| `ic0` | 0.0540 | 0.0549 | 0.0578 | 0.0652 | inversion coefficient of each device at balance |
+| `x0` | 13.67 | 15.12 | 11.76 | 17.42 | vgc - vsteer at balance (mV) |
+| `g_mid` | 1.115 | 1.083 | 1.093 | 1.209 | peak term of the drain conductance (uS) |
 | `g_on` | 0.266 | 0.244 | 0.303 | 0.261 | drain conductance at full steering (uS) |
 | `r` | 19.60 | 21.46 | 17.84 | 21.79 | R (kohm) |
 | `rf` | 1.315 | 1.748 | 0.862 | 1.436 | Rf (Mohm) |
 | `ti_gain` | 22.2 | 23.1 | 16.4 | 20.4 | loop gain A of the TI with its loads |
-| `pole_hz` | 217.8 | 149.7 | 367.3 | 181.8 | TI pair pole (kHz) |
-| `ti_pole2_hz` | 4.07 | 3.91 | 3.98 | 3.53 | second TI pole (MHz) |
+| `pole_hz` | 217.8 | 149.8 | 367.4 | 181.9 | TI pair pole (kHz) |
+| `ti_pole2_hz` | 4.07 | 3.91 | 3.97 | 3.53 | second TI pole (MHz) |
 | `tc_pole_hz` | 894 | 1037 | 657 | 709 | transconductor pole (kHz) |
 | `idd` | 31.7 | 29.2 | 34.0 | 30.9 | supply current (uA) |
-| `gain_error_db` | 0.155 | 0.280 | 0.104 | 0.210 | largest gain difference, five points (dB), at most 0.5 |
-| `bw_error_pct` | 1.03 | 0.60 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
+| `gain_error_db` | 0.154 | 0.276 | 0.104 | 0.209 | largest gain difference, five points (dB), at most 0.5 |
+| `bw_error_pct` | 1.02 | 0.59 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
 | `phase_error_deg` | 0.21 | 0.11 | 0.37 | 0.15 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
-| `code_gain_error_db` | 0.195 | 0.279 | 0.159 | 0.225 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
+| `code_gain_error_db` | 0.196 | 0.281 | 0.156 | 0.225 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
 
-The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 4.5 to 32.7 against 1 on the samples of the sign-off run (4.5 to 17.6 on those of the previous sign-off, drawn before `maira_dac` was placed first in the netlist), where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
+The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 0.15 to 19.1 against 1, with 8 of the 10 samples outside, on the samples of the sign-off run, whose draws are new because the extracted `maira_bias` and `maira_dac` changed the order of the netlist (4.5 to 32.7 and 4.5 to 17.6 on the draws of the two sign-offs before), where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
     ndut vdd vss inp inn outp outn vctrl iref en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vga
-    .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5497 ...
+    .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5498 ...
 
 The model does not carry the output swing limit, distortion, noise, power-up, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
 
 ## 11 Layout
 
-Three blocks are drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level) and the common-mode loop `maira_cmfb`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group.
+Every leaf block is drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level), the common-mode loop `maira_cmfb`, the bias block `maira_bias` and the DAC `maira_dac`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. The `vsteer` string and the `vgc` network of `maira_bias` are 66 strips of one rhigh unit (w=0.5u l=84.5u) in one array, and the DAC string is 192 strips of w=0.5u l=4u in one row, each with a dummy strip at both ends. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group. The top level, with the wires between the blocks, is not drawn.
+
+The table below gives the size of each block from those runs.
 
 | Block | Size (um) | Area (um2) | LVS | Wiring (fF) |
 |---|---|---|---|---|
 | `maira_tc` | 106.3 by 76.7 | 8,153 | 27 devices, 10 ports | 462 |
-| `maira_ti` | 85.2 by 35.2 | 2,999 | 12 devices, 7 ports | 175 |
+| `maira_ti` | 85.2 by 35.2 | 2,999 | 13 devices, 8 ports | 177 |
 | `maira_cmfb` | 56.1 by 53.2 | 2,983 | 17 devices, 8 ports | 368 |
+| `maira_bias` | 88.6 by 71.2 | 6,312 | 94 devices, 13 ports | 955 |
+| `maira_dac` | 133.6 by 13.0 | 1,730 | 274 devices, 22 ports | 270 |
 
-The drawn blocks of one VGA cover 17,134 um2 with `maira_ti` counted twice. `maira_bias` is not drawn. Its devices hold about 5,600 um of 0.5 um rhigh strip and three MIM capacitors of 32 um to 36 um square (summed from the netlist). At the 0.68 um strip pitch of `maira_cmfb`, with the capacitors over the strips, that is of the order of 4,000 to 5,000 um2, so the whole of MAIRA would come to roughly 0.022 to 0.025 mm2 before the top-level wiring. `maira_dac` is not drawn either. Its string is 192 strips of 4 um, about 770 um of strip, beside 34 small switch and inverter devices. These are estimates, not layout figures.
+With `maira_ti` counted twice the blocks of one VGA cover 25,176 um2, or 0.0252 mm2, before the top-level wiring. That is inside the budget of 0.03 mm2 for the whole VGA, logic excluded, and above the aim of 0.021 mm2. `maira_bias` is the largest block after the core, because its height is set by the two 1.9 pF filter capacitors stacked over its array. About 50 um of the band under the DAC string holds no device.
 
 ![maira_tc layout](maira_tc_layout.png)
 
-Figure 7. Layout of maira_tc.
+Figure 8. Layout of maira_tc.
 
 ![maira_ti layout](maira_ti_layout.png)
 
-Figure 8. Layout of maira_ti.
+Figure 9. Layout of maira_ti.
 
 ![maira_cmfb layout](maira_cmfb_layout.png)
 
-Figure 9. Layout of maira_cmfb.
+Figure 10. Layout of maira_cmfb.
+
+![maira_bias layout](maira_bias_layout.png)
+
+Figure 11. Layout of maira_bias.
+
+![maira_dac layout](maira_dac_layout.png)
+
+Figure 12. Layout of maira_dac.
 
 ## 12 Not checked
 
-- `maira_bias` and `maira_dac` are simulated from their schematics with estimated wire loads, and so are the wires between the blocks at the top level. No layout of the whole of MAIRA exists.
+- The wires between the blocks at the top level are simulated as estimated loads (20 fF each on `ap`, `an` and `vc`). No layout of the whole of MAIRA exists.
+- LVS merges series resistors and does not compare their lengths, so the strip counts of the rhigh arrays of `maira_bias` and `maira_dac` are held by rows on their function (the slope of the `vgc` network, the code gains), and the `vsteer` level of the drawn `maira_bias` by no row.
+- Power-down is not run with mismatch, and the Verilog-A model has no `pd` pin. The logic is not powered down: `maira_ctrl` keeps its code through power-down and leaks as the flow reports (section 6.1).
 - The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network and have not been rerun. `make crossings` was rerun with `maira_dac` in place and now runs the dac bench at the crossings as well (doc/runs/crossings.txt). It does not run the code, code-step or mixed benches there.
 - Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
 - The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Three blocks of MAIRA are drawn: the transconductor core `maira_tc`, the transresistance amplifier `maira_ti` (placed twice at the top level) and the common-mode loop `maira_cmfb`. Each is drawn by one script under `layout/`, which places the SG13_dev PCells of the kit (nmos, pmos, rppd, rhigh, cmim, ptap1, ntap1) and draws every strap, via and wire itself with gdstk at fixed coordinates. The scripts share `layout/kit.py`, which loads the PCells and draws gate straps, via stacks, labels and the centroid report of the matched groups. `make gds` writes `build/gds/BLOCK.gds`, and `make layout-png` draws `doc/BLOCK_layout.png` from it. `maira_bias` is not drawn yet.
+Every leaf block of MAIRA is drawn: the transconductor core `maira_tc`, the transresistance amplifier `maira_ti` (placed twice at the top level), the common-mode loop `maira_cmfb`, the bias block `maira_bias` and the gain code DAC `maira_dac`. Each is drawn by one script under `layout/`, which places the SG13_dev PCells of the kit (nmos, pmos, rppd, rhigh, cmim, ptap1, ntap1) and draws every strap, via and wire itself with gdstk at fixed coordinates. The scripts share `layout/kit.py`, which loads the PCells and draws gate straps, via stacks, labels and the centroid report of the matched groups. `make gds` writes `build/gds/BLOCK.gds`, and `make layout-png` draws `doc/BLOCK_layout.png` from it. The top level, with the wires between the blocks, is not drawn yet.
 
 The cell sizes below are the figures `BLOCK.area_um2` of `signoff run signoff/BLOCK.toml`.
 
@@ -11,7 +11,11 @@ The cell sizes below are the figures `BLOCK.area_um2` of `signoff run signoff/BL
 | `maira_tc` | 106.3 | 76.7 | 8,153 |
 | `maira_ti` | 85.2 | 35.2 | 2,999 |
 | `maira_cmfb` | 56.1 | 53.2 | 2,983 |
-| Drawn blocks of one VGA, `maira_ti` twice | | | 17,134 |
+| `maira_bias` | 88.6 | 71.2 | 6,312 |
+| `maira_dac` | 133.6 | 13.0 | 1,730 |
+| Drawn blocks of one VGA, `maira_ti` twice | | | 25,176 |
+
+The blocks of one VGA cover 0.0252 mm2 before the top-level wiring, inside the 0.03 mm2 budget and above the 0.021 mm2 aim.
 
 In every block the devices lie in horizontal rows between ptap1 rails. Each row has its gate straps on the side that faces a gate channel, where the gate nets run on Metal2, and its sources on the side that faces its supply rail. Metal2 runs along x, Metal3 along y, and a Metal3 column lands through Via2 only on tracks of its own net. Metal5 and TopMetal1 are used only for the MIM capacitors, which lie over resistor strips and devices.
 
@@ -55,7 +59,7 @@ The rows of the transresistance amplifier are listed below from the bottom up. R
 | 5 | ptap1 rail |
 | 6 | no devices, under Cbat |
 | 7 | ptap1 rail |
-| 8 | PMOS row in its n-well: TI PMOS xmp (four fingers of 4 um), bias device xmb (w=0.15u l=32u), ntap1 rail above |
+| 8 | PMOS row in its n-well: TI PMOS xmp (four fingers of 4 um), bias device xmb (w=0.15u l=32u), power-down switch xpo above xmb, ntap1 rail above |
 
 Rf (rhigh w=0.5u l=406u) is one bent rhigh PCell of 12 stripes of 32.275 um, 0.7 um apart, with a dummy strip on each side tied to `vss`. Magic reads it as one rhigh of 406.0 um. Cbat (18 um by 18 um) lies over the replica rows and row 6 with its Metal5 bottom plate on `gq`, and Cf (19 um by 19 um) lies over Rf with its bottom plate on `fb`. The top plates leave on TopMetal1 to `in` and `out`. `fb` and `in` are separate ports, because the stability bench breaks each TI loop between them. Row 6 held 75 more replica fingers before the replica was cut to 25 (design note on the simulation time with the TI amplifiers extracted). The cell's height is set by Rf, so the row was left empty. Every N+ area lies within 5.4 um of a rail (from the row coordinates).
 
@@ -77,7 +81,29 @@ The common-mode loop holds one resistor array and three transistor rows. The rhi
 
 Strips of equal length share their implants and SalBlock on a pitch of 0.68 um. Where the length changes, the pitch opens to 1.35 um, so that the SalBlocks keep 0.42 um apart (Sal.b). Above the array lie the bleeds xblp, xbln and the tails xeta, xetb facing one `vbn` channel, then the error amplifier input pair, each device in two halves of 0.75 um in the pattern X A B B A X, and at the top the PMOS row with the trim sources (halves of 3 um, X A B B A X) and the error amplifier loads. Cc (41 um by 41 um) lies over the array and the NMOS rows with its Metal5 bottom plate on `ez`, and its top plate leaves on TopMetal1 to the `vdd` column. Every N+ area lies within 6.6 um of a rail (from the row coordinates).
 
-## 5 Matched groups
+## 5 maira_bias
+
+The bias block holds its devices in the lower third and one rhigh array above them. The rows are listed below from the bottom up.
+
+| Row | Contents |
+|---|---|
+| 1 | ptap1 rail |
+| 2 | NMOS row: the power-down switches and hold inverters on the left, the reference mirror X xnd xnp X on the right |
+| 3 | gate channel with the filter resistor xrfl (rppd) |
+| 4 | PMOS row in its n-well: the string switches xss, xgst and the other PMOS switches on the left, X xpd xpq X on the right |
+| 5 | ntap1 rail and the hold source xph (w=0.15u l=60u) |
+| 6 | ptap1 rail |
+| 7 | rhigh array of 68 strips of 84.5 um along x on a 0.68 um pitch |
+
+The array holds the 20 units of the `vsteer` string and the 46 units of the `vgc` network, all one unit (w=0.5u l=84.5u), with a dummy strip tied to `vss` at each end. Each resistor of the schematic is a run of adjacent strips joined head to head: from the bottom the `vgc` arm to `vdd` (14 strips), the `vc` arm (4), the arm to `vss` (28), then the `vsteer` string with its 10 strips to `vss`, one between `vsteer` and `vmid` and 9 to `vdd`. The groups are contiguous, not interleaved. Since the `vc` arm lies between the other two, a linear gradient of g per strip moves the network's slope by about -0.2 g and `vsteer` by about -4.5 g (relative). The hold capacitor xch and the `vgc` filter xcg stand over the left half of the array and devices, the reference filter xcfl and the `vsteer` filter xcs over the right half, every bottom plate on `vss`. The height is set by the two filter capacitors stacked, which the array and the device rows fill.
+
+## 6 maira_dac
+
+The DAC is one long, flat cell set by its string. From the bottom lie the string, the ptap1 rail, the NMOS row, a gate channel, the PMOS row in one n-well and the ntap1 rail.
+
+The string is 194 rhigh strips (w=0.5u l=4u) in one row on a 0.68 um pitch, the 192 units and a dummy at each end tied to `vss` along its length. The strips are joined head to head, odd nodes at the top and even ones at the bottom. The 16 tap gates stand in one row of columns 3.5 um apart under the middle of the string, each device of w=2.5u in two fingers with the tap on the outer strips and `vc` on the middle one, and each column has the inverter of its tap line beside it. Each tap leaves its head on Metal3, runs on one of three Metal2 tracks over the strips and rises to its column. The pin gate, the two NOR gates and the `en`, `run` and `pin` inverters stand right of the tap gates, drawn as standard cells with one GatPoly link across the channel for each NMOS and PMOS pair. xtop stands over u192 and xbot under u0. About 50 um of the band under the string is empty. Folding the string into two rows would save about a quarter of the area and was not done, to keep one string with its dummies at both ends.
+
+## 7 Matched groups
 
 Each script marks the gate area of every matched device where it places it and prints the distance between the centroids of each pair (`make gds`). The figures below come from that run.
 
@@ -97,14 +123,19 @@ Each script marks the gate area of every matched device where it places it and p
 | `maira_cmfb` | bleeds xblp, xbln | X blp bln X | 13.48 |
 | `maira_cmfb` | tails xeta, xetb | X eta etb X | 13.48 |
 | `maira_cmfb` | loads xela, xelb | side by side in the PMOS row | 5.48 |
+| `maira_bias` | reference diode xnd and copy xnp | X xnd xnp X | 13.48 |
+| `maira_bias` | PMOS diode xpd and copy xpq | X xpd xpq X | 6.00 |
+| `maira_bias` | `vsteer` string, upper and lower arms | contiguous strips | 6.80 |
+| `maira_bias` | `vgc` network, `vc` and `vdd` arms | contiguous strips | 6.12 |
+| `maira_bias` | `vgc` network, `vc` and `vss` arms | contiguous strips | 10.88 |
 
 The steering pairs are symmetric about the middle of the main pairs, and the replica pair lies beside them with the same size and finger pitch. The bleeds, tails and loads of `maira_cmfb` are matched side by side in the same orientation. The two `maira_ti` instances are matched at the top level by mirror placement, which is not drawn yet.
 
-## 6 Dummies and ties
+## 8 Dummies and ties
 
 Dummies are drawn at the ends of every matched row and are tied off completely, so that LVS drops them as shorted devices. Dummy resistor strips are tied to `vss` at both heads. Each follower body of `maira_tc` is tied to its own source, so every follower half has an n-well island of its own, 2.6 um from the next because the buried layer that ntap1 draws must keep 2.2 um (NBL.d) from a well of another net. All other PMOS sit in n-wells tied to `vdd` by ntap1 rails.
 
-## 7 Pins
+## 9 Pins
 
 Every port is labelled on metal in the top cell of its block at the position listed below (cell coordinates in um).
 
@@ -118,25 +149,38 @@ Every port is labelled on metal in the top cell of its block at the position lis
 | `maira_tc` | ap, an | Metal2 | (97.8, 33.6), (97.8, 34.2) |
 | `maira_tc` | inp, inn | Metal2 | (16.2, 75.95), (77.8, 76.55) |
 | `maira_ti` | vss, vdd | Metal1 | left end of the bottom rail, ntap rail |
-| `maira_ti` | in, hold, vbq | Metal2 | left edge |
+| `maira_ti` | in, hold, vbq, pdn | Metal2 | left edge |
 | `maira_ti` | out, fb | Metal2 | bottom, Rf heads |
 | `maira_cmfb` | vss, vdd | Metal1 | left end of the bottom rail, ntap rail |
 | `maira_cmfb` | vbn, vmid | Metal2 | left edge |
 | `maira_cmfb` | ap, an | Metal2 | right edge |
 | `maira_cmfb` | outp, outn | Metal2 | bottom rail side, sense pair ends |
+| `maira_bias` | vss, vdd | Metal1 | bottom rail, ntap rail |
+| `maira_bias` | pd, pdn, iref, vgc, vc, vmid | Metal2 | left edge |
+| `maira_bias` | vbp, vbq, vbn | Metal2 | gate channel tracks |
+| `maira_bias` | vsteer | Metal2 | right edge |
+| `maira_bias` | hold | Metal3 | NMOS row, at the last hold inverter |
+| `maira_dac` | vss, vdd | Metal1 | ptap rail, ntap rail |
+| `maira_dac` | en, s0 to s15, vctrl, vc, pd | Metal3 | top edge |
 
-## 8 Verification
+## 10 Verification
 
-`signoff run signoff/BLOCK.toml` runs the kit's DRC deck (main and extra rules), LVS against `spice/BLOCK.spice`, the capacitance extraction and one row on the extracted block at the four corners of `maira.limits.toml`. The main configuration `signoff/maira.toml` simulates the extraction of all three drawn blocks. The results of the last runs are given below.
+`signoff run signoff/BLOCK.toml` runs the kit's DRC deck (main and extra rules), LVS against `spice/BLOCK.spice`, the capacitance extraction and one row on the extracted block at the four corners of `maira.limits.toml`. The main configuration `signoff/maira.toml` simulates the extraction of all five drawn blocks. The results of the last runs are given below.
 
 | Block | drc | lvs | Wiring (fF) | Row | Planted fault, caught by |
 |---|---|---|---|---|---|
 | `maira_tc` | no marker | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) | `follower_wells_merged`, lvs |
-| `maira_ti` | no marker | 12 devices, 7 ports | 175 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) | `cf_island_in_plate`, lvs |
+| `maira_ti` | no marker | 13 devices, 8 ports | 177 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) | `cf_island_in_plate`, lvs |
 | `maira_cmfb` | no marker | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to +1.5 mV (ss_cold) | `cc_plate_on_eo`, lvs |
+| `maira_bias` | no marker | 94 devices, 13 ports | 955 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70007 (tt, ss_cold) to 0.70008 (ff_hot, fs_hot_low) | `vgc_jumper_on_vc`, lvs |
+| `maira_dac` | no marker | 274 devices, 22 ports | 270 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.35 kohm (ss_cold) | `tap_pmos_vc_open`, lvs |
 
 The testbench `benches/tc_core.sp` holds `ap` and `an` 0.45 V below `vdd` and biases the core from 1 uA diodes, so IB1 carries 5 uA rather than the 5.5 uA of the chip, which gives the lower share. `benches/ti_cell.sp` ties `fb` to `in`, loads `out` with 2 pF and feeds `in` an AC current through 1 Mohm, near the load of the steering drains at middle gain. `benches/cmfb_cell.sp` holds `ap` and `an` 0.45 V below `vdd`, drives both outputs together, and finds the output common mode at which trim and bleed cancel.
 
-The planted faults draw one n-well over the four follower islands of `maira_tc` (which shorts `xp` to `xn` through their ties), put the Metal5 island of `out` inside Cf's bottom plate in `maira_ti` (which shorts `out` to `fb`), and land the stack to Cc's plate on the `eo` head of Rz in `maira_cmfb`.
+`benches/bias_cell.sp` feeds `maira_bias` 1 uA and takes the slope of `vgc` against `vc` between 0.25 and 0.75 `vdd`, and `benches/dac.sp` measures the pin gate of `maira_dac` at mid-rail, among its other figures.
+
+The planted faults draw one n-well over the four follower islands of `maira_tc` (which shorts `xp` to `xn` through their ties), put the Metal5 island of `out` inside Cf's bottom plate in `maira_ti` (which shorts `out` to `fb`), land the stack to Cc's plate on the `eo` head of Rz in `maira_cmfb`, land the `vgc` jumper of `maira_bias` on the `vc` head of the array (which shorts `vc` to `vgc`), and leave out the via from the tap 13 PMOS of `maira_dac` to its `vc` bus.
+
+LVS merges series resistors and does not compare their lengths, so a run of strips with one strip too many or too few in `maira_bias` or `maira_dac` would pass it. The strip counts between the nets of `maira_bias` were counted from its extraction (9, 1, 10, 4, 14 and 28), and the slope row holds the `vgc` network's ratio, but no row holds the `vsteer` level of the drawn block. In `maira_dac` the code rows of the main configuration hold the taps.
 
 The kit's rppd model carries the body capacitance of R, 10.8 fF to `vss` at tt for w=1u l=76u (an ac run of the device alone), so the follower sources see it in simulation. Magic also puts the rppd body on a node of its own, which touches no terminal. The n-well to substrate capacitance of the follower islands is not extracted, because the extraction takes wiring capacitance only, and the islands' wells hang on `xp` and `xn`.
