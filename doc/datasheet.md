@@ -382,7 +382,7 @@ Figure 12. Layout of maira_dac.
 - The wires between the blocks at the top level are simulated as estimated loads (20 fF each on `ap`, `an` and `vc`). No layout of the whole of MAIRA exists.
 - LVS merges series resistors and does not compare their lengths, so the strip counts of the rhigh arrays of `maira_bias` and `maira_dac` are held by rows on their function (the slope of the `vgc` network, the code gains), and the `vsteer` level of the drawn `maira_bias` by no row.
 - Power-down is not run with mismatch, and the Verilog-A model has no `pd` pin. The logic is not powered down: `maira_ctrl` keeps its code through power-down and leaks as the flow reports (section 6.1).
-- The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network and have not been rerun. `make crossings` was rerun with `maira_dac` in place and now runs the dac bench at the crossings as well (doc/runs/crossings.txt). It does not run the code, code-step or mixed benches there.
+- The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network and have not been rerun. doc/runs/crossings.txt from `make crossings` was recorded with `maira_dac` in place but before `maira_bias` and `maira_dac` were drawn and before the pin gate got its own bench (dacpin), which the crossings now run as well. It has not been rerun, and it does not run the code, code-step, mixed, power-down or wake-up benches.
 - Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
 - The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.
 - The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
