@@ -13,8 +13,8 @@
 * device, resistances at ss_cold.
 xipn  pdn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ minimum, longer NMOS leak more
 xipp  pdn  pd   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.3u  $ 0.38 nA off in power-down, drives the TI output switches
-xrsn  iref pdn  ir   vss  sg13_lv_nmos w=0.5u  l=0.13u $ reference gate, a few mV at 1 uA
-xrsp  iref pd   ir   vdd  sg13_lv_pmos w=1u    l=0.13u $ with xrsn, conducts at every corner near 0.5 V
+xrsn  iref pdn  ir   vss  sg13_lv_nmos w=0.5u  l=0.13u $ reference gate, 1.9 mV (ff_hot) to 7.9 mV (ss_cold) at 1 uA
+xrsp  iref pd   ir   vdd  sg13_lv_pmos w=1u    l=0.13u $ with xrsn, the diode sits at 0.22 V to 0.31 V
 xrpin iref pd   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u $ takes a reference left running to vss, 0.53 nA off
 xpbn  vbn  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ vbn to vss, 0.53 nA off beside the 1 uA diode
 xpbq  vbq  pd   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ vbq to vss, 0.53 nA off beside 0.47 uA

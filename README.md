@@ -81,7 +81,7 @@ The figures below come from `signoff run signoff/maira.toml` with all five drawn
 
 The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic. In that run the build of the two layout faults at once failed in the kit's PCell library, which the faults check counts as a miss (design note on two layout builds at once). With that mended, the whole run of `.ci/run` on a clean clone of this commit is the one that judges the faults.
 
-The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.36 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
+The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.37 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
 
 The rows of the gain code, also the project's own, are met in the same run. The table gives the worst figure of each over the four corners.
 

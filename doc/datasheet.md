@@ -107,7 +107,7 @@ After a 50 us supply ramp the power-up timer releases `hold` 124 us (tt), 181 us
 
 A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 94 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.0 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.1 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ### 4.3 Power-down
 
@@ -127,7 +127,7 @@ The table below gives the figures of the pdown and wake benches of the sign-off 
 
 At ff_hot and fs_hot_low the current is the leakage of the long NMOS devices whose gates sit at `vss` with the full supply across them. Pin and code mode differ by less than 1.4 nA. The logic is not in these figures: its leakage at the fast Liberty corner (1.32 V, -40 C) is 57.4 nW for the whole of `maira_ctrl` (flow bench of the sign-off run), a lower bound for a hot part.
 
-After `pd` falls the bias is back within microseconds, and `hold` is released by its timer some 80 us to 180 us later. Until then the quasi-floating gate of each TI NMOS is held at `vbq`, which is its settled level, so the gain and output common mode are in their bands from the first period of the tone. Each wake-up figure is the end of the first one-period window after which every window stays in its band, so 100 us is the shortest that the bench can read. Figure 1 shows the gain and common mode of each period against their final values.
+After `pd` falls, `vbn` is within 1% of its final level in 2.1 us to 2.5 us and `vgc` in 4.5 us to 11.2 us, and the timer releases `hold` 65 us (ff_hot) to 156 us (ss_cold) later (wake deck of the sign-off run in pin mode at the four corners, run by hand with those nodes saved). Until then the quasi-floating gate of each TI NMOS is held at `vbq`, which is its settled level, so the gain and output common mode are in their bands from the first period of the tone. Each wake-up figure is the end of the first one-period window after which every window stays in its band, so 100 us is the shortest that the bench can read. Figure 1 shows the gain and common mode of each period against their final values.
 
 ![Wake-up from power-down](wake_up.png)
 
@@ -156,7 +156,7 @@ Because the steering input is 0.7 (vctrl - 0.5 vdd), a fixed fraction ctrl gives
 | 0.625 | 40.36 | 40.73 | 41.02 |
 | 0.75 | 41.32 | 41.45 | 41.55 |
 
-Figure 3 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.32 dB of the transistors at 1.08 V and 0.43 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt, which was recorded before `maira_dac` was added and differs from the present ac bench by 0.03 dB at tt and ctrl 0.25).
+Figure 3 shows the same runs against the model fitted at tt and 1.2 V. The model carries the supply dependence through the network, and stays within 0.29 dB of the transistors at 1.08 V and 0.46 dB at 1.32 V over ctrl 0.25 to 0.75 (model curve of the sign-off run's model bench at tt against doc/runs/gain_law_vdd.txt, which was recorded before `maira_dac` was added and differs from the present ac bench by 0.02 dB at tt and ctrl 0.25).
 
 ![Gain against ctrl at three supplies](gain_vs_supply.png)
 
@@ -284,7 +284,7 @@ Figure 7. THD at 10 kHz against differential output level, tt.
 
 ## 10 Model
 
-model/maira.va is a Verilog-A model of the whole block with the pins of the top cell. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, an output offset and the supply current. Only continuous-time constructs are used.
+model/maira.va is a Verilog-A model of the whole block with the pins of the top cell except `pd`. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, an output offset and the supply current. Only continuous-time constructs are used.
 
     vgc - vsteer = (gc_supply - st_supply) vdd + gc_ctrl vc
     alpha        = alpha_max s,   s = F(u1) / (F(u1) + F(u2)),   F(u) = ln^2(1 + e^u)
@@ -339,7 +339,7 @@ A model card for a corner is written by the model bench into its run folder (bui
     ndut vdd vss inp inn outp outn vctrl iref en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vga
     .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5498 ...
 
-The model does not carry the output swing limit, distortion, noise, power-up, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
+The model does not carry the output swing limit, distortion, noise, power-up, power-down, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
 
 ## 11 Layout
 
