@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/maira.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gds layout-png model rtl flow dac-taps vga test signoff thd-mismatch crossings gain-law thd-level rejection plots clean
+.PHONY: all deps gmid gds layout-png model rtl flow dac-taps vga test signoff thd-mismatch crossings gain-law thd-level rejection thd-input plots clean
 
 all: vga
 
@@ -108,6 +108,11 @@ thd-level:
 	mkdir -p doc/runs
 	echo "# Made by make thd-level (tools/thd_level.sh)" > doc/runs/thd_level_tt.txt
 	sh tools/thd_level.sh >> doc/runs/thd_level_tt.txt 2>&1; status=$$?; cat doc/runs/thd_level_tt.txt; exit $$status
+
+# THD against differential input level at ctrl 0.25, 0.5 and 0.75 at every
+# corner, with the input range at each. The log is kept, failures too.
+thd-input:
+	$(PYTHON) tools/thd_input.py
 
 # Supply and common-mode rejection at 10 kHz on 30 mismatch samples at tt and
 # ss_cold, from a scratch copy of the configuration. The log is kept, failures

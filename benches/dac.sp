@@ -33,11 +33,11 @@ vs15  s15   0     0
 * ----------------------------------------------------------------------------
 * Pin source, network load and test current
 * ----------------------------------------------------------------------------
-* The load is one rhigh of 3.65 Mohm at tt to 0.667 vdd, as the vgc network
+* The load is one rhigh of 2.74 Mohm at tt to 0.5 vdd, as the vgc network
 * loads vc. iinj is the test current into vc.
 vctrl vctrl 0     {vdd/2}
-xload vc    load  0    rhigh w=0.5u l=1127u
-vload load  0     {0.667*vdd}
+xload vc    load  0    rhigh w=0.5u l=845u
+vload load  0     {0.5*vdd}
 iinj  0     vc    dc 0 ac 1
 xdut  vdd 0 en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 +     vctrl vc 0 maira_dac
@@ -70,7 +70,7 @@ print bottom_kohm
 * take. A DC test current moved the tap by 140 mV at ss_cold and read 17%
 * high on the steep side of the resistance peak.
 alter vctrl dc = 0.5 * $supply
-alter vload dc = 0.667 * $supply
+alter vload dc = 0.5 * $supply
 set tap_kohm = 0
 set tap_drop_mv = 0
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

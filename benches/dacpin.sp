@@ -35,11 +35,11 @@ vs15  s15   0     0
 * ----------------------------------------------------------------------------
 * Pin source, network load and test current
 * ----------------------------------------------------------------------------
-* The load is one rhigh of 3.65 Mohm at tt to 0.667 vdd, as the vgc network
+* The load is one rhigh of 2.74 Mohm at tt to 0.5 vdd, as the vgc network
 * loads vc. iinj is the test current into vc.
 vctrl vctrl 0     {vdd/2}
-xload vc    load  0    rhigh w=0.5u l=1127u
-vload load  0     {0.667*vdd}
+xload vc    load  0    rhigh w=0.5u l=845u
+vload load  0     {0.5*vdd}
 iinj  0     vc    dc 0 ac 1
 xdut  vdd 0 en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 +     vctrl vc 0 maira_dac
@@ -86,7 +86,7 @@ echo "tg_max_kohm = $tg_max_kohm"
 * ----------------------------------------------------------------------------
 * Code mode, every tap open
 * ----------------------------------------------------------------------------
-* The load source is moved to 0.5 vdd, so that vc sits there and the load
+* The load source stays at 0.5 vdd, so that vc sits there and the load
 * current is the leakage of the open gates into vc.
 alter ven dc = $supply
 alter vctrl dc = 0.5 * $supply

@@ -312,6 +312,12 @@ def measure_stability(run):
     peak, over, settle = common_mode_step(t, stimulus, vocm)
     figures += [("cm_step_peak_mv", peak), ("cm_step_overshoot_mv", over),
                 ("cm_step_settle_us", settle)]
+    t, stimulus, vocm = read_wrdata(run / "cm_loop.txt", ("time", "input", "vocm"))
+    peak, over, settle = common_mode_step(t, stimulus, vocm)
+    if peak == 0:
+        raise MeasureError("cm_loop: the current step did not move the output common mode")
+    figures += [("cm_loop_peak_mv", peak), ("cm_loop_overshoot_pct", round(100 * over / peak, 2)),
+                ("cm_loop_settle_us", settle)]
     return figures
 
 

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
@@ -31,6 +33,19 @@ SUPPLY_CTRL = 0.5
 # offset fitted at the ends of the range, compared in the middle
 OFFSET_FIT = (0.25, 0.75)
 OFFSET_CHECK = 0.5
+
+# The steering shift is fitted on the held sweep outside this distance from
+# the compared point, and over the control range. The follower sources of
+# the sweep's deck must agree with the compared deck's to CORE_MATCH_MV, or
+# the two decks did not get the same mismatch draws.
+SHIFT_RANGE = (0.25, 0.75)
+SHIFT_GUARD = 0.05
+CORE_MATCH_MV = 0.01
+
+# K I0, the steered DC of each side, at its design value. The fitted b is
+# K I0 times the shift, so the model's term follows b to first order and
+# K I0 only scales the shift against the law's width.
+KIO = 3.4e-6
 
 
 class BenchError(Exception):
@@ -196,7 +211,8 @@ def dac(folder, header, netlist, vdd):
 
 def transistor_offsets(folder, header, netlist, cells, vdd, points):
     """Output offsets in volts with shorted inputs, in the circuit of
-    benches/offset.sp, one operating point per control point."""
+    benches/offset.sp, one operating point per control point, and at the
+    last point the TI input voltages and the follower sources in mV."""
     deck = localise((ROOT / "benches" / "offset.sp").read_text(), header, netlist, cells)
     if "\n.control" not in deck:
         raise BenchError("benches/offset.sp: no .control block")
@@ -207,11 +223,14 @@ def transistor_offsets(folder, header, netlist, cells, vdd, points):
     for number, ctrl in enumerate(points):
         control += [f"alter vcontrol = {ctrl * vdd:.6g}", "op",
                     f"let vod_{number} = v(outp) - v(outn)", f"print vod_{number}"]
-    control.append(".endc")
+    control += ["let hold_p = v(xdut.ap)", "let hold_n = v(xdut.an)",
+                "let core_mv = 1000 * (v(xdut.xtc.xp) - v(xdut.xtc.xn))",
+                "print hold_p hold_n core_mv", ".endc"]
     deck = deck[:deck.index("\n.control") + 1] + "\n".join(control) + "\n"
     log = simulate(folder, "offset", finish(deck, vdd=vdd))
-    values = fit.figures(log, [f"vod_{number}" for number in range(len(points))])
-    return [values[f"vod_{number}"] for number in range(len(points))]
+    names = [f"vod_{number}" for number in range(len(points))]
+    values = fit.figures(log, names + ["hold_p", "hold_n", "core_mv"])
+    return [values[name] for name in names], values
 
 
 def model_offset(folder, card, vdd, ctrl):
@@ -223,16 +242,53 @@ def model_offset(folder, card, vdd, ctrl):
     return 1e-3 * values["vod_mv"], values["gain"]
 
 
-def offsets(folder, header, netlist, cells, vdd, card):
-    """vos and voff fitted to the transistors at the ends of the range, and
-    the model and transistor output offsets in the middle."""
-    *ends, middle = transistor_offsets(folder, header, netlist, cells, vdd, [*OFFSET_FIT, OFFSET_CHECK])
-    gains = [model_offset(folder / "offset_fit", card, vdd, ctrl)[1] for ctrl in OFFSET_FIT]
-    fitted = fit.fit_offset(gains, ends)
-    for ctrl, offset, gain in zip(OFFSET_FIT, ends, gains):
-        print(f"* ctrl {ctrl}: output offset transistors {1e3 * offset:.4g} mV, model gain {gain:.4g}")
+def steering_shift(folder, header, netlist, vdd, law, point):
+    """Shift between the steering laws of the two pairs, from the steered DC
+    difference with ap and an held where the compared deck has them at
+    ctrl 0.5."""
+    deck = (ROOT / "benches" / "model" / "shift.sp").read_text()
+    deck = deck.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+    log = simulate(folder, "shift", finish(deck, vdd=vdd, ctrl=OFFSET_CHECK,
+                                           hold_p=f"{point['hold_p']:.9g}",
+                                           hold_n=f"{point['hold_n']:.9g}"))
+    values = fit.figures(log, ["core_mv"])
+    apart = abs(values["core_mv"] - point["core_mv"])
+    print(f"* follower sources at ctrl {OFFSET_CHECK}: offset deck {point['core_mv']:.5g} mV, "
+          f"shift deck {values['core_mv']:.5g} mV")
+    if apart > CORE_MATCH_MV:
+        raise BenchError(f"shift: follower sources {apart:.3g} mV from the offset deck's, "
+                         "so the decks got different mismatch draws")
+    try:
+        ctrl, vgc, vsteer, idiff = fit.read_wrdata(folder / "shift.dat",
+                                                   ["ctrl_sweep", "v(vgc)", "v(vsteer)", "idiff"])
+    except fit.MeasureError as error:
+        raise BenchError(f"shift: {error}") from None
+    x = vgc - vsteer
+    kept = ((ctrl >= SHIFT_RANGE[0] - 1e-9) & (ctrl <= SHIFT_RANGE[1] + 1e-9)
+            & (np.abs(ctrl - OFFSET_CHECK) >= SHIFT_GUARD - 1e-9))
+    shape = {name: law[name] for name in ("alpha_max", "nut", "ic0", "x0")}
+    a, b = fit.fit_shift(x[kept], idiff[kept], **shape)
+    print(f"* steered DC difference: {1e9 * a:.4g} nA alpha + {1e9 * b:.4g} nA/V dalpha/dvgc")
+    return {"shift": b / KIO, "kio": KIO}
+
+
+def offsets(folder, header, netlist, cells, vdd, card, law):
+    """The steering shift, then vos and voff fitted to the transistors at
+    the ends of the range, and the model and transistor output offsets in
+    the middle."""
+    (*ends, middle), point = transistor_offsets(folder, header, netlist, cells, vdd,
+                                                [*OFFSET_FIT, OFFSET_CHECK])
+    shifted = steering_shift(folder / "shift", header, netlist, vdd, law, point)
+    card = f"{card} {format_card(shifted)}"
+    fit_runs = [model_offset(folder / "offset_fit", card, vdd, ctrl) for ctrl in OFFSET_FIT]
+    gains = [gain for _, gain in fit_runs]
+    rest = [offset - model for offset, (model, _) in zip(ends, fit_runs)]
+    fitted = fit.fit_offset(gains, rest)
+    for ctrl, offset, (model, gain) in zip(OFFSET_FIT, ends, fit_runs):
+        print(f"* ctrl {ctrl}: output offset transistors {1e3 * offset:.4g} mV, "
+              f"model shift term {1e3 * model:.4g} mV, model gain {gain:.4g}")
     model, _ = model_offset(folder, f"{card} {format_card(fitted)}", vdd, OFFSET_CHECK)
-    return fitted, model, middle
+    return {**shifted, **fitted}, model, middle
 
 
 def format_card(parameters):
@@ -266,7 +322,7 @@ def main():
         values.update(dac(folder, header, netlist, vdd))
         parameters = {**network, **fitted, **values}
         offset, model_middle, transistor_middle = offsets(folder, header, netlist, cells, vdd,
-                                                          format_card(parameters))
+                                                          format_card(parameters), law)
         parameters.update(offset)
         card = format_card(parameters)
 

@@ -58,6 +58,15 @@ cop   outp  0     2p
 con   outn  0     2p
 
 * ----------------------------------------------------------------------------
+* Common-mode current into both TI inputs, inside the loop
+* ----------------------------------------------------------------------------
+* The step is armed only for its own transient at the end. vlmark copies
+* its timing for the record.
+ilpp  0     ap    dc 0 pulse(0 0 10u 10n 10n 1 2)
+ilpn  0     an    dc 0 pulse(0 0 10u 10n 10n 1 2)
+vlmark lmark 0    dc 0 pulse(0 0 10u 10n 10n 1 2)
+
+* ----------------------------------------------------------------------------
 * Break points
 * ----------------------------------------------------------------------------
 * Each break runs from the return side through a zero-volt ammeter (vy*) to
@@ -162,5 +171,17 @@ tran 10n 60u 0 20n
 let input = v(cm)
 let vocm = (v(outp) + v(outn)) / 2
 wrdata cm_step.txt input vocm
+
+* ----------------------------------------------------------------------------
+* Common-mode current step, 100 nA into each TI input in 10 ns
+* ----------------------------------------------------------------------------
+alter @vcm[pulse] = [ 0 0 10u 10n 10n 1 2 ]
+alter @ilpp[pulse] = [ 0 100n 10u 10n 10n 1 2 ]
+alter @ilpn[pulse] = [ 0 100n 10u 10n 10n 1 2 ]
+alter @vlmark[pulse] = [ 0 200n 10u 10n 10n 1 2 ]
+tran 10n 60u 0 20n
+let input = v(lmark)
+let vocm = (v(outp) + v(outn)) / 2
+wrdata cm_loop.txt input vocm
 .endc
 .end

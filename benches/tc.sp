@@ -57,7 +57,7 @@ xdut  vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 eprd  prd   0     xdut.pd  0  1
 eprg  prg   0     vgc      0  1
 eprs  prs   0     xdut.sr  0  1
-xprobe prd  prg   prs   0  sg13_lv_nmos w=15u l=0.5u ng=3
+xprobe prd  prg   prs   0  sg13_lv_nmos w=30u l=1u ng=4
 
 * ----------------------------------------------------------------------------
 * Degeneration resistor alone, for alpha = Gm R / 2

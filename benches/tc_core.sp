@@ -22,10 +22,10 @@ xbn   vbn   vbn   0    0    sg13_lv_nmos w=6u l=12u
 * ----------------------------------------------------------------------------
 * Steering gates at maximum gain
 * ----------------------------------------------------------------------------
-* The control network gives vgc = 0.2 vdd + 0.7 vctrl, with vctrl = ctrl vdd
-* as the full-chip testbenches drive it.
-vgc   vgc    0    {(0.2 + 0.7*ctrl)*vdd}
-vsteer vsteer 0   {0.55*vdd}
+* The control network gives vgc = 0.15 vdd + 0.7 vctrl, with vctrl = ctrl
+* vdd as the full-chip testbenches drive it, and vsteer = 0.5 vdd.
+vgc   vgc    0    {(0.15 + 0.7*ctrl)*vdd}
+vsteer vsteer 0   {0.5*vdd}
 
 * ----------------------------------------------------------------------------
 * Outputs held at a TI input voltage, inputs through 1 kohm

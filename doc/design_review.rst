@@ -93,7 +93,7 @@ Two further cases were found by reading the plan. Each was simulated at the corn
    * - C2
      - Steering-pair mismatch at ctrl 0.5 moves the outputs by 39 mV per mV of pair offset at ss_cold and may clip them.
      - loses margin
-     - The steering pairs were kept at 7.5 um2, because the 30-sample run gives a 3-sigma output shift of 156 mV at ss_cold, within the 0.29 V beside the signal.
+     - The steering pairs were kept at 7.5 um2 at first, because the 30-sample run gave a 3-sigma output shift of 156 mV at ss_cold, within the 0.29 V beside the signal. They are 30 um2 since R25.
      - row ``offset_mid_swing`` (bench ``offset`` at ctrl 0.5, 30 samples at tt and ss_cold)
 
 3 Review of the first circuit
@@ -213,5 +213,60 @@ The plan for the gain code, power-down and the remaining drawn blocks was review
    * - R24
      - Outside the core the bias, TI and common-mode blocks hold about 7,800 um of 0.5 um rhigh strip, so that with the core, the pseudo-resistor replicas, the DAC string and the switches the whole comes to 0.026 to 0.03 mm2. MIM over devices does not help, since the MIM already fits over the strips. The plan's DAC loading figure was also wrong: 16 mV at mid-string and 31 mV at code 0, not 8 mV.
      - loses margin (a budget that can't be met)
-     - Every leaf block is drawn. The blocks of one VGA, with ``maira_ti`` twice, cover 25,176 um2 (``maira_tc`` 8,153, ``maira_ti`` 2,999, ``maira_cmfb`` 2,983, ``maira_bias`` 6,312, ``maira_dac`` 1,730), inside the 0.03 mm2 budget before the top-level wiring and above the 0.021 mm2 aim. ``maira_bias`` puts its four MIM capacitors over its rhigh array and devices, and its height is set by the two 1.9 pF filters stacked. The DAC's loading is set in the tap positions, computed with the network's load in place.
+     - Every leaf block is drawn. The blocks of one VGA, with ``maira_ti`` twice, cover 25,749 um2 (``maira_tc`` 8,807, ``maira_ti`` 2,999, ``maira_cmfb`` 2,983, ``maira_bias`` 6,232, ``maira_dac`` 1,730, after the steering devices grew, R25), inside the 0.03 mm2 budget before the top-level wiring and above the 0.021 mm2 aim. ``maira_bias`` puts its four MIM capacitors over its rhigh array and devices, and its height is set by the two 1.9 pF filters stacked. The DAC's loading is set in the tap positions, computed with the network's load in place.
      - figure ``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml`` for each block; datasheet section 11
+
+6 Review of the drawn signal path and of the plan for its repair
+================================================================
+
+The signal path with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` drawn was read and rerun at the four corners, and the plan for its repair was reviewed in turn. The table below gives each finding with the run or row that covers it. Figures come from ``signoff run signoff/maira.toml`` with all five blocks extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R25
+     - At ctrl 0.5 each output of a 3-sigma part sat 196 mV to 206 mV from its nominal level. A threshold step between the two devices of one steering pair (7.5 um2 each) shifts its law, which K I0 Rf turns into about 31 mV of output per mV, and the mirror-symmetric row made a gradient along it differential.
+     - loses margin
+     - The steering pairs and the replica pair are w=30u l=1u, four times the gate area at the same W/L, drawn X A B C D D C B A R G G R X so that the four main devices share one centroid (doc/layout.md section 7). Each output's 3-sigma shift at ctrl 0.5 is -66.3 mV to 64.2 mV at tt and -82.7 mV to 80.8 mV at ss_cold (at most 120 mV), at the first attempt (design note on the steering offset).
+     - row ``offset_mid_swing`` (bench ``offset``, 30 samples, tt and ss_cold); row ``offset_low_swing`` at ctrl 0.25
+   * - R26
+     - The model had no term for a shift of the steering law between the two sides, which sets the offset at ctrl 0.5, and the bench kept a two-point form 17.6 times over the tolerance.
+     - loses margin
+     - The model carries ``shift`` and ``kio``, and its output gains kio (alpha(x + shift/2) - alpha(x - shift/2)) Rf A / (1 + A + g Rf). The shift comes from the steered DC difference of a held sweep, fitted as a alpha + b dalpha/dvgc away from ctrl 0.5. The row reads 0.009 to 1.575 on 10 samples, one outside, and stays in signoff/pending with that figure after four recorded attempts (design note on the model offset).
+     - row ``model_offset`` (bench ``model``, 10 samples at tt)
+   * - R27
+     - A 50 mV step of the input common mode barely reached the common-mode loop, so the step rows could not fail for a poorly damped loop.
+     - loses margin
+     - The stability bench steps 100 nA into each TI input beside ``ap`` and ``an``. The output common mode moves 28.1 mV to 38.6 mV and returns with no overshoot within 1.79 us to 4.45 us at every corner and at ctrl 0.25, 0.5 and 0.75. With Rz shorted the overshoot reads 38.6% to 47.7%, and with Cc removed the loop oscillates and no figure comes out (schematic runs on a copy, outside CI, design note on the common-mode loop step). The input step stays as a rejection figure.
+     - rows ``cm_loop_overshoot`` (at most 20%) and ``cm_loop_settle`` (at most 10 us), bench ``stability``
+   * - R28
+     - The transconductor clips near I0 R, so at minimum gain THD passed 1% between 120 mVpp and 140 mVpp of input, and the datasheet did not say so.
+     - loses margin
+     - The thdin bench drives a given differential input level. At ctrl 0.25 a 120 mVpp input gives -48.5 dB at tt and -43.2 dB at ff_hot. ``make thd-input`` records THD against input level at ctrl 0.25, 0.5 and 0.75 at every corner, and the datasheet gives the curve and the input range at each gain (section 9).
+     - row ``input_range`` (bench ``thdin``); doc/runs/thd_input.txt
+   * - R29
+     - The longer steering devices have a lower threshold, so with the networks unchanged the replica's room at fs_hot_low and ctrl 0.75 fell to -0.3 mV and the main cascode's to -11.4 mV.
+     - blocks ``replica_room``
+     - ``vsteer`` and ``vgc`` both went down by 0.05 ``vdd``: ``vsteer`` = 0.5 ``vdd``, hung from ``vmid`` through one unit that carries no current, and ``vgc`` = 0.15 ``vdd`` + 0.7 ``vc`` from 3, 14 and 14 units. The steering input is unchanged. The replica keeps 54.0 mV at fs_hot_low, and the steered share at ctrl 0.75 is at least 0.916. The DAC taps were recomputed by ``make dac-taps`` for the new load, and the code rows hold.
+     - rows ``replica_room``, ``steering_max``, ``steering_min``, the code rows; rows ``bias_cell_vgc_slope`` and ``bias_cell_vsteer`` of signoff/maira_bias.toml
+   * - R30
+     - A passive mixer whose hold capacitors average reads 3.1 dB low in the demodulator bench.
+     - blocks a later row
+     - Not built. The demodulator interface is later work, and its bench is to use a tracking mixer onto at most 0.5 pF with I and Q formed by the bench.
+     - the demodulator interface (later work); no row yet
+   * - R31
+     - ``ready`` of the logic stayed high through a power-down, and ``maira_ctrl`` had no ``pd`` port.
+     - blocks a later row
+     - Not built. The demodulator interface is later work, and ``maira_ctrl`` is to gain ``pd`` and a synchronised ``hold`` with it.
+     - the demodulator interface (later work); no row yet
+   * - R32
+     - ngspice hands out mismatch draws in netlist order, so a shift taken from a deck with another instance order gets other draws than the compared netlist, about 70 mV sigma of uncorrelated error at tt.
+     - blocks ``model_offset``
+     - The held sweep's deck places ``maira_dac``, ``maira_bias`` and ``maira_tc`` first and in the order of spice/maira.spice, and the bench stops with an error unless the follower sources of the two decks agree within 10 uV on the sample. They agreed within 10 nV on every sample. Only b of the fit enters the model, since the a part is already in the input offset.
+     - row ``model_offset`` (bench ``model``)

@@ -126,6 +126,37 @@ def distortion():
     save(figure, "thd_vs_level.png")
 
 
+def input_distortion():
+    """THD against input level at tt, one curve for each control point, from
+    the first table of doc/runs/thd_input.txt."""
+    path = ROOT / "doc" / "runs" / "thd_input.txt"
+    if not path.is_file():
+        sys.exit(f"plots.py: {path} is missing")
+    curves = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if line.startswith("#") or len(fields) != 5 or fields[0] != "tt":
+            continue
+        try:
+            ctrl, level, _, thd = (float(field) for field in fields[1:])
+        except ValueError:
+            continue
+        curves.setdefault(ctrl, []).append((level, thd))
+    if sorted(curves) != [float(ctrl) for ctrl in CONTROLS]:
+        sys.exit(f"plots.py: {path} does not hold ctrl {', '.join(CONTROLS)} at tt")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for ctrl, colour in zip(sorted(curves), ("tab:blue", "tab:green", "black")):
+        level, thd = np.array(curves[ctrl]).T
+        axes.semilogx(level, thd, "o-", color=colour, ms=3, label=f"ctrl {ctrl:g}")
+    axes.axhline(-40, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("differential input (mVpp)")
+    axes.set_ylabel("THD at 10 kHz (dB)")
+    axes.set_title("tt", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "thd_vs_input.png")
+
+
 def code_gains(log):
     """Gain at each code from the echo lines of the code bench's log."""
     if not log.is_file():
@@ -192,6 +223,7 @@ def main():
     response(run)
     noise(run)
     distortion()
+    input_distortion()
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ def head_y(position):
     return Y_A + position * PITCH + 0.25
 
 
-Y_TOP = head_y(67)
+Y_TOP = head_y(53)
 
 # Channel tracks on Metal2; nets that never meet in x share a track
 T_VBN, T_IR, T_VBQ, T_PD = 8.8, 9.4, 10.0, 10.6
@@ -292,20 +292,20 @@ for x, y0, y1 in ((X_IR_N, Y_N + 1.0, T_IR),
 # ----------------------------------------------------------------------------
 # rhigh array
 # ----------------------------------------------------------------------------
-# 68 strips of 84.5 um along x on a 0.68 um pitch, which share implants and
+# 54 strips of 84.5 um along x on a 0.68 um pitch, which share implants and
 # SalBlock, with a dummy at each end. Strings turn at alternate heads:
 #
-#   position  0      1..14        15..18      19..46        47..66       67
-#   strip     dummy  xg5..xg18    xg4..xg1    xg19..xg46    xs20..xs1    dummy
-#   from      -      gt           vgc         vgc           vss          -
-#   to        -      vgc          vc          vss           st           -
+#   position  0      1..14       15..17     18..31       32..41       42      43..52      53
+#   strip     dummy  xg4..xg17   xg1..xg3   xg18..xg31   xs20..xs11   xs21    xs10..xs1   dummy
+#   from      -      gt          vc         vgc          vss          vmid    vmid        -
+#   to        -      vgc         vgc        vss          vmid         vsteer  st          -
 #
-# A junction between positions p and p + 1 lies at the left heads for even p
-# and at the right for odd p. vmid is the left junction 56/57 and vsteer the
-# right junction 57/58.
-GROUPS = [("dummy", [0]), ("xg5..xg18", range(1, 15)), ("xg1..xg4", range(15, 19)),
-          ("xg19..xg46", range(19, 47)), ("xs10..xs20", range(47, 58)),
-          ("xs1..xs9", range(58, 67)), ("dummy", [67])]
+# The three strips of the vc arm end on the right heads, so vgc meets xg18
+# there. A Metal2 line along the array and a Metal1 jumper carry it back to
+# xg17 and to the left exit. xg31 and xs20 reach vss at opposite spines.
+GROUPS = [("dummy", [0]), ("xg4..xg17", range(1, 15)), ("xg1..xg3", range(15, 18)),
+          ("xg18..xg31", range(18, 32)), ("xs11..xs20", range(32, 42)), ("xs21", [42]),
+          ("xs1..xs10", range(43, 53)), ("dummy", [53])]
 for group, positions in GROUPS:
     for position in positions:
         y = Y_A + position * PITCH
@@ -319,38 +319,47 @@ def bridge(first, x):
     rect(METAL1, x - 0.13, head_y(first) - 0.23, x + 0.13, head_y(first + 1) + 0.23)
 
 
-for first in range(2, 65, 2):
-    if first != 18:
-        bridge(first, X_HEAD_L)
-for first in range(1, 66, 2):
-    bridge(first, X_HEAD_R)
+# Strings as first and last position and the side of the first head
+HEADS = {"left": X_HEAD_L, "right": X_HEAD_R}
+FLIP = {"left": "right", "right": "left"}
+STRINGS = [(1, 14, "left"), (15, 17, "left"), (18, 31, "right"), (32, 41, "left"),
+           (43, 52, "left")]
+for first, last, side in STRINGS:
+    for position in range(first, last):
+        side = FLIP[side]
+        bridge(position, HEADS[side])
 
-# Dummies and the vss junction to the spines
-Y_VSS_JUNCTION = (head_y(46) + head_y(47)) / 2
-for y in (head_y(0), Y_VSS_JUNCTION, Y_TOP):
+# vgc and vmid junctions
+bridge(17, X_HEAD_R)
+bridge(41, X_HEAD_L)
+bridge(42, X_HEAD_L)
+
+# Dummies and vss ends to the spines
+for y in (head_y(0), head_y(32), Y_TOP):
     rect(METAL1, X_VSS_L, y - 0.13, X_HEAD_L + 0.13, y + 0.13)
-for y in (head_y(0), Y_TOP):
+for y in (head_y(0), head_y(31), Y_TOP):
     rect(METAL1, X_HEAD_R - 0.13, y - 0.13, X_VSS_R, y + 0.13)
 
-# vgc: position 19 joins the junction 14/15 in Metal1 outside the heads
+# vgc line and jumper
+Y_VGC = (head_y(17) + head_y(18)) / 2
 X_JUMP = -0.85
-for position in (15, 19):
-    rect(METAL1, X_JUMP - 0.13, head_y(position) - 0.13, X_HEAD_L, head_y(position) + 0.13)
-rect(METAL1, X_JUMP - 0.13, head_y(15) - 0.13, X_JUMP + 0.13, head_y(19) + 0.13)
+via1(X_HEAD_R, Y_VGC)
+hwire(METAL2, X_ISLAND_L, X_HEAD_R, Y_VGC)
+via1(X_JUMP, Y_VGC)
+rect(METAL1, X_JUMP - 0.13, head_y(14) - 0.13, X_HEAD_L, head_y(14) + 0.13)
+rect(METAL1, X_JUMP - 0.13, head_y(14) - 0.13, X_JUMP + 0.13, Y_VGC + 0.13)
+label(METAL2, -1.0, Y_VGC, "vgc")
 
 # Left exits on Metal2
-Y_VGC, Y_VC, Y_VMID = head_y(15), head_y(18), (head_y(56) + head_y(57)) / 2
-for y in (Y_VGC, Y_VC, Y_VMID):
+Y_VC, Y_VMID = head_y(15), head_y(42)
+for y in (Y_VC, Y_VMID):
     via1(X_HEAD_L, y)
-hwire(METAL2, X_ISLAND_L, X_HEAD_L, Y_VGC)
-hwire(METAL2, -2.2, X_HEAD_L, Y_VC)
-hwire(METAL2, -2.2, X_HEAD_L, Y_VMID)
-label(METAL2, -1.0, Y_VGC, "vgc")
+    hwire(METAL2, -2.2, X_HEAD_L, y)
 label(METAL2, -2.0, Y_VC, "vc")
 label(METAL2, -2.0, Y_VMID, "vmid")
 
 # st and gt rise in Metal3 from xss and xgst
-for (_, drain, w), position in ((pmos[3], 66), (pmos[4], 1)):
+for (_, drain, w), position in ((pmos[3], 52), (pmos[4], 1)):
     y = head_y(position)
     vwire(METAL3, drain, drain_stack(drain, Y_SP, w, "bottom"), y)
     via2(drain, y)
@@ -358,7 +367,7 @@ for (_, drain, w), position in ((pmos[3], 66), (pmos[4], 1)):
     via1(X_HEAD_L, y)
 
 # vsteer to the right
-Y_VSTEER = (head_y(57) + head_y(58)) / 2
+Y_VSTEER = head_y(42)
 via1(X_HEAD_R, Y_VSTEER)
 hwire(METAL2, X_HEAD_R, X_ISLAND_R, Y_VSTEER)
 label(METAL2, 85.2, Y_VSTEER, "vsteer")
@@ -371,7 +380,7 @@ label(METAL2, 85.2, Y_VSTEER, "vsteer")
 # top plate leaves on TopMetal1 to a Metal5 island beyond the plates.
 X_CH, Y_CH = -0.6, 0.6
 X_CG, Y_CG = -0.6, Y_CH + 32 + 1.1
-X_CS, Y_CS = 48.4, 34.6
+X_CS, Y_CS = 48.4, Y_CG
 X_CF, Y_CF = 74.4, 0.6
 draw.place("cmim", X_CH, Y_CH, w="32u", l="32u")
 draw.place("cmim", X_CG, Y_CG, w="36u", l="36u")
@@ -389,6 +398,6 @@ for x, y, inner in ((X_ISLAND_L, T_HC, X_CH + 2.0), (X_ISLAND_L, Y_VGC, X_CG + 2
 
 draw.write(OUT)
 draw.centroids([("reference mirror", "xnd", "xnp"), ("PMOS mirror", "xpd", "xpq"),
-                ("vsteer string", "xs1..xs9", "xs10..xs20"),
-                ("vgc network, vc and vdd arms", "xg1..xg4", "xg5..xg18"),
-                ("vgc network, vc and vss arms", "xg1..xg4", "xg19..xg46")])
+                ("vmid string", "xs1..xs10", "xs11..xs20"),
+                ("vgc network, vc and vdd arms", "xg1..xg3", "xg4..xg17"),
+                ("vgc network, vc and vss arms", "xg1..xg3", "xg18..xg31")])

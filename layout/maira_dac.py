@@ -138,15 +138,15 @@ for position in (0, STRIPS - 1):
 # Column k holds the gate of tap k, NMOS below PMOS, each w=2.5u in two
 # fingers with t on the outer strips and vc on the middle one, and the
 # inverter of sk beside it. The columns are 3.5 um apart, wider than the
-# taps, so each tap leaves its head on Metal3, jogs along one of three
-# Metal2 tracks over the strips and rises on Metal3 at its column. A tap via
-# sits on the middle of its bridge, or on one head where the middle would
-# come within 0.5 um of another column's Metal3. A column that stands over
-# its own bridge rises straight from it.
-TAPS = [50, 53, 55, 58, 61, 63, 66, 69, 72, 75, 79, 83, 87, 93, 101, 116]
-SHIFT = {1: 0.34, 10: 0.34, 11: -0.34}
-TRACK = [0, 1, 2, 0, 1, 0, 0, 0, 1, 0, 1, 2, 0, 1, 0, 0]
-Y_TRACK = (Y_S + 1.0, Y_S + 2.0, Y_S + 3.0)
+# taps, so each tap leaves its head on Metal3, jogs along one of four Metal2
+# tracks (the jogs of taps 0 to 3 overlap) and rises on Metal3 at its column.
+# A tap via sits on the middle of its bridge, or on one head where the middle
+# would come within 0.5 um of another column's Metal3. A column over its own
+# bridge rises straight from it. TAPS follows sizing/dac_taps.txt.
+TAPS = [53, 55, 58, 61, 64, 67, 70, 73, 76, 80, 83, 87, 92, 98, 106, 121]
+SHIFT = {0: 0.34, 10: -0.34}
+TRACK = [0, 2, 1, 3, 2, 0, 1, 3, 0, 1, 0, 1, 0, 1, 0, 0]
+Y_TRACK = (Y_S + 0.8, Y_S + 1.6, Y_S + 2.4, Y_S + 3.2)
 X_COLUMN, COLUMN = 26.3, 3.5
 
 for k, node in enumerate(TAPS):

@@ -18,11 +18,12 @@ rect, hwire, vwire, via1, via2, label, Mos, tap = draw.tools()
 X_XP, X_YP, X_YN, X_AP, X_SP = 10.00, 14.00, 64.80, 68.54, 72.28
 X_VDD, X_SN, X_XN, X_AN, X_PD = 76.00, 79.76, 80.50, 83.50, 87.24
 X_VBN = -0.90
+X_LABEL = 111.6
 
 # ----------------------------------------------------------------------------
 # Substrate rails
 # ----------------------------------------------------------------------------
-RAIL_X, RAIL_W = -2.0, 106.08
+RAIL_X, RAIL_W = -2.0, 114.0
 Y_P0, Y_P1, Y_P2, Y_P3 = 0.0, 8.6, 21.1, 29.9
 for rail in (Y_P0, Y_P1, Y_P2, Y_P3):
     tap("ptap1", RAIL_X, rail, RAIL_W, 0.78)
@@ -115,7 +116,7 @@ via2(X_VBN, Y_VBN_B)
 # Replica sink and steering pairs
 # ----------------------------------------------------------------------------
 Y_N = 31.3
-Y_VBN, Y_VGC, Y_VSTEER, Y_GPD = 38.25, 38.85, 39.45, 40.65
+Y_VBN, Y_VGC, Y_VSTEER, Y_GPD = 38.25, 39.85, 40.45, 41.05
 RAIL_N = Y_P3 + 0.4
 
 # Replica sink between one-finger dummies
@@ -130,43 +131,45 @@ hwire(METAL2, -2.0, 32.2, Y_VBN)
 via2(X_VBN, Y_VBN)
 label(METAL2, -1.8, Y_VBN, "vbn")
 
-# Steering row: dummy, xsgp, xsdp, xsdn, xsgn, xrd, xrg, dummy
-steer = {}
-for slot, name in enumerate(["dummy0", "sgp", "sdp", "sdn", "sgn", "rd", "rg", "dummy1"]):
-    steer[name] = Mos("nmos", 65.2 + slot * 3.74, Y_N, 15, 0.5, ng=3)
-for name in ("dummy0", "dummy1"):
-    steer[name].tie()
-    steer[name].to_rail(RAIL_N, steer[name].strips[:1])
-
-track = {"sp": Y_N + 0.5, "sr": Y_N + 1.1, "sn": Y_N + 1.7, "ap": Y_N + 2.3,
-         "an": Y_N + 2.9, "pd": Y_N + 3.5, "vdd": Y_N + 4.1}
+# Steering pairs and replica, common centroid
+# Each device is drawn as two units of two 7.5 um fingers. The pairs are placed
+# A B C D D C B A (A = xsgp, B = xsdp, C = xsdn, D = xsgn), so that all four
+# centroids coincide, and the replica follows as R G G R (R = xrd, G = xrg).
+STEER_X, STEER_PITCH = 65.2, 3.28
+units = {"A": "sgp", "B": "sdp", "C": "sdn", "D": "sgn", "R": "rd", "G": "rg"}
 wiring = {"sgp": ("ap", "vgc", "sp"), "sdp": ("vdd", "vsteer", "sp"),
           "sdn": ("vdd", "vsteer", "sn"), "sgn": ("an", "vgc", "sn"),
           "rd": ("vdd", "vsteer", "sr"), "rg": ("pd", "vgc", "sr")}
-steer_reach = {"sr": list(rt.drains), "sp": [X_SP], "sn": [X_SN], "ap": [X_AP, 98.0],
-               "an": [X_AN, 98.0], "pd": [X_PD], "vdd": [X_VDD]}
+track = {"sp": Y_N + 0.5, "sr": Y_N + 1.1, "sn": Y_N + 1.7, "ap": Y_N + 2.3,
+         "an": Y_N + 2.9, "pd": Y_N + 3.5, "vdd": Y_N + 4.1, "vgc": Y_VGC, "vsteer": Y_VSTEER}
+steer_reach = {"sr": list(rt.drains), "sp": [X_SP], "sn": [X_SN], "ap": [X_AP, X_LABEL],
+               "an": [X_AN, X_LABEL], "pd": [X_PD], "vdd": [X_VDD],
+               "vgc": [X_LABEL], "vsteer": [X_LABEL]}
 for x in rt.drains:
     via1(x, track["sr"])
-for name, (drain, gate, source) in wiring.items():
-    device = steer[name]
-    draw.mark("x" + name, device.x, Y_N, device.x + 3.14, Y_N + 15 / 3)
-    for x in device.drains:
-        via1(x, track[drain])
-        steer_reach[drain].append(x)
-    for x in device.sources:
-        via1(x, track[source])
-        steer_reach[source].append(x)
-    device.gate_to(device.x + 1.47, Y_VGC if gate == "vgc" else Y_VSTEER)
+for slot, letter in enumerate("XABCDDCBARGGRX"):
+    x = STEER_X + slot * STEER_PITCH
+    device = Mos("nmos", x, Y_N, 15, 1, ng=2)
+    if letter == "X":
+        device.tie()
+        device.to_rail(RAIL_N, device.strips[:1])
+        continue
+    name = units[letter]
+    drain, gate, source = wiring[name]
+    draw.mark("x" + name, x, Y_N, x + 3.06, Y_N + 7.5)
+    via1(device.drains[0], track[drain])
+    steer_reach[drain].append(device.drains[0])
+    for sx in device.sources:
+        via1(sx, track[source])
+        steer_reach[source].append(sx)
+    device.gate_to(x + 1.53, track[gate])
+    steer_reach[gate].append(x + 1.53)
 for net, xs in steer_reach.items():
     hwire(METAL2, min(xs), max(xs), track[net])
 for net, x in (("sp", X_SP), ("sn", X_SN), ("ap", X_AP), ("an", X_AN), ("pd", X_PD), ("vdd", X_VDD)):
     via2(x, track[net])
-hwire(METAL2, steer["sgp"].x + 1.47, 98.0, Y_VGC)
-hwire(METAL2, steer["sdp"].x + 1.47, 98.0, Y_VSTEER)
-label(METAL2, 97.8, Y_VGC, "vgc")
-label(METAL2, 97.8, Y_VSTEER, "vsteer")
-label(METAL2, 97.8, track["ap"], "ap")
-label(METAL2, 97.8, track["an"], "an")
+for net in ("vgc", "vsteer", "ap", "an"):
+    label(METAL2, X_LABEL - 0.2, track[net], net)
 
 # ----------------------------------------------------------------------------
 # PMOS copies into ap and an, common centroid
@@ -175,8 +178,8 @@ label(METAL2, 97.8, track["an"], "an")
 # own, placed C D E E D C three times between dummies, so that the three
 # centroids coincide. The gates face the channel below and the sources go up
 # into the ntap rail.
-Y_PM = 41.8
-Y_N1 = 50.4
+Y_PM = 42.2
+Y_N1 = 50.8
 RAIL_P = Y_N1 + 0.5
 
 
@@ -227,8 +230,8 @@ label(METAL1, 2.0, RAIL_P, "vdd")
 # row unless the middle slot is left out, so it holds a dummy: A B B A A X B B
 # A B A, with a dummy at each end. The row sits above the ntap rail with its
 # gates at the top.
-Y_I = 52.0
-Y_VBP = 55.1
+Y_I = 52.4
+Y_VBP = 55.5
 sources = {"A": ("xib1p", "xp"), "B": ("xib1n", "xn")}
 gates = finger_row("XABBAAXBBABAX", sources, 17.0, Y_I, 2, 4, "top", Y_VBP,
                    {"xp": Y_I + 0.6, "xn": Y_I + 1.4}, {"xp": X_XP, "xn": X_XN})
@@ -244,7 +247,7 @@ rect(NWELL, 0.0, Y_PM - 0.8, 100.88, Y_VBP - 0.1)
 # a pmos of two 16 um fingers, and the dummies are tied to vdd. Islands stand
 # 2.6 um apart because the buried layer that ntap1 draws must keep 2.2 um
 # (NBL.d) from the next well.
-Y_F = 59.0
+Y_F = 59.4
 Y_INP, Y_INN = Y_F + 16.95, Y_F + 17.55
 ISLAND = 10.16
 follower_track = {"xp": Y_F + 1.9, "xn": Y_F + 2.9, "yp": Y_F + 3.9, "yn": Y_F + 4.9}
@@ -303,7 +306,8 @@ draw.centroids([("input followers", "xfp", "xfn"),
                 ("K mirrors, p side", "xshp", "xmkp"), ("K mirrors, n side", "xshn", "xmkn"),
                 ("K mirrors, across", "xshp", "xshn"),
                 ("IB2 sinks", "xib2p", "xib2n"),
-                ("steering pairs", "xsgp", "xsgn"),
-                ("steering replica", "xsgp", "xrg"),
+                ("steering pair p", "xsgp", "xsdp"), ("steering pair n", "xsgn", "xsdn"),
+                ("steering pairs", "xsgp", "xsgn"), ("steering replica", "xrg", "xrd"),
+                ("steering and replica", "xsgp", "xrg"),
                 ("IB1 sources", "xib1p", "xib1n"),
                 ("PMOS copies", "xpcp", "xpcn"), ("PMOS copy and diode", "xpcp", "xpd")])

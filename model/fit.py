@@ -322,6 +322,24 @@ def offset_error_ratio(model, transistors, fraction=OFFSET_FRACTION, floor=OFFSE
     return abs(model - transistors) / max(fraction * abs(transistors), floor)
 
 
+def fit_shift(x, idiff, alpha_max, nut, ic0, x0, step=1e-4):
+    """a and b of idiff = a alpha(x) + b dalpha/dx by least squares, with
+    the model's own law for alpha. b is the steered current per volt of
+    shift between the two pairs' laws."""
+    x = _checked("x", x)
+    idiff = _checked("idiff", idiff)
+    if len(x) != len(idiff) or len(x) < MIN_POINTS:
+        raise FitError(f"shift fit needs {MIN_POINTS} points or more")
+    alpha = steering_share(x, alpha_max, nut, ic0, x0)
+    slope = (steering_share(x + step, alpha_max, nut, ic0, x0)
+             - steering_share(x - step, alpha_max, nut, ic0, x0)) / (2 * step)
+    basis = np.column_stack([alpha, slope])
+    if np.linalg.matrix_rank(basis) < 2:
+        raise FitError("shift fit: alpha and its slope are not independent over the points")
+    (a, b), *_ = np.linalg.lstsq(basis, idiff, rcond=None)
+    return float(a), float(b)
+
+
 RESISTORS = ("rhigh", "rppd", "rsil")
 CAPACITORS = ("cap_cmim",)
 

@@ -36,15 +36,19 @@ xrfl  ir   vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
 xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 1.7 MHz with the vbn gates at tt
 
 * ----------------------------------------------------------------------------
-* vsteer and vmid string
+* vmid string and vsteer
 * ----------------------------------------------------------------------------
 * Both networks are built from one rhigh unit of 84.5 um (0.274 Mohm at tt),
 * so that their ratios hold over process and temperature. The string is 20
-* units, 5.5 Mohm and 0.22 uA at 1.2 V: vsteer sits 11 units up (0.55 vdd)
-* and vmid 10 (0.5 vdd). In power-down the string hangs from vss, so vsteer
-* and vmid go to vss.
+* units, 5.5 Mohm and 0.22 uA at 1.2 V, with vmid at its middle (0.5 vdd).
+* vsteer hangs from vmid through one unit that carries no current, so it
+* sits at 0.5 vdd too, behind its own filter. The 30 um2 steering devices of
+* maira_tc have a low threshold, so their sources ride high, and vsteer and
+* vgc sit low enough that the replica and the main cascode keep their drain
+* room at fs_hot_low. In power-down the string hangs from vss, so vsteer and
+* vmid go to vss.
 xss   st   pd   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u $ 2.6 kohm at ss_cold, 0.05% of the string, 4.3 nA off
-xs1   st    s1    vss  rhigh w=0.5u l=84.5u $ nine units, 2.46 Mohm from vdd
+xs1   st    s1    vss  rhigh w=0.5u l=84.5u $ ten units, 2.74 Mohm from vdd
 xs2   s1    s2    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs3   s2    s3    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs4   s3    s4    vss  rhigh w=0.5u l=84.5u $ as xs1
@@ -52,8 +56,8 @@ xs5   s4    s5    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs6   s5    s6    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs7   s6    s7    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs8   s7    s8    vss  rhigh w=0.5u l=84.5u $ as xs1
-xs9   s8    vsteer vss  rhigh w=0.5u l=84.5u $ as xs1
-xs10  vsteer vmid  vss  rhigh w=0.5u l=84.5u $ one unit
+xs9   s8    s9    vss  rhigh w=0.5u l=84.5u $ as xs1
+xs10  s9    vmid  vss  rhigh w=0.5u l=84.5u $ as xs1
 xs11  vmid  s11   vss  rhigh w=0.5u l=84.5u $ ten units to vss
 xs12  s11   s12   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs13  s12   s13   vss  rhigh w=0.5u l=84.5u $ as xs11
@@ -64,61 +68,49 @@ xs17  s16   s17   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs18  s17   s18   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs19  s18   s19   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs20  s19   vss   vss  rhigh w=0.5u l=84.5u $ as xs11
+xs21  vmid  vsteer vss rhigh w=0.5u l=84.5u $ one unit, no current, keeps the vsteer filter off vmid
 
 * ----------------------------------------------------------------------------
 * vgc network
 * ----------------------------------------------------------------------------
-* vgc = 0.2 vdd + 0.7 vc from 4, 14 and 28 units. The input vc, which
-* maira_dac drives from the vctrl pin or a string tap, sees 3.65 Mohm to
-* 0.67 vdd at tt. In power-down the network hangs from vss, so vgc goes to
-* vss and turns the steering pairs off; maira_dac then leaves vc open.
-xg1   vc    g1    vss  rhigh w=0.5u l=84.5u $ four units, 1.1 Mohm from vc
+* vgc = 0.15 vdd + 0.7 vc from 3, 14 and 14 units, so the steering input
+* vgc - vsteer is 0.7 (vc - 0.5 vdd). The input vc, which maira_dac drives
+* from the vctrl pin or a string tap, sees 2.74 Mohm to 0.5 vdd at tt. In
+* power-down the network hangs from vss, so vgc goes to vss and turns the
+* steering pairs off; maira_dac then leaves vc open.
+xg1   vc    g1    vss  rhigh w=0.5u l=84.5u $ three units, 0.82 Mohm from vc
 xg2   g1    g2    vss  rhigh w=0.5u l=84.5u $ as xg1
-xg3   g2    g3    vss  rhigh w=0.5u l=84.5u $ as xg1
-xg4   g3    vgc   vss  rhigh w=0.5u l=84.5u $ as xg1
+xg3   g2    vgc   vss  rhigh w=0.5u l=84.5u $ as xg1
+
 xgst  gt   pd   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u $ as xss, 0.07% of 3.8 Mohm
-xg5   gt    g5    vss  rhigh w=0.5u l=84.5u $ fourteen units, 3.8 Mohm from vdd
-xg6   g5    g6    vss  rhigh w=0.5u l=84.5u $ as xg5
-xg7   g6    g7    vss  rhigh w=0.5u l=84.5u $ as xg5
-xg8   g7    g8    vss  rhigh w=0.5u l=84.5u $ as xg5
-xg9   g8    g9    vss  rhigh w=0.5u l=84.5u $ as xg5
-xg10  g9    g10   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg11  g10   g11   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg12  g11   g12   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg13  g12   g13   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg14  g13   g14   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg15  g14   g15   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg16  g15   g16   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg17  g16   g17   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg18  g17   vgc   vss  rhigh w=0.5u l=84.5u $ as xg5
-xg19  vgc   g19   vss  rhigh w=0.5u l=84.5u $ 28 units, 7.7 Mohm to vss
-xg20  g19   g20   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg21  g20   g21   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg22  g21   g22   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg23  g22   g23   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg24  g23   g24   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg25  g24   g25   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg26  g25   g26   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg27  g26   g27   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg28  g27   g28   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg29  g28   g29   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg30  g29   g30   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg31  g30   g31   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg32  g31   g32   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg33  g32   g33   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg34  g33   g34   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg35  g34   g35   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg36  g35   g36   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg37  g36   g37   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg38  g37   g38   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg39  g38   g39   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg40  g39   g40   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg41  g40   g41   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg42  g41   g42   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg43  g42   g43   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg44  g43   g44   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg45  g44   g45   vss  rhigh w=0.5u l=84.5u $ as xg19
-xg46  g45   vss   vss  rhigh w=0.5u l=84.5u $ as xg19
+xg4   gt    g4    vss  rhigh w=0.5u l=84.5u $ fourteen units, 3.8 Mohm from vdd
+xg5   g4    g5    vss  rhigh w=0.5u l=84.5u $ as xg4
+xg6   g5    g6    vss  rhigh w=0.5u l=84.5u $ as xg4
+xg7   g6    g7    vss  rhigh w=0.5u l=84.5u $ as xg4
+xg8   g7    g8    vss  rhigh w=0.5u l=84.5u $ as xg4
+xg9   g8    g9    vss  rhigh w=0.5u l=84.5u $ as xg4
+xg10  g9    g10   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg11  g10   g11   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg12  g11   g12   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg13  g12   g13   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg14  g13   g14   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg15  g14   g15   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg16  g15   g16   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg17  g16   vgc   vss  rhigh w=0.5u l=84.5u $ as xg4
+xg18  vgc   g18   vss  rhigh w=0.5u l=84.5u $ fourteen units, 3.8 Mohm to vss
+xg19  g18   g19   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg20  g19   g20   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg21  g20   g21   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg22  g21   g22   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg23  g22   g23   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg24  g23   g24   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg25  g24   g25   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg26  g25   g26   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg27  g26   g27   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg28  g27   g28   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg29  g28   g29   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg30  g29   g30   vss  rhigh w=0.5u l=84.5u $ as xg18
+xg31  g30   vss   vss  rhigh w=0.5u l=84.5u $ as xg18
 
 * ----------------------------------------------------------------------------
 * Steering gate filters

@@ -131,64 +131,64 @@ xu45  u45   u46   vss  rhigh w=0.5u l=4u
 xu46  u46   u47   vss  rhigh w=0.5u l=4u
 xu47  u47   u48   vss  rhigh w=0.5u l=4u
 xu48  u48   u49   vss  rhigh w=0.5u l=4u
-xu49  u49   t0    vss  rhigh w=0.5u l=4u
-xu50  t0    u51   vss  rhigh w=0.5u l=4u
+xu49  u49   u50   vss  rhigh w=0.5u l=4u
+xu50  u50   u51   vss  rhigh w=0.5u l=4u
 xu51  u51   u52   vss  rhigh w=0.5u l=4u
-xu52  u52   t1    vss  rhigh w=0.5u l=4u
-xu53  t1    u54   vss  rhigh w=0.5u l=4u
-xu54  u54   t2    vss  rhigh w=0.5u l=4u
-xu55  t2    u56   vss  rhigh w=0.5u l=4u
+xu52  u52   t0    vss  rhigh w=0.5u l=4u
+xu53  t0    u54   vss  rhigh w=0.5u l=4u
+xu54  u54   t1    vss  rhigh w=0.5u l=4u
+xu55  t1    u56   vss  rhigh w=0.5u l=4u
 xu56  u56   u57   vss  rhigh w=0.5u l=4u
-xu57  u57   t3    vss  rhigh w=0.5u l=4u
-xu58  t3    u59   vss  rhigh w=0.5u l=4u
+xu57  u57   t2    vss  rhigh w=0.5u l=4u
+xu58  t2    u59   vss  rhigh w=0.5u l=4u
 xu59  u59   u60   vss  rhigh w=0.5u l=4u
-xu60  u60   t4    vss  rhigh w=0.5u l=4u
-xu61  t4    u62   vss  rhigh w=0.5u l=4u
-xu62  u62   t5    vss  rhigh w=0.5u l=4u
-xu63  t5    u64   vss  rhigh w=0.5u l=4u
-xu64  u64   u65   vss  rhigh w=0.5u l=4u
-xu65  u65   t6    vss  rhigh w=0.5u l=4u
-xu66  t6    u67   vss  rhigh w=0.5u l=4u
-xu67  u67   u68   vss  rhigh w=0.5u l=4u
-xu68  u68   t7    vss  rhigh w=0.5u l=4u
-xu69  t7    u70   vss  rhigh w=0.5u l=4u
-xu70  u70   u71   vss  rhigh w=0.5u l=4u
-xu71  u71   t8    vss  rhigh w=0.5u l=4u
-xu72  t8    u73   vss  rhigh w=0.5u l=4u
-xu73  u73   u74   vss  rhigh w=0.5u l=4u
-xu74  u74   t9    vss  rhigh w=0.5u l=4u
-xu75  t9    u76   vss  rhigh w=0.5u l=4u
-xu76  u76   u77   vss  rhigh w=0.5u l=4u
+xu60  u60   t3    vss  rhigh w=0.5u l=4u
+xu61  t3    u62   vss  rhigh w=0.5u l=4u
+xu62  u62   u63   vss  rhigh w=0.5u l=4u
+xu63  u63   t4    vss  rhigh w=0.5u l=4u
+xu64  t4    u65   vss  rhigh w=0.5u l=4u
+xu65  u65   u66   vss  rhigh w=0.5u l=4u
+xu66  u66   t5    vss  rhigh w=0.5u l=4u
+xu67  t5    u68   vss  rhigh w=0.5u l=4u
+xu68  u68   u69   vss  rhigh w=0.5u l=4u
+xu69  u69   t6    vss  rhigh w=0.5u l=4u
+xu70  t6    u71   vss  rhigh w=0.5u l=4u
+xu71  u71   u72   vss  rhigh w=0.5u l=4u
+xu72  u72   t7    vss  rhigh w=0.5u l=4u
+xu73  t7    u74   vss  rhigh w=0.5u l=4u
+xu74  u74   u75   vss  rhigh w=0.5u l=4u
+xu75  u75   t8    vss  rhigh w=0.5u l=4u
+xu76  t8    u77   vss  rhigh w=0.5u l=4u
 xu77  u77   u78   vss  rhigh w=0.5u l=4u
-xu78  u78   t10   vss  rhigh w=0.5u l=4u
-xu79  t10   u80   vss  rhigh w=0.5u l=4u
-xu80  u80   u81   vss  rhigh w=0.5u l=4u
+xu78  u78   u79   vss  rhigh w=0.5u l=4u
+xu79  u79   t9    vss  rhigh w=0.5u l=4u
+xu80  t9    u81   vss  rhigh w=0.5u l=4u
 xu81  u81   u82   vss  rhigh w=0.5u l=4u
-xu82  u82   t11   vss  rhigh w=0.5u l=4u
-xu83  t11   u84   vss  rhigh w=0.5u l=4u
+xu82  u82   t10   vss  rhigh w=0.5u l=4u
+xu83  t10   u84   vss  rhigh w=0.5u l=4u
 xu84  u84   u85   vss  rhigh w=0.5u l=4u
 xu85  u85   u86   vss  rhigh w=0.5u l=4u
-xu86  u86   t12   vss  rhigh w=0.5u l=4u
-xu87  t12   u88   vss  rhigh w=0.5u l=4u
+xu86  u86   t11   vss  rhigh w=0.5u l=4u
+xu87  t11   u88   vss  rhigh w=0.5u l=4u
 xu88  u88   u89   vss  rhigh w=0.5u l=4u
 xu89  u89   u90   vss  rhigh w=0.5u l=4u
 xu90  u90   u91   vss  rhigh w=0.5u l=4u
-xu91  u91   u92   vss  rhigh w=0.5u l=4u
-xu92  u92   t13   vss  rhigh w=0.5u l=4u
-xu93  t13   u94   vss  rhigh w=0.5u l=4u
+xu91  u91   t12   vss  rhigh w=0.5u l=4u
+xu92  t12   u93   vss  rhigh w=0.5u l=4u
+xu93  u93   u94   vss  rhigh w=0.5u l=4u
 xu94  u94   u95   vss  rhigh w=0.5u l=4u
 xu95  u95   u96   vss  rhigh w=0.5u l=4u
 xu96  u96   u97   vss  rhigh w=0.5u l=4u
-xu97  u97   u98   vss  rhigh w=0.5u l=4u
-xu98  u98   u99   vss  rhigh w=0.5u l=4u
+xu97  u97   t13   vss  rhigh w=0.5u l=4u
+xu98  t13   u99   vss  rhigh w=0.5u l=4u
 xu99  u99   u100  vss  rhigh w=0.5u l=4u
-xu100 u100  t14   vss  rhigh w=0.5u l=4u
-xu101 t14   u102  vss  rhigh w=0.5u l=4u
+xu100 u100  u101  vss  rhigh w=0.5u l=4u
+xu101 u101  u102  vss  rhigh w=0.5u l=4u
 xu102 u102  u103  vss  rhigh w=0.5u l=4u
 xu103 u103  u104  vss  rhigh w=0.5u l=4u
 xu104 u104  u105  vss  rhigh w=0.5u l=4u
-xu105 u105  u106  vss  rhigh w=0.5u l=4u
-xu106 u106  u107  vss  rhigh w=0.5u l=4u
+xu105 u105  t14   vss  rhigh w=0.5u l=4u
+xu106 t14   u107  vss  rhigh w=0.5u l=4u
 xu107 u107  u108  vss  rhigh w=0.5u l=4u
 xu108 u108  u109  vss  rhigh w=0.5u l=4u
 xu109 u109  u110  vss  rhigh w=0.5u l=4u
@@ -197,13 +197,13 @@ xu111 u111  u112  vss  rhigh w=0.5u l=4u
 xu112 u112  u113  vss  rhigh w=0.5u l=4u
 xu113 u113  u114  vss  rhigh w=0.5u l=4u
 xu114 u114  u115  vss  rhigh w=0.5u l=4u
-xu115 u115  t15   vss  rhigh w=0.5u l=4u
-xu116 t15   u117  vss  rhigh w=0.5u l=4u
+xu115 u115  u116  vss  rhigh w=0.5u l=4u
+xu116 u116  u117  vss  rhigh w=0.5u l=4u
 xu117 u117  u118  vss  rhigh w=0.5u l=4u
 xu118 u118  u119  vss  rhigh w=0.5u l=4u
 xu119 u119  u120  vss  rhigh w=0.5u l=4u
-xu120 u120  u121  vss  rhigh w=0.5u l=4u
-xu121 u121  u122  vss  rhigh w=0.5u l=4u
+xu120 u120  t15   vss  rhigh w=0.5u l=4u
+xu121 t15   u122  vss  rhigh w=0.5u l=4u
 xu122 u122  u123  vss  rhigh w=0.5u l=4u
 xu123 u123  u124  vss  rhigh w=0.5u l=4u
 xu124 u124  u125  vss  rhigh w=0.5u l=4u

@@ -34,10 +34,14 @@ xmkpa sp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ K = 1, 0.57 V VDS again
 xmkpb sp   yp   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
 xmkna sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
 xmknb sn   yn   vss  vss  sg13_lv_nmos w=4u  l=16u     $ as xmkpa
-xsgp  ap   vgc    sp vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ gm/ID 28, low Vgs for the TI headroom
-xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
-xsgn  an   vgc    sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
-xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
+* A threshold step between the two devices of one pair shifts its steering
+* law, and K I0 Rf turns each mV of it into about 31 mV of differential
+* output at ctrl 0.5, so each device is 30 um2 and the four are drawn
+* interleaved about one centroid.
+xsgp  ap   vgc    sp vss  sg13_lv_nmos w=30u l=1u ng=4 $ gm/ID 28, 30 um2 for the offset at ctrl 0.5
+xsdp  vdd  vsteer sp vss  sg13_lv_nmos w=30u l=1u ng=4 $ as xsgp
+xsgn  an   vgc    sn vss  sg13_lv_nmos w=30u l=1u ng=4 $ as xsgp
+xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=30u l=1u ng=4 $ as xsgp
 
 * ----------------------------------------------------------------------------
 * Replica steering pair and DC return
@@ -46,9 +50,9 @@ xsdn  vdd  vsteer sn vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xsgp
 * control step as fast as the main pairs. At a third of the current the
 * copies lagged by 0.5 us and the outputs jumped by 0.5 V.
 xrt   sr   vbn  vss  vss  sg13_lv_nmos w=18u l=12u ng=3 $ 3 uA, three fingers of the vbn diode
-xrg   pd   vgc    sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ equal to the main pair
-xrd   vdd  vsteer sr vss  sg13_lv_nmos w=15u l=0.5u ng=3 $ as xrg
-xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ Vsg 0.35 V at fs_hot_low, xrg keeps 0.175 V against 0.133 V VDSAT
+xrg   pd   vgc    sr vss  sg13_lv_nmos w=30u l=1u ng=4 $ equal to the main pair
+xrd   vdd  vsteer sr vss  sg13_lv_nmos w=30u l=1u ng=4 $ as xrg
+xpd   pd   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ Vsg 0.35 V at fs_hot_low, xrg keeps 0.186 V against 0.132 V VDSAT
 xpcp  ap   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ copy 1x, 96 um2 so that pd follows a control step
 xpcn  an   pd   vdd  vdd  sg13_lv_pmos w=48u l=2u ng=6  $ as xpcp
 .ends maira_tc

@@ -335,6 +335,42 @@ def test_offset_error_ratio_not_finite_fails():
         fit.offset_error_ratio(float("inf"), 0.1)
 
 
+LAW = {"alpha_max": 0.93, "nut": 0.031, "ic0": 0.05, "x0": 0.014}
+
+
+def logistic_alpha(x):
+    return LAW["alpha_max"] / (1 + np.exp(-(x - LAW["x0"]) / LAW["nut"]))
+
+
+@pytest.mark.parametrize("a, b", [(-33e-9, 9e-9), (50e-9, -1.5e-9), (0.0, 4e-9)])
+def test_shift_known_answer(a, b):
+    # deep in weak inversion the law is the logistic, whose slope is
+    # alpha (1 - alpha / alpha_max) / nut
+    law = dict(LAW, ic0=1e-6)
+    x = np.linspace(-0.2, 0.25, 61)
+    alpha = logistic_alpha(x)
+    slope = alpha * (1 - alpha / LAW["alpha_max"]) / LAW["nut"]
+    fitted = fit.fit_shift(x, a * alpha + b * slope, **law)
+    assert fitted == pytest.approx((a, b), rel=2e-3, abs=2e-3 * max(abs(a), abs(b)))
+
+
+def test_shift_points_in_either_order():
+    x = np.linspace(-0.2, 0.25, 61)
+    idiff = 20e-9 * logistic_alpha(x) + 5e-9
+    assert fit.fit_shift(x[::-1], idiff[::-1], **LAW) == pytest.approx(fit.fit_shift(x, idiff, **LAW))
+
+
+@pytest.mark.parametrize("x, idiff, match", [
+    (np.linspace(-0.2, 0.25, 10), np.zeros(10), "points"),
+    (np.full(30, 0.5), np.zeros(30), "not independent"),
+    (np.linspace(-0.2, 0.25, 30), np.r_[np.zeros(29), np.nan], "finite"),
+    (np.linspace(-0.2, 0.25, 30), np.zeros(31), "points"),
+])
+def test_shift_bad_points_fail(x, idiff, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.fit_shift(x, idiff, **LAW)
+
+
 # ----------------------------------------------------------------------------
 # Netlists, logs and files
 # ----------------------------------------------------------------------------
@@ -455,12 +491,12 @@ def response(frequency):
     return np.prod([1 / complex(1, frequency / pole) for pole in poles])
 
 
-def run_model(tmp_path, mode):
+def run_model(tmp_path, mode, extra=None):
     osdi = tmp_path / "maira.osdi"
     if not osdi.is_file():
         subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    card = " ".join(f"{name}={value}" for name, value in CARD.items())
+    card = " ".join(f"{name}={value}" for name, value in {**CARD, **(extra or {})}.items())
     deck = MODEL_DECK.replace("@CARD@", card).replace("@OSDI@", str(osdi))
     deck = deck.replace("mode=0", f"mode={mode}")
     (tmp_path / "model.sp").write_text(deck)
@@ -489,6 +525,23 @@ def test_model_matches_its_equations(tmp_path):
     assert values["gain"] == pytest.approx(gain * abs(response(10e3)), rel=1e-4)
     assert values["gain_pole"] == pytest.approx(gain * abs(response(210e3)), rel=1e-4)
     assert values["phase_pole"] == pytest.approx(np.degrees(np.angle(response(210e3))), abs=0.01)
+
+
+def test_model_shift_term(tmp_path):
+    shifted = {"shift": 3e-3, "kio": 3.4e-6}
+    values = run_model(tmp_path, 0, shifted)
+    vdd = 1.2
+    rctrl, level, gate = CARD["rctrl"], CARD["ctrl_level"] * vdd, CARD["r_gate"]
+    vc = (values["v(vctrl)"] * rctrl + level * gate) / (rctrl + gate)
+    x = CARD["gc_supply"] * vdd + CARD["gc_ctrl"] * vc - CARD["st_supply"] * vdd
+    law = {name: CARD[name] for name in ("alpha_max", "nut", "ic0", "x0")}
+    apart = fit.steering_share(np.array([x + 1.5e-3, x - 1.5e-3]), **law)
+    share = float(fit.steering_share(np.array([x]), 1.0, CARD["nut"], CARD["ic0"], CARD["x0"])[0])
+    load = 4 * CARD["g_mid"] * share * (1 - share) + CARD["g_on"] * share
+    term = (shifted["kio"] * (apart[0] - apart[1]) * CARD["rf"]
+            * CARD["ti_gain"] / (1 + CARD["ti_gain"] + load * CARD["rf"]))
+    assert term > 10e-3
+    assert values["vod_dc"] == pytest.approx(model_gain(vc) * CARD["vos"] + CARD["voff"] + term, rel=1e-4)
 
 
 def test_model_code_mode_follows_the_tap(tmp_path):

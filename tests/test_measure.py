@@ -451,6 +451,17 @@ def test_wrong_column(tmp_path):
 LOOPS = {"ti_p": (1000, 1e3, 1e6), "ti_n": (300, 3e3, 5e6), "cm": (50, 20e3, 2e6)}
 
 
+def loop_deviation(x):
+    """Ringing common mode after the current step: omega tau = 2."""
+    return -30e-3 * np.exp(-x / 1e-6) * np.cos(2e6 * x)
+
+
+# The first extremum past zero lies where tan(omega t) = -1 / (omega tau).
+LOOP_OVERSHOOT_PCT = 100 * math.exp(-(math.pi - math.atan(0.5)) / 2) * 2 / math.sqrt(5)
+LOOP_GRID = np.arange(0, 20e-6, 1e-9)
+LOOP_SETTLE_US = 1e6 * LOOP_GRID[np.flatnonzero(np.abs(loop_deviation(LOOP_GRID)) > 1e-3)[-1]]
+
+
 def write_run(directory, kind):
     """Valid input for one bench, returned with the names of its files."""
     if kind == "thd":
@@ -474,6 +485,8 @@ def write_run(directory, kind):
         write_wrdata(directory / "ssf.txt", "time", t, {"input": stimulus, "xp": xp})
         t, stimulus, vocm = cm_record(lambda x: -8e-3 * np.exp(-x / 1e-6))
         write_wrdata(directory / "cm_step.txt", "time", t, {"input": stimulus, "vocm": vocm})
+        t, stimulus, vocm = cm_record(loop_deviation, size=200e-9)
+        write_wrdata(directory / "cm_loop.txt", "time", t, {"input": stimulus, "vocm": vocm})
     return sorted(path.name for path in directory.iterdir())
 
 
@@ -498,7 +511,9 @@ def test_cli_figures(tmp_path):
         "startup": [("gain_db", 40), ("vocm_v", 0.61), ("vocm_step_mv", 50)],
         "stability": loops + [("ssf_overshoot_pct", 100 * math.exp(-math.pi * 0.6 / 0.8)),
                               ("cm_step_peak_mv", 8), ("cm_step_overshoot_mv", 0),
-                              ("cm_step_settle_us", math.log(8))],
+                              ("cm_step_settle_us", math.log(8)),
+                              ("cm_loop_peak_mv", 30), ("cm_loop_overshoot_pct", LOOP_OVERSHOOT_PCT),
+                              ("cm_loop_settle_us", LOOP_SETTLE_US)],
     }
     for kind, pairs in expected.items():
         directory = tmp_path / kind

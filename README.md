@@ -39,7 +39,7 @@ The pins of the top cell `maira` are listed below.
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.35 V |
 | outp, outn | output | differential output, common mode `vdd/2`, 2 pF load each |
-| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.65 Mohm to 0.667 `vdd` at tt (model bench of the sign-off run) |
+| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 2.74 Mohm to 0.5 `vdd` at tt (model bench of the sign-off run) |
 | iref | input | bias reference, 1 uA into the pin |
 | en | input | mode, from `maira_ctrl`: low for pin mode, high for code mode (1.2 V CMOS) |
 | s0 to s15 | input | tap lines, from `maira_ctrl`: one high in code mode, all low in pin mode |
@@ -66,42 +66,57 @@ The figures below come from `signoff run signoff/maira.toml` with all five drawn
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Maximum gain at 10 kHz | at least 36 dB | 38.4 dB | ff_hot |
-| Minimum gain at 10 kHz | at most 8 dB | -4.6 dB | fs_hot_low |
+| Minimum gain at 10 kHz | at most 8 dB | -4.5 dB | fs_hot_low |
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
-| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.80 mV | ss_cold |
+| Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.62 mV | ss_cold |
 | THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
 | Phase margin of each TI loop | at least 50 deg | 92.4 deg | tt |
-| Phase margin of the common-mode loop | at least 50 deg | 62.4 deg | ff_hot |
+| Phase margin of the common-mode loop | at least 50 deg | 62.2 deg | ff_hot |
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
 | Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
 | Supply current, reference excluded | at most 35 uA | 31.9 uA | tt |
-| Model gain against transistors, five control points | at most 0.5 dB | 0.28 dB | ss_cold |
+| Model gain against transistors, five control points | at most 0.5 dB | 0.19 dB | ss_cold |
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic. In that run the build of the two layout faults at once failed in the kit's PCell library, which the faults check counts as a miss (design note on two layout builds at once). With that mended, the whole run of `.ci/run` on a clean clone of this commit is the one that judges the faults.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults, and each was caught in that run: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic.
 
-The project's own rows are met in the same run. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device (41.2 mV at fs_hot_low, at least 20 mV), the spread of the output phase at 100 kHz over ctrl 0.25 to 0.75 (0.37 degrees at ff_hot, at most 1), the common-mode excursion after a control step, the output shift by offset at middle gain, the release time of `hold`, the follower overshoot, the overshoot and settling of the output common mode after an input common-mode step, the behaviour after a supply ramp and step, the gain of the fitted model at both ends of the range, and the model's bandwidth (within 3.1%, at most 5%) and phase at 100 kHz (within 0.37 degrees, at most 2) against the transistors.
+The project's own rows are met in the same run, except `model_offset`. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device, the spread of the output phase at 100 kHz, the common-mode excursion after a control step, the output shift by offset at minimum and middle gain, the input range at minimum gain, the release time of `hold`, the follower overshoot, the common mode after an input common-mode step and after a current step inside the common-mode loop, the behaviour after a supply ramp and step, and the fitted model against the transistors. The table gives the worst figure of those that the last change moved.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Each output's 3-sigma shift by offset at ctrl 0.5, 30 samples | at most 120 mV | -82.7 mV | ss_cold |
+| Each output's 3-sigma shift by offset at ctrl 0.25, 30 samples | at most 290 mV | 49.3 mV | ss_cold |
+| THD at 10 kHz for a 120 mVpp differential input at ctrl 0.25 | at most -40 dB | -43.2 dB | ff_hot |
+| Common-mode overshoot after a 100 nA current step into each TI input | at most 20% | 0% | every corner |
+| Common-mode settling within 1 mV after that step | at most 10 us | 4.45 us | ss_cold |
+| Drain room of the replica steering device at ctrl 0.75 | at least 20 mV | 54.0 mV | fs_hot_low |
+| Steered share at ctrl 0.75 | at least 0.9 | 0.916 | fs_hot_low |
+| Common-mode excursion after a control step from 0.25 to 0.75 | at most 150 mV | 128.5 mV | ff_hot |
+| Spread of the output phase at 100 kHz | at most 1 deg | 0.24 deg | ff_hot |
+| Model bandwidth against the transistors | at most 5% | 3.2% | ff_hot |
+| Model phase at 100 kHz against the transistors | at most 2 deg | 0.34 deg | ff_hot |
+| Model output offset at ctrl 0.5, 10 samples (section 3.2) | at most 1 | 1.575, missed | tt |
 
 The rows of the gain code, also the project's own, are met in the same run. The table gives the worst figure of each over the four corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain at code 0 | at most 8 dB | 5.41 dB | fs_hot_low |
-| Gain at code 15 | at least 36 dB | 37.43 dB | ff_hot |
-| Step between adjacent codes | 0.5 dB to 5 dB | 1.57 dB to 3.52 dB | fs_hot_low, ss_cold |
+| Gain at code 0 | at most 8 dB | 6.14 dB | fs_hot_low |
+| Gain at code 15 | at least 36 dB | 37.40 dB | ff_hot |
+| Step between adjacent codes | 0.5 dB to 5 dB | 1.63 dB to 3.50 dB | fs_hot_low, tt |
 | -3 dB bandwidth at codes 0, 8 and 15 | at least 120 kHz | 147 kHz | ss_cold |
-| Supply current in code mode, codes 0 and 15 | at most 35 uA | 32.25 uA | tt |
-| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 73.1 mV | ff_hot |
-| Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 11.3 kohm | ss_cold |
-| Tap gate of `maira_dac` | at most 10 kohm | 6.93 kohm | ss_cold |
+| Supply current in code mode, codes 0 and 15 | at most 35 uA | 32.27 uA | tt |
+| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 80.1 mV | ff_hot |
+| Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 11.4 kohm | ss_cold |
+| Tap gate of `maira_dac` | at most 10 kohm | 7.13 kohm | ss_cold |
 | `maira_dac` supply in pin mode | at most 30 nA | 14.2 nA | ff_hot |
 | `vctrl` pin current in code mode, pin at a rail | at most 5 nA | 3.03 nA | ff_hot |
-| Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.28 dB | ss_cold |
-| Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.062 dB | ss_cold |
-| Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.21% | ff_hot |
+| Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.22 dB | ss_cold |
+| Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.036 dB | ff_hot |
+| Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.38% | ff_hot |
 | Under the logic: tap lines high in pin mode | none | none | every corner |
-| Under the logic: gain after a load of code 15 | at least 36 dB | 37.43 dB | ff_hot |
+| Under the logic: gain after a load of code 15 | at least 36 dB | 37.40 dB | ff_hot |
 | Failed checks of the logic testbench | 0 | 0 | Icarus |
 | Setup slack of `maira_ctrl`, slow corner, 20 ns clock | at least 0 | 11.80 ns | flow |
 | Hold slack of `maira_ctrl`, fast corner | at least 0 | 0.100 ns | flow |
@@ -111,8 +126,8 @@ The power-down rows, also the project's own, are met in the same run, in pin mod
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current in power-down, tt and ss_cold | at most 100 nA | 36.6 nA | tt, code mode |
-| Supply current in power-down, ff_hot and fs_hot_low | at most 500 nA | 254.4 nA | ff_hot, pin mode |
+| Supply current in power-down, tt and ss_cold | at most 100 nA | 72.6 nA | tt, code mode |
+| Supply current in power-down, ff_hot and fs_hot_low | at most 500 nA | 255.9 nA | ff_hot, pin mode |
 | Differential output in power-down | at most 10 mV | under 0.001 mV | every corner |
 | Wake-up until the gain of each period is within 1 dB of final | at most 400 us | 100 us, the shortest the bench reads | every corner |
 | Wake-up until the output common mode is within 30 mV of final | at most 400 us | 100 us | every corner |
@@ -123,13 +138,13 @@ Each drawn block is signed off alone by its own configuration with SIGNOFF PASS,
 
 | Block | Area (um2) | LVS | Wiring (fF) | Row on the block alone |
 |---|---|---|---|---|
-| `maira_tc` | 8,153 | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) |
+| `maira_tc` | 8,807 | 27 devices, 10 ports | 509 | `core_share` at least 0.85: 0.909 (fs_hot_low) to 0.924 (tt) |
 | `maira_ti` | 2,999 | 13 devices, 8 ports | 177 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) |
 | `maira_cmfb` | 2,983 | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to 1.5 mV (ss_cold) |
-| `maira_bias` | 6,312 | 94 devices, 13 ports | 955 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70007 (tt) to 0.70008 (ff_hot) |
-| `maira_dac` | 1,730 | 274 devices, 22 ports | 270 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.35 kohm (ss_cold) |
+| `maira_bias` | 6,232 | 80 devices, 13 ports | 796 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70005 (tt) to 0.70006 (ff_hot); `bias_cell_vsteer` 0.49 to 0.51: 0.49979 (fs_hot_low) to 0.49982 (tt) |
+| `maira_dac` | 1,730 | 274 devices, 22 ports | 269 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.40 kohm (ss_cold) |
 
-The blocks of one VGA, with `maira_ti` twice, cover 25,176 um2 (0.0252 mm2) before the top-level wiring, inside the budget of 0.03 mm2 and above the aim of 0.021 mm2.
+The blocks of one VGA, with `maira_ti` twice, cover 25,749 um2 (0.0257 mm2) before the top-level wiring, inside the budget of 0.03 mm2 and above the aim of 0.021 mm2.
 
 ### 3.1 Not checked
 
@@ -139,7 +154,7 @@ The wires between the blocks at the top level are estimated loads, since the top
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5, fitted at ctrl 0.25 and 0.75, within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. It reads 0.15 to 19.1 against 1, with 8 of the 10 samples outside, on the samples of the sign-off run, whose draws are new because the extracted `maira_bias` and `maira_dac` changed the order of the netlist (4.5 to 32.7 and 4.5 to 17.6 on the draws of the two sign-offs before), because the mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which the two fitted points cannot see. Three forms were tried and are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5 within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. The model now carries a shift of the steering law between the two sides, taken from a held sweep in a deck with the amplifier's instance order, beside an input and an output offset fitted at ctrl 0.25 and 0.75. The row reads 0.009 to 1.575 against 1 in the sign-off run, with one of the 10 samples outside (18.8 mV against 22.3 mV), where the two-point form before it read up to 19.1 with 8 outside. Four forms are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
 
 ## 4 Tools
 
@@ -173,6 +188,7 @@ Other targets are listed below.
 | `make gain-law` | gain and bandwidth at tt over ctrl and 1.08 V to 1.32 V, kept in `doc/runs` |
 | `make thd-level` | THD at tt over output level, kept in `doc/runs` |
 | `make rejection` | supply and common-mode rejection at 10 kHz on 30 mismatch samples, kept in `doc/runs` |
+| `make thd-input` | THD against differential input level at ctrl 0.25, 0.5 and 0.75 at every corner, with the input range at each, kept in `doc/runs` |
 
 ## 6 Files
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included. The gain can instead be set by a 4-bit code, through a resistor-string DAC in front of the control network and the logic `maira_ctrl` that loads the code (section 6). A `pd` pin powers the analog part down to its leakage, 37 nA at typical, and it wakes up within 100 us (section 4.3).
+MAIRA is the variable-gain stage of a bioimpedance read-out channel. It takes the differential output of a fixed-gain LNA at a 0.35 V common mode, gives an analog-controlled gain from about -18 dB to 41 dB at 10 kHz (typical), and drives the quadrature demodulator with 2 pF on each output at half the supply. The bandwidth is about 210 kHz at typical and does not move with the gain. The block runs from 1.08 V to 1.32 V and 0 C to 85 C on sg13_lv devices of IHP SG13G2 and draws 31.9 uA at typical, bias included. The gain can instead be set by a 4-bit code, through a resistor-string DAC in front of the control network and the logic `maira_ctrl` that loads the code (section 6). A `pd` pin powers the analog part down to its leakage, 73 nA at typical, and it wakes up within 100 us (section 4.3).
 
 The signal path is a transconductance-transimpedance amplifier. PMOS super source followers force the input difference across the degeneration resistor R (rppd, 20 kohm). NMOS mirrors copy each follower's signal current into a steering pair, whose gates are `vgc` and `vsteer`. The pair passes the share alpha to the input of a class-AB transresistance (TI) amplifier and returns the rest to the supply. Each TI amplifier sets its output through Rf (rhigh, 1.3 Mohm) and Cf (cap_cmim, 0.54 pF), so that
 
@@ -27,7 +27,7 @@ A replica steering pair returns the steered DC to each TI input, and a continuou
           \______ rhigh sense _______/ -> error amplifier against vmid -> trim gates
 ```
 
-Every figure below names the run that made it and what was simulated. Unless stated otherwise, all five blocks (`maira_tc`, `maira_ti`, `maira_cmfb`, `maira_bias` and `maira_dac`) are their extracted layouts (capacitance only), and the wires between them are estimated loads. "Sign-off run" means `signoff run signoff/maira.toml` on the circuits, benches and layouts of the commit that holds this datasheet. In its rows only the project's own `model_offset` was open (section 10). Its faults check failed on a clash of two layout builds in the kit's PCell library, which `layout/kit.py` now avoids (design note on two layout builds at once).
+Every figure below names the run that made it and what was simulated. Unless stated otherwise, all five blocks (`maira_tc`, `maira_ti`, `maira_cmfb`, `maira_bias` and `maira_dac`) are their extracted layouts (capacitance only), and the wires between them are estimated loads. "Sign-off run" means `signoff run signoff/maira.toml` on the circuits, benches and layouts of the commit that holds this datasheet. In its rows only the project's own `model_offset` was open (section 10), and its faults check caught each of the five planted faults.
 
 ## 2 Pins
 
@@ -39,7 +39,7 @@ The pins of the top cell `maira` (spice/maira.spice) are listed below.
 | vss | supply | ground |
 | inp, inn | input | differential input, common mode 0.35 V, PMOS gates |
 | outp, outn | output | differential output, common mode `vdd/2`, non-inverting from `inp` to `outp` |
-| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 3.65 Mohm to 0.667 `vdd` at tt |
+| vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 2.74 Mohm to 0.5 `vdd` at tt |
 | iref | input | bias reference, 1 uA into the pin |
 | en | input | mode from `maira_ctrl`: low for pin mode, high for code mode (section 6) |
 | s0 to s15 | input | tap lines from `maira_ctrl`: one high in code mode, all low in pin mode |
@@ -67,26 +67,30 @@ The table gives the figures of the sign-off run at each corner. Gain and bandwid
 
 | Parameter | Condition | tt | ss_cold | ff_hot | fs_hot_low | Limit |
 |---|---|---|---|---|---|---|
-| Maximum gain (dB) | ctrl 0.75 | 41.45 | 43.02 | 38.41 | 41.07 | at least 36 |
-| Minimum gain (dB) | ctrl 0.25 | -17.98 | -17.22 | -15.88 | -4.57 | at most 8 |
-| Gain range (dB) | ctrl 0.25 to 0.75 | 59.4 | 60.2 | 54.3 | 45.6 | at least 40 (stretch) |
-| -3 dB bandwidth (kHz) | ctrl 0.25 | 208.1 | 147.0 | 305.8 | 172.8 | at least 120 |
-| -3 dB bandwidth (kHz) | ctrl 0.5 | 206.8 | 147.8 | 300.7 | 172.4 | at least 120 |
-| -3 dB bandwidth (kHz) | ctrl 0.75 | 207.8 | 147.2 | 303.8 | 172.7 | at least 120 |
-| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.26 | 0.15 | 0.37 | 0.04 | at most 1 (own row) |
-| Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.133 | 0.011 | at most 0.5 (own row) |
-| THD (dB) | 400 mVpp out, ctrl 0.75 | -88.9 | -87.4 | -84.6 | -88.0 | at most -40 |
-| Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 72.0 | 73.5 | 73.6 | 81.2 | at most 80 (stretch) |
-| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.76 | 0.80 | | | at most 2.5 |
-| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 86 | 109 | | | |
-| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 103 | 130 | | | |
-| Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.4 | 92.5 | 92.8 | 92.7 | at least 50 |
-| Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 63.6 | 64.1 | 62.4 | 67.0 | at least 50 |
+| Maximum gain (dB) | ctrl 0.75 | 41.44 | 43.03 | 38.40 | 41.10 | at least 36 |
+| Minimum gain (dB) | ctrl 0.25 | -18.34 | -17.01 | -16.26 | -4.49 | at most 8 |
+| Gain range (dB) | ctrl 0.25 to 0.75 | 59.8 | 60.0 | 54.7 | 45.6 | at least 40 (stretch) |
+| -3 dB bandwidth (kHz) | ctrl 0.25 | 208.1 | 147.0 | 305.9 | 172.8 | at least 120 |
+| -3 dB bandwidth (kHz) | ctrl 0.5 | 207.1 | 147.6 | 301.7 | 172.5 | at least 120 |
+| -3 dB bandwidth (kHz) | ctrl 0.75 | 207.8 | 147.2 | 304.0 | 172.7 | at least 120 |
+| Phase at 100 kHz, spread over ctrl (deg) | ctrl 0.25, 0.5, 0.75 | 0.11 | 0.13 | 0.24 | 0.03 | at most 1 (own row) |
+| Gain at 1 kHz against 10 kHz (dB) | ctrl 0.75 | 0.007 | 0.019 | 0.132 | 0.010 | at most 0.5 (own row) |
+| THD (dB) | 400 mVpp out, ctrl 0.75 | -88.9 | -87.4 | -84.6 | -88.2 | at most -40 |
+| THD (dB) | 120 mVpp in, ctrl 0.25 | -48.5 | -47.1 | -43.2 | -48.3 | at most -40 (own row) |
+| Input noise at 10 kHz (nV/rtHz) | ctrl 0.75 | 71.9 | 73.4 | 73.6 | 81.2 | at most 80 (stretch) |
+| Offset sigma, 30 samples (mV) | ctrl 0.75, no trim, input-referred | 0.59 | 0.62 | | | at most 2.5 |
+| Output offset sigma, 30 samples (mV) | ctrl 0.75, differential output | 67 | 85 | | | |
+| Output offset sigma, 30 samples (mV) | ctrl 0.5, differential output | 44 | 55 | | | |
+| Output offset sigma, 30 samples (mV) | ctrl 0.25, differential output | 24 | 32 | | | |
+| Each output's 3-sigma shift, 30 samples (mV) | ctrl 0.5 | -66.3 to 64.2 | -82.7 to 80.8 | | | at most 120 (own row) |
+| Each output's 3-sigma shift, 30 samples (mV) | ctrl 0.25 | -35.0 to 37.4 | -45.6 to 49.3 | | | at most 290 (own row) |
+| Phase margin, TI loops (deg) | worst of ctrl 0.25, 0.5, 0.75 | 92.4 | 92.5 | 92.7 | 92.7 | at least 50 |
+| Phase margin, common-mode loop (deg) | worst of ctrl 0.25, 0.5, 0.75 | 63.4 | 64.0 | 62.2 | 66.9 | at least 50 |
 | Supply current (uA) | iref excluded, pin mode | 31.9 | 29.2 | 34.0 | 30.9 | at most 35 at tt |
 | Supply current (uA) | iref excluded, code mode, codes 0 and 15 | 32.3 | | | | at most 35 at tt (own row) |
 | Output common mode (V) | ctrl 0.75, after power-up | 0.602 | | | | 0.57 to 0.63 |
 
-The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs. At ctrl 0.5 the mismatch of the two steering pairs adds an offset that follows the slope of the steering law, which is steepest there, so the spread at ctrl 0.5 depends much on the draw. ngspice hands out the draws in netlist order, and the extracted `maira_bias` and `maira_dac` changed that order, so these 30 samples are new draws: they give 103 mV and 130 mV, against 64 mV and 79 mV in the previous sign-off and 105 mV and 133 mV in the one before. Row `offset_mid_swing` holds each output's 3-sigma shift within 0.29 V there (206 mV at ss_cold in this run). The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
+The offset is made at tt and ss_cold only, from the offset bench with 30 fixed-seed mismatch samples at ctrl 0.25, 0.5 and 0.75 (extracted blocks, as in the sign-off run). The output offset sigma is the sample standard deviation of `v(outp) - v(outn)` with the inputs shorted, in the same runs, and each output's 3-sigma shift is half of the mean plus and minus three of those. At ctrl 0.5 a threshold step between the two devices of a steering pair shifts its law, which is steepest there, and the output offset follows. The steering devices are 30 um2 each and drawn about one centroid for that reason (design note on the steering offset), so each output's shift at ctrl 0.5 stays within 82.7 mV at ss_cold (row `offset_mid_swing`, at most 120 mV, a third of the THD row's signal). At ctrl 0.75 the input offset times the gain dominates, and the shift reaches -125.4 mV to 130.7 mV at ss_cold (same run), which the offset row bounds through the input-referred sigma. The supply current at tt is the supply row at ctrl 0.75, and at the other corners it is the supply deck at ctrl 0.5 that the model bench of the sign-off run runs, because the supply row is judged at tt only. It moves by less than 0.3 uA between ctrl 0.25 and 0.75 at tt.
 
 ### 4.1 Supply and common-mode rejection
 
@@ -103,11 +107,11 @@ Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The tab
 
 ### 4.2 Settling
 
-After a 50 us supply ramp the power-up timer releases `hold` 124 us (tt), 181 us (ss_cold), 81 us (ff_hot) and 129 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`, at least 75 us). The drawn hold capacitor has its bottom plate on `vss`, so the timer is about a tenth faster than with the 200 fF of bottom plate that the schematic estimated. A 10 kHz tone then has its full gain, 41.46 dB at tt and 38.41 dB at ff_hot (row `function`).
+After a 50 us supply ramp the power-up timer releases `hold` 124 us (tt), 181 us (ss_cold), 81 us (ff_hot) and 130 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`, at least 75 us). The drawn hold capacitor has its bottom plate on `vss`, so the timer is about a tenth faster than with the 200 fF of bottom plate that the schematic estimated. A 10 kHz tone then has its full gain, 41.45 dB at tt and 38.40 dB at ff_hot (row `function`).
 
-A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 94 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run).
+A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 129 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run). The input step barely reaches the common-mode loop, so the stability bench also steps a current of 100 nA into each TI input, inside the loop. The output common mode then moves by 28.1 mV (ff_hot) to 38.6 mV (ss_cold) and returns within 1 mV in 1.79 us to 4.45 us with no overshoot, at ctrl 0.25, 0.5 and 0.75 (rows `cm_loop_overshoot`, at most 20%, and `cm_loop_settle`, at most 10 us). With the zero of the loop's compensation removed the same step overshoots by 38.6% to 47.7% (design note on the common-mode loop step).
 
-The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.22 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.1 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
+The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.64 dB after the ramp and 41.11 dB 1 ms after the fall at tt, and at least 38.23 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 26.5 uA and 43.2 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
 ### 4.3 Power-down
 
@@ -117,17 +121,17 @@ The table below gives the figures of the pdown and wake benches of the sign-off 
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
 |---|---|---|---|---|---|
-| Supply current in power-down (nA) | 36.6 | 1.9 | 254.4 | 141.9 | at most 100 at tt and ss_cold, 500 at ff_hot and fs_hot_low |
+| Supply current in power-down (nA) | 72.6 | 4.5 | 255.9 | 143.5 | at most 100 at tt and ss_cold, 500 at ff_hot and fs_hot_low |
 | Differential output in power-down (mV) | under 0.001 | under 0.001 | under 0.001 | under 0.001 | at most 10 |
-| Each output below `vdd` in power-down (mV) | 0.02 | 0.001 | 0.51 | 0.38 | |
+| Each output below `vdd` in power-down (mV) | 0.03 | 0.002 | 0.51 | 0.38 | |
 | Wake-up, gain within 1 dB of final (us) | 100 | 100 | 100 | 100 | at most 400 |
 | Wake-up, output common mode within 30 mV of final (us) | 100 | 100 | 100 | 100 | at most 400 |
-| Gain after wake-up, pin mode (dB) | 41.46 | 43.03 | 38.41 | 41.07 | |
-| Gain after wake-up, code 15 (dB) | 40.50 | 41.96 | 37.43 | 39.35 | |
+| Gain after wake-up, pin mode (dB) | 41.45 | 43.03 | 38.40 | 41.10 | |
+| Gain after wake-up, code 15 (dB) | 40.50 | 41.97 | 37.40 | 39.43 | |
 
-At ff_hot and fs_hot_low the current is the leakage of the long NMOS devices whose gates sit at `vss` with the full supply across them. Pin and code mode differ by less than 1.4 nA. The logic is not in these figures: its leakage at the fast Liberty corner (1.32 V, -40 C) is 57.4 nW for the whole of `maira_ctrl` (flow bench of the sign-off run), a lower bound for a hot part.
+At ff_hot and fs_hot_low the current is the leakage of the long NMOS devices whose gates sit at `vss` with the full supply across them. At tt it is twice what it was with steering devices of a quarter of the area (design note on the steering offset). Pin and code mode differ by less than 2.1 nA. The logic is not in these figures: its leakage at the fast Liberty corner (1.32 V, -40 C) is 57.4 nW for the whole of `maira_ctrl` (flow bench of the sign-off run), a lower bound for a hot part.
 
-After `pd` falls, `vbn` is within 1% of its final level in 2.1 us to 2.5 us and `vgc` in 4.5 us to 11.2 us, and the timer releases `hold` 65 us (ff_hot) to 156 us (ss_cold) later (wake deck of the sign-off run in pin mode at the four corners, run by hand with those nodes saved). Until then the quasi-floating gate of each TI NMOS is held at `vbq`, which is its settled level, so the gain and output common mode are in their bands from the first period of the tone. Each wake-up figure is the end of the first one-period window after which every window stays in its band, so 100 us is the shortest that the bench can read. Figure 1 shows the gain and common mode of each period against their final values.
+After `pd` falls, `vbn` is within 1% of its final level in 2.1 us to 2.5 us and `vgc` in 4.5 us to 11.2 us, and the timer releases `hold` 65 us (ff_hot) to 156 us (ss_cold) later (wake deck in pin mode at the four corners, run by hand with those nodes saved, before the steering devices grew and the `vgc` network changed, so the `vgc` figure is of the earlier network). Until then the quasi-floating gate of each TI NMOS is held at `vbq`, which is its settled level, so the gain and output common mode are in their bands from the first period of the tone. Each wake-up figure is the end of the first one-period window after which every window stays in its band, so 100 us is the shortest that the bench can read. Figure 1 shows the gain and common mode of each period against their final values.
 
 ![Wake-up from power-down](wake_up.png)
 
@@ -137,8 +141,8 @@ Figure 1. Gain and output common mode over each period of a 10 kHz tone after `p
 
 The gain follows the steering law of the pair, whose input `vgc - vsteer` comes from rhigh networks:
 
-    vgc    = 0.2 vdd + 0.7 vctrl
-    vsteer = 0.55 vdd
+    vgc    = 0.15 vdd + 0.7 vctrl
+    vsteer = 0.5 vdd
 
 so `vgc - vsteer = 0.7 (vctrl - 0.5 vdd)`. The law is exponential in the lower half of the range, where the pair is in weak inversion, and saturates at alpha near 0.93 at full steering. Figure 2 shows the gain against ctrl at the four corners, from the model bench of the sign-off run. Circles are the transistors (ac bench at ctrl 0.25, 0.375, 0.5, 0.625 and 0.75), lines the Verilog-A model fitted at that corner (section 10).
 
@@ -164,28 +168,28 @@ Figure 3. Gain at 10 kHz against ctrl at 1.08 V, 1.2 V and 1.32 V, tt process.
 
 ## 6 Gain code
 
-In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC `maira_dac` is a string of 192 equal rhigh units (w=0.5u l=4u, 13.3 kohm each at tt, 2.55 Mohm in all) between a PMOS switch at `vdd` and an NMOS switch at `vss`, with 16 taps that transmission gates switch onto `vc`, the input of the `vgc` network. In pin mode a transmission gate passes the `vctrl` pin to `vc` instead, and the string is cut at both ends, so that it draws no current and no tap loads `vc`. The string draws 0.47 uA at tt in code mode, and the whole cell 0.27 nA in pin mode (dacpin and dac benches of the sign-off run). The pin gate measures 11.3 kohm at mid-rail at ss_cold and each tap gate at most 6.9 kohm (rows `dac_gate` and `dac_tap`). `pd` opens the string and the pin gate in either mode (section 4.3).
+In code mode the gain is set by a 4-bit code instead of the `vctrl` pin. The DAC `maira_dac` is a string of 192 equal rhigh units (w=0.5u l=4u, 13.3 kohm each at tt, 2.55 Mohm in all) between a PMOS switch at `vdd` and an NMOS switch at `vss`, with 16 taps that transmission gates switch onto `vc`, the input of the `vgc` network. In pin mode a transmission gate passes the `vctrl` pin to `vc` instead, and the string is cut at both ends, so that it draws no current and no tap loads `vc`. The string draws 0.47 uA at tt in code mode, and the whole cell 0.27 nA in pin mode (dacpin and dac benches of the sign-off run). The pin gate measures 11.4 kohm at mid-rail at ss_cold and each tap gate at most 7.1 kohm (rows `dac_gate` and `dac_tap`). `pd` opens the string and the pin gate in either mode (section 4.3).
 
-The tap positions are set from the gain law at tt with the network's load in place, so that the codes lie about 3 dB apart there (`make dac-taps`, sizing/dac_taps.txt). Each tap has the source resistance of the string beside it, up to 0.64 Mohm at mid-string, and the network loads it with 3.65 Mohm to 0.666 `vdd`. String and load are both rhigh, so the loading follows process and temperature. The table below gives the tap of each code and the gain at 10 kHz at each corner (code bench of the sign-off run).
+The tap positions are set from the gain law at tt with the network's load in place, so that the codes lie about 3 dB apart there (`make dac-taps`, sizing/dac_taps.txt). Each tap has the source resistance of the string beside it, up to 0.64 Mohm at mid-string, and the network loads it with 2.74 Mohm to 0.5 `vdd`. String and load are both rhigh, so the loading follows process and temperature. The table below gives the tap of each code and the gain at 10 kHz at each corner (code bench of the sign-off run).
 
 | Code | Tap (units) | tt (dB) | ss_cold (dB) | ff_hot (dB) | fs_hot_low (dB) |
 |---|---|---|---|---|---|
-| 0 | 50 | -4.67 | -3.92 | -3.49 | 5.41 |
-| 1 | 53 | -1.16 | -0.41 | -0.23 | 8.02 |
-| 2 | 55 | 1.15 | 1.90 | 1.90 | 9.73 |
-| 3 | 58 | 4.56 | 5.31 | 5.04 | 12.23 |
-| 4 | 61 | 7.88 | 8.64 | 8.10 | 14.65 |
-| 5 | 63 | 10.06 | 10.81 | 10.09 | 16.22 |
-| 6 | 66 | 13.24 | 14.01 | 13.00 | 18.50 |
-| 7 | 69 | 16.31 | 17.10 | 15.78 | 20.69 |
-| 8 | 72 | 19.26 | 20.07 | 18.44 | 22.76 |
-| 9 | 75 | 22.05 | 22.89 | 20.95 | 24.72 |
-| 10 | 79 | 25.50 | 26.38 | 24.01 | 27.14 |
-| 11 | 83 | 28.58 | 29.53 | 26.74 | 29.33 |
-| 12 | 87 | 31.26 | 32.27 | 29.11 | 31.27 |
-| 13 | 93 | 34.53 | 35.65 | 32.01 | 33.76 |
-| 14 | 101 | 37.63 | 38.87 | 34.79 | 36.35 |
-| 15 | 116 | 40.49 | 41.96 | 37.43 | 39.35 |
+| 0 | 53 | -4.16 | -2.96 | -3.06 | 6.14 |
+| 1 | 55 | -1.95 | -0.77 | -1.02 | 7.77 |
+| 2 | 58 | 1.30 | 2.45 | 1.99 | 10.17 |
+| 3 | 61 | 4.49 | 5.62 | 4.93 | 12.51 |
+| 4 | 64 | 7.62 | 8.72 | 7.80 | 14.78 |
+| 5 | 67 | 10.67 | 11.75 | 10.59 | 16.98 |
+| 6 | 70 | 13.65 | 14.71 | 13.30 | 19.11 |
+| 7 | 73 | 16.53 | 17.58 | 15.92 | 21.15 |
+| 8 | 76 | 19.31 | 20.34 | 18.42 | 23.09 |
+| 9 | 80 | 22.81 | 23.84 | 21.55 | 25.53 |
+| 10 | 83 | 25.25 | 26.29 | 23.72 | 27.24 |
+| 11 | 87 | 28.23 | 29.30 | 26.36 | 29.33 |
+| 12 | 92 | 31.47 | 32.59 | 29.22 | 31.65 |
+| 13 | 98 | 34.62 | 35.80 | 32.01 | 34.02 |
+| 14 | 106 | 37.65 | 38.94 | 34.74 | 36.51 |
+| 15 | 121 | 40.49 | 41.96 | 37.40 | 39.43 |
 
 Figure 4 shows the same gains with the model at codes 0, 4, 8, 12 and 15 (model bench of the sign-off run). The law is steeper in the middle of the range and saturates at the top, and it moves between corners, so the steps differ. Every step lies between 0.5 dB and 5 dB, and the -3 dB bandwidth at codes 0, 8 and 15 stays at or above 120 kHz, at every corner (rows `code_step_min`, `code_step_max` and `code_bandwidth`).
 
@@ -197,14 +201,14 @@ The table below gives the code figures at each corner (code and codestep benches
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
 |---|---|---|---|---|---|
-| Gain at code 0 (dB) | -4.67 | -3.92 | -3.49 | 5.41 | at most 8 |
-| Gain at code 15 (dB) | 40.49 | 41.96 | 37.43 | 39.35 | at least 36 |
-| Smallest step (dB) | 2.17 | 2.17 | 1.99 | 1.57 | at least 0.5 |
-| Largest step (dB) | 3.52 | 3.51 | 3.26 | 3.00 | at most 5 |
-| -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.4 | 147.0 | 302.4 | 172.5 | at least 120 |
-| Output common-mode excursion, code 0 to 15 and back (mV) | 43.9 | 19.8 | 73.1 | 25.1 | at most 150 |
+| Gain at code 0 (dB) | -4.16 | -2.96 | -3.06 | 6.14 | at most 8 |
+| Gain at code 15 (dB) | 40.49 | 41.96 | 37.40 | 39.43 | at least 36 |
+| Smallest step (dB) | 2.20 | 2.18 | 2.04 | 1.63 | at least 0.5 |
+| Largest step (dB) | 3.50 | 3.50 | 3.13 | 2.92 | at most 5 |
+| -3 dB bandwidth, worst of codes 0, 8, 15 (kHz) | 207.5 | 147.0 | 302.8 | 172.6 | at least 120 |
+| Output common-mode excursion, code 0 to 15 and back (mV) | 47.2 | 20.2 | 80.1 | 28.0 | at most 150 |
 
-In code mode the supply current at tt is 32.16 uA at code 0 and 32.25 uA at code 15, against 31.92 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA).
+In code mode the supply current at tt is 32.15 uA at code 0 and 32.27 uA at code 15, against 31.91 uA in pin mode at ctrl 0.75 (supply bench of the sign-off run, row `code_supply_current`, at most 35 uA).
 
 ### 6.1 Logic and interface
 
@@ -249,13 +253,13 @@ The mixed bench runs the whole amplifier in transistors with `maira_ctrl` in Ica
 
 | Figure | tt | ss_cold | ff_hot | fs_hot_low | Limit (own row) |
 |---|---|---|---|---|---|
-| Pin mode after reset, gain (dB) | 10.59 | 11.38 | 10.57 | 16.60 | |
-| Pin mode after reset, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.024 | 0.024 | at most 0.2 |
-| Pin mode after reset, vctrl pin current against it (%) | 0.04 | 0.09 | 0.21 | 0.20 | at most 1 |
+| Pin mode after reset, gain (dB) | 10.68 | 11.78 | 10.58 | 16.98 | |
+| Pin mode after reset, gain against the amplifier without the DAC (dB) | 0.018 | 0.035 | 0.014 | 0.014 | at most 0.2 |
+| Pin mode after reset, vctrl pin current against it (%) | 0.05 | 0.12 | 0.38 | 0.37 | at most 1 |
 | Pin mode after reset, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
-| Code 15 after a load, gain (dB) | 40.50 | 41.96 | 37.43 | 39.35 | at least 36 |
-| Pin mode again, gain against the amplifier without the DAC (dB) | 0.031 | 0.062 | 0.047 | 0.026 | at most 0.2 |
-| Pin mode again, vctrl pin current against it (%) | 0.04 | 0.09 | 0.17 | 0.20 | at most 1 |
+| Code 15 after a load, gain (dB) | 40.50 | 41.97 | 37.40 | 39.43 | at least 36 |
+| Pin mode again, gain against the amplifier without the DAC (dB) | 0.018 | 0.035 | 0.036 | 0.016 | at most 0.2 |
+| Pin mode again, vctrl pin current against it (%) | 0.05 | 0.13 | 0.32 | 0.37 | at most 1 |
 | Pin mode again, tap lines high | 0 | 0 | 0 | 0 | at most 0.5 |
 
 ## 7 Frequency response
@@ -268,7 +272,7 @@ Figure 5. Differential gain against frequency.
 
 ## 8 Noise
 
-Figure 6 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 72.0 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
+Figure 6 shows the input-referred noise density from 100 Hz to 1 MHz at ctrl 0.75 (noise bench of the sign-off run, `.noise`). It is 71.9 nV/rtHz at 10 kHz at tt and 81.2 nV/rtHz at fs_hot_low, which misses the stretch row of 80 nV/rtHz. The PMOS copies of `maira_tc` were given four times the W/L for the replica's drain room, and their current noise at `ap` and `an` rose with their gm (design note on the replica drain room). Below about 7 kHz at the other corners flicker noise takes it above 80 nV/rtHz, and it reaches 500 to 570 nV/rtHz at 100 Hz.
 
 ![Input-referred noise](noise_spectrum.png)
 
@@ -282,16 +286,29 @@ The THD bench scales its input so that the differential output is 400 mVpp at 10
 
 Figure 7. THD at 10 kHz against differential output level, tt.
 
+The transconductor clips near I0 R, where the signal current in R reaches the shunt current of a follower, so the input range is set by the transconductor at low gain and by the output swing at high gain. The thdin bench drives a differential tone of a given level at 10 kHz and reads THD in the same way. At ctrl 0.25 a 120 mVpp input gives -48.5 dB at tt and -43.2 dB at ff_hot (row `input_range`, at most -40 dB at every corner, sign-off run). Figure 8 shows THD against input level at tt, and the table below gives the input range, the largest differential input with THD at most -40 dB, at each control point and corner (`make thd-input`, doc/runs/thd_input.txt, interpolated between the levels run, and "above" where THD stayed under -40 dB up to the highest level run). The range at ctrl 0.75 and 0.5 ends where the outputs swing to their rails, about 2 Vpp differential, and at ctrl 0.25 where the transconductor clips.
+
+| ctrl | tt (mVpp) | ss_cold (mVpp) | ff_hot (mVpp) | fs_hot_low (mVpp) |
+|---|---|---|---|---|
+| 0.25 | 142.8 | 140.8 | 126.6 | 142.0 |
+| 0.5 | 47.7 | 35.8 | above 60 | 41.1 |
+| 0.75 | 18.6 | 14.4 | above 20 | 17.3 |
+
+![THD against input level](thd_vs_input.png)
+
+Figure 8. THD at 10 kHz against differential input level at ctrl 0.25, 0.5 and 0.75, tt.
+
 ## 10 Model
 
-model/maira.va is a Verilog-A model of the whole block with the pins of the top cell except `pd`. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, an output offset and the supply current. Only continuous-time constructs are used.
+model/maira.va is a Verilog-A model of the whole block with the pins of the top cell except `pd`. `make model` compiles it with OpenVAF into build/model/maira.osdi. It contains the control network, the EKV law of the steering pair, the gain with the loading of the TI input, three poles built with `ddt`, an input offset scaled by the gain, a shift of the steering law between the two sides, an output offset and the supply current. Only continuous-time constructs are used.
 
     vgc - vsteer = (gc_supply - st_supply) vdd + gc_ctrl vc
     alpha        = alpha_max s,   s = F(u1) / (F(u1) + F(u2)),   F(u) = ln^2(1 + e^u)
     u1,2         = u +- (vgc - vsteer - x0) / (4 nut),   F(u1) + F(u2) = 2 ic0
     g            = 4 g_mid s (1 - s) + g_on s
     Av           = 2 alpha (Rf / R) A / (1 + A + g Rf)
-    vod          = Av (vinp - vinn + vos) / ((1 + s/wtc)(1 + s/wti)(1 + s/wti2)) + voff
+    vod          = Av (vinp - vinn + vos) / ((1 + s/wtc)(1 + s/wti)(1 + s/wti2)) + voff + vsh
+    vsh          = kio (alpha(x + shift/2) - alpha(x - shift/2)) Rf A / (1 + A + g Rf),   x = vgc - vsteer
 
 with wtc = 2 pi `tc_pole_hz`, wti = 2 pi `pole_hz` and wti2 = 2 pi `ti_pole2_hz`. The network's input `vc` is driven by the DAC. In pin mode it is the `vctrl` pin through the pin gate `r_gate`, and in code mode the closed tap, whose fraction `tapk` of the supply and source resistance follow from the string:
 
@@ -306,88 +323,88 @@ The parameters of the sign-off run are given below, with the worst differences f
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot_low | Meaning |
 |---|---|---|---|---|---|
-| `gc_ctrl` | 0.7000 | 0.7000 | 0.7001 | 0.7001 | vgc per volt of vc |
-| `gc_supply` | 0.1999 | 0.1999 | 0.1999 | 0.1999 | vgc per volt of vdd |
-| `st_supply` | 0.5498 | 0.5498 | 0.5498 | 0.5498 | vsteer per volt of vdd |
-| `rctrl` | 3.65 | 4.85 | 2.39 | 3.98 | load of the vgc network at vc (Mohm) |
-| `ctrl_level` | 0.6661 | 0.6662 | 0.6663 | 0.6667 | open-circuit vc per volt of vdd |
-| `r_gate` | 1.10 | 2.41 | 0.77 | 1.34 | pin gate, vctrl to vc (kohm) |
+| `gc_ctrl` | 0.7000 | 0.7000 | 0.7000 | 0.7000 | vgc per volt of vc |
+| `gc_supply` | 0.1499 | 0.1499 | 0.1500 | 0.1499 | vgc per volt of vdd |
+| `st_supply` | 0.4998 | 0.4998 | 0.4998 | 0.4998 | vsteer per volt of vdd |
+| `rctrl` | 2.74 | 3.64 | 1.79 | 2.99 | load of the vgc network at vc (Mohm) |
+| `ctrl_level` | 0.4996 | 0.4997 | 0.5001 | 0.5003 | open-circuit vc per volt of vdd |
+| `r_gate` | 1.17 | 2.05 | 0.88 | 1.54 | pin gate, vctrl to vc (kohm) |
 | `r_string` | 2.548 | 3.373 | 1.657 | 2.746 | DAC string with its end switches (Mohm) |
-| `r_tap` | 1.83 | 2.32 | 7.15 | 7.56 | tap gate, with what the Thevenin form of the string leaves out (kohm) |
-| `alpha_max` | 0.9286 | 0.9167 | 0.9299 | 0.9228 | steered share at full steering |
-| `nut` | 31.00 | 27.94 | 36.50 | 36.57 | n UT of the steering pair (mV) |
-| `ic0` | 0.0540 | 0.0549 | 0.0578 | 0.0652 | inversion coefficient of each device at balance |
-| `x0` | 13.67 | 15.12 | 11.76 | 17.42 | vgc - vsteer at balance (mV) |
-| `g_mid` | 1.115 | 1.083 | 1.093 | 1.209 | peak term of the drain conductance (uS) |
-| `g_on` | 0.266 | 0.244 | 0.303 | 0.261 | drain conductance at full steering (uS) |
+| `r_tap` | 1.95 | 2.60 | 7.35 | 7.83 | tap gate, with what the Thevenin form of the string leaves out (kohm) |
+| `alpha_max` | 0.9275 | 0.9163 | 0.9286 | 0.9226 | steered share at full steering |
+| `nut` | 30.52 | 27.75 | 35.93 | 36.02 | n UT of the steering pair (mV) |
+| `ic0` | 0.0508 | 0.0484 | 0.0591 | 0.0644 | inversion coefficient of each device at balance |
+| `x0` | 10.90 | 12.33 | 9.27 | 13.74 | vgc - vsteer at balance (mV) |
+| `g_mid` | 0.864 | 0.852 | 0.836 | 0.927 | peak term of the drain conductance (uS) |
+| `g_on` | 0.251 | 0.231 | 0.286 | 0.237 | drain conductance at full steering (uS) |
 | `r` | 19.60 | 21.46 | 17.84 | 21.79 | R (kohm) |
 | `rf` | 1.315 | 1.748 | 0.862 | 1.436 | Rf (Mohm) |
 | `ti_gain` | 22.2 | 23.1 | 16.4 | 20.4 | loop gain A of the TI with its loads |
 | `pole_hz` | 217.8 | 149.8 | 367.4 | 181.9 | TI pair pole (kHz) |
 | `ti_pole2_hz` | 4.07 | 3.91 | 3.97 | 3.53 | second TI pole (MHz) |
-| `tc_pole_hz` | 894 | 1037 | 657 | 709 | transconductor pole (kHz) |
+| `tc_pole_hz` | 891 | 1033 | 655 | 706 | transconductor pole (kHz) |
 | `idd` | 31.7 | 29.2 | 34.0 | 30.9 | supply current (uA) |
-| `gain_error_db` | 0.154 | 0.276 | 0.104 | 0.209 | largest gain difference, five points (dB), at most 0.5 |
-| `bw_error_pct` | 1.02 | 0.59 | 3.11 | 0.88 | largest bandwidth difference, three points (%), at most 5 (own row) |
-| `phase_error_deg` | 0.21 | 0.11 | 0.37 | 0.15 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
-| `code_gain_error_db` | 0.196 | 0.281 | 0.156 | 0.225 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
+| `gain_error_db` | 0.107 | 0.186 | 0.068 | 0.156 | largest gain difference, five points (dB), at most 0.5 |
+| `bw_error_pct` | 1.05 | 0.51 | 3.21 | 0.91 | largest bandwidth difference, three points (%), at most 5 (own row) |
+| `phase_error_deg` | 0.22 | 0.14 | 0.34 | 0.19 | largest phase difference at 100 kHz, three points (deg), at most 2 (own row) |
+| `code_gain_error_db` | 0.157 | 0.222 | 0.126 | 0.179 | largest gain difference, codes 0, 4, 8, 12 and 15 (dB), at most 0.5 (own row) |
 
-The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2605 to 0.6040 at tt, the table of section 6 over 192). The offsets `vos` and `voff` of the nominal card are those of the circuit without mismatch, below 10 nV and 0.2 uV. On each mismatch sample the model bench fits them to the transistors' output offset at ctrl 0.25 and 0.75 and compares the model with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 0.15 to 19.1 against 1, with 8 of the 10 samples outside, on the samples of the sign-off run, whose draws are new because the extracted `maira_bias` and `maira_dac` changed the order of the netlist (4.5 to 32.7 and 4.5 to 17.6 on the draws of the two sign-offs before), where 1 means the larger of 10% of the transistors' offset and 2 mV. The mismatch of the two steering pairs gives an offset that follows the slope of the steering law, which peaks at ctrl 0.5 and which the two fitted points cannot see. With a steering-slope term fitted at three points the model came within 23 mV of the transistors at ctrl 0.5, still short of the row (design note on the model offset). The model's offset is therefore good at the ends of the range and not in the middle.
+The 16 tap fractions `tap0` to `tap15` are those of the string alone at the corner (0.2761 to 0.6300 at tt, the table of section 6 over 192). The offsets `vos`, `voff` and `shift` of the nominal card are those of the circuit without mismatch, below 3 nV, 0.4 uV and 1.4 nV, and `kio` is K I0 at its design value of 3.4 uA. On each mismatch sample the model bench first takes the shift of the steering law between the two sides from a held sweep. With `ap` and `an` held where the amplifier has them at ctrl 0.5, `vctrl` is swept, and the steered DC difference between them is fitted as a alpha + b dalpha/dvgc over ctrl 0.25 to 0.45 and 0.55 to 0.75. `shift` is b / `kio`, and a is left to `vos`. The sweep's deck has the instance order of the amplifier, because ngspice hands out the mismatch draws in netlist order, and the bench checks on each sample that the follower sources of both decks agree within 10 uV. `vos` and `voff` are then fitted to the transistors' output offset at ctrl 0.25 and 0.75, and the model is compared with the transistors at ctrl 0.5 (row `model_offset`, 10 samples at tt). That row is not met. It reads 0.009 to 1.575 against 1, with one of the 10 samples outside (18.8 mV against 22.3 mV), where 1 means the larger of 10% of the transistors' offset and 2 mV. The model's offset at ctrl 0.5 is within 0.03 mV to 6.5 mV of the transistors' and smaller in magnitude in every sample (design note on the model offset). Before the shift term the same row read 0.15 to 19.1 with 8 samples outside.
 
 A model card for a corner is written by the model bench into its run folder (build/signoff/maira/spec/model/CORNER/model_card.txt). In ngspice the model is loaded with `pre_osdi build/model/maira.osdi` and placed as
 
     ndut vdd vss inp inn outp outn vctrl iref en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vga
-    .model vga maira gc_ctrl=0.7 gc_supply=0.2 st_supply=0.5498 ...
+    .model vga maira gc_ctrl=0.7 gc_supply=0.15 st_supply=0.4998 ...
 
 The model does not carry the output swing limit, distortion, noise, power-up, power-down, the common-mode loop's dynamics or the low-frequency corner of the quasi-floating gates. Its bandwidth reads up to 3.1% low at ff_hot, where the transconductor's -3 dB point lies furthest above the pole that gives its phase at 100 kHz.
 
 ## 11 Layout
 
-Every leaf block is drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level), the common-mode loop `maira_cmfb`, the bias block `maira_bias` and the DAC `maira_dac`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. The `vsteer` string and the `vgc` network of `maira_bias` are 66 strips of one rhigh unit (w=0.5u l=84.5u) in one array, and the DAC string is 192 strips of w=0.5u l=4u in one row, each with a dummy strip at both ends. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group. The top level, with the wires between the blocks, is not drawn.
+Every leaf block is drawn, each by one script under `layout/` that places the kit's PCells and wires them with gdstk: the transconductor core `maira_tc`, the TI amplifier `maira_ti` (twice at the top level), the common-mode loop `maira_cmfb`, the bias block `maira_bias` and the DAC `maira_dac`. Matched groups are common-centroid or interdigitated with dummies, resistors have dummy strips, the MIM capacitors lie over resistors and devices, and substrate ties lie within 7 um of every N+ area. The steering pairs and replica pair of `maira_tc` are interleaved about common centroids, the four main devices about one. The `vmid` string, `vsteer` and the `vgc` network of `maira_bias` are 52 strips of one rhigh unit (w=0.5u l=84.5u) in one array, and the DAC string is 192 strips of w=0.5u l=4u in one row, each with a dummy strip at both ends. Each block passes the kit's DRC deck with no marker and LVS, and holds a row of its own on its extraction (`signoff run signoff/BLOCK.toml`, SIGNOFF PASS for each). doc/layout.md describes the floorplans and gives the centroid distance of every matched group. The top level, with the wires between the blocks, is not drawn.
 
 The table below gives the size of each block from those runs.
 
 | Block | Size (um) | Area (um2) | LVS | Wiring (fF) |
 |---|---|---|---|---|
-| `maira_tc` | 106.3 by 76.7 | 8,153 | 27 devices, 10 ports | 462 |
+| `maira_tc` | 114.2 by 77.1 | 8,807 | 27 devices, 10 ports | 509 |
 | `maira_ti` | 85.2 by 35.2 | 2,999 | 13 devices, 8 ports | 177 |
 | `maira_cmfb` | 56.1 by 53.2 | 2,983 | 17 devices, 8 ports | 368 |
-| `maira_bias` | 88.6 by 71.2 | 6,312 | 94 devices, 13 ports | 955 |
-| `maira_dac` | 133.6 by 13.0 | 1,730 | 274 devices, 22 ports | 270 |
+| `maira_bias` | 88.6 by 70.3 | 6,232 | 80 devices, 13 ports | 796 |
+| `maira_dac` | 133.6 by 13.0 | 1,730 | 274 devices, 22 ports | 269 |
 
-With `maira_ti` counted twice the blocks of one VGA cover 25,176 um2, or 0.0252 mm2, before the top-level wiring. That is inside the budget of 0.03 mm2 for the whole VGA, logic excluded, and above the aim of 0.021 mm2. `maira_bias` is the largest block after the core, because its height is set by the two 1.9 pF filter capacitors stacked over its array. About 50 um of the band under the DAC string holds no device.
+With `maira_ti` counted twice the blocks of one VGA cover 25,749 um2, or 0.0257 mm2, before the top-level wiring. The larger steering devices made `maira_tc` 7.9 um wider. That is inside the budget of 0.03 mm2 for the whole VGA, logic excluded, and above the aim of 0.021 mm2. `maira_bias` is the largest block after the core, because its height is set by the two 1.9 pF filter capacitors stacked over its array. About 50 um of the band under the DAC string holds no device.
 
 ![maira_tc layout](maira_tc_layout.png)
 
-Figure 8. Layout of maira_tc.
+Figure 9. Layout of maira_tc.
 
 ![maira_ti layout](maira_ti_layout.png)
 
-Figure 9. Layout of maira_ti.
+Figure 10. Layout of maira_ti.
 
 ![maira_cmfb layout](maira_cmfb_layout.png)
 
-Figure 10. Layout of maira_cmfb.
+Figure 11. Layout of maira_cmfb.
 
 ![maira_bias layout](maira_bias_layout.png)
 
-Figure 11. Layout of maira_bias.
+Figure 12. Layout of maira_bias.
 
 ![maira_dac layout](maira_dac_layout.png)
 
-Figure 12. Layout of maira_dac.
+Figure 13. Layout of maira_dac.
 
 ## 12 Not checked
 
 - The wires between the blocks at the top level are simulated as estimated loads (20 fF each on `ap`, `an` and `vc`). No layout of the whole of MAIRA exists.
-- LVS merges series resistors and does not compare their lengths, so the strip counts of the rhigh arrays of `maira_bias` and `maira_dac` are held by rows on their function (the slope of the `vgc` network, the code gains), and the `vsteer` level of the drawn `maira_bias` by no row.
+- LVS merges series resistors and does not compare their lengths, so the strip counts of the rhigh arrays of `maira_bias` and `maira_dac` are held by rows on their function (the slope of the `vgc` network and the `vsteer` level of the drawn `maira_bias`, the code gains).
 - Power-down is not run with mismatch, and the Verilog-A model has no `pd` pin. The logic is not powered down: `maira_ctrl` keeps its code through power-down and leaks as the flow reports (section 6.1).
-- The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network and have not been rerun. doc/runs/crossings.txt from `make crossings` was recorded with `maira_dac` in place but before `maira_bias` and `maira_dac` were drawn and before the pin gate got its own bench (dacpin), which the crossings now run as well. It has not been rerun, and it does not run the code, code-step, mixed, power-down or wake-up benches.
+- The recorded runs in doc/runs from `make gain-law`, `make thd-level`, `make thd-mismatch` and `make rejection` were made before `maira_dac` was added ahead of the control network, and before the steering devices grew and both gate levels went down by 0.05 `vdd`, and have not been rerun. The steering input, and so the gain law against the supply, is the same function of `vctrl` and `vdd` as then. doc/runs/thd_input.txt from `make thd-input` is of the present design. doc/runs/crossings.txt from `make crossings` was recorded with `maira_dac` in place but before `maira_bias` and `maira_dac` were drawn and before the pin gate got its own bench (dacpin), which the crossings now run as well. It has not been rerun, and it does not run the code, code-step, mixed, power-down or wake-up benches.
 - Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
 - The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.
 - The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
 - The kit's rules LU.b and the spacing beside wide lines are checked by the kit's DRC deck that `signoff` runs, not by a script of the project's own.
 - Noise is from `.noise` only. Transient noise, and the noise of the power-up timer, are not simulated. The stretch noise row is missed at fs_hot_low (81.2 nV/rtHz against 80).
-- Mismatch is run for offset (tt, ss_cold), the model's offset (tt), THD (ss_cold, outside CI) and rejection (tt, ss_cold, outside CI). It is not run for gain, bandwidth or phase margin.
+- Mismatch is run for offset (tt, ss_cold, at ctrl 0.25, 0.5 and 0.75), the model's offset (tt), THD (ss_cold, outside CI) and rejection (tt, ss_cold, outside CI). It is not run for gain, bandwidth, phase margin, the input range or the common-mode loop's step.
 - The settling of the quasi-floating gates after a supply step inside the band (section 4.2) is slower than the plan's release of `hold` assumes, and is listed as open in signoff/pending.
-- The model's offset at ctrl 0.5 misses the transistors' (section 10), and is listed as open in signoff/pending.
+- The model's offset at ctrl 0.5 misses the transistors' on one of 10 samples (section 10), and is listed as open in signoff/pending.

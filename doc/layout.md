@@ -8,14 +8,14 @@ The cell sizes below are the figures `BLOCK.area_um2` of `signoff run signoff/BL
 
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| `maira_tc` | 106.3 | 76.7 | 8,153 |
+| `maira_tc` | 114.2 | 77.1 | 8,807 |
 | `maira_ti` | 85.2 | 35.2 | 2,999 |
 | `maira_cmfb` | 56.1 | 53.2 | 2,983 |
-| `maira_bias` | 88.6 | 71.2 | 6,312 |
+| `maira_bias` | 88.6 | 70.3 | 6,232 |
 | `maira_dac` | 133.6 | 13.0 | 1,730 |
-| Drawn blocks of one VGA, `maira_ti` twice | | | 25,176 |
+| Drawn blocks of one VGA, `maira_ti` twice | | | 25,749 |
 
-The blocks of one VGA cover 0.0252 mm2 before the top-level wiring, inside the 0.03 mm2 budget and above the 0.021 mm2 aim.
+The blocks of one VGA cover 0.0258 mm2 before the top-level wiring, inside the 0.03 mm2 budget and above the 0.021 mm2 aim.
 
 In every block the devices lie in horizontal rows between ptap1 rails. Each row has its gate straps on the side that faces a gate channel, where the gate nets run on Metal2, and its sources on the side that faces its supply rail. Metal2 runs along x, Metal3 along y, and a Metal3 column lands through Via2 only on tracks of its own net. Metal5 and TopMetal1 are used only for the MIM capacitors, which lie over resistor strips and devices.
 
@@ -35,14 +35,16 @@ The rows of the core are listed below from the bottom up.
 | 8 | 22.5 to 28.5 | IB2 row: dummy, xib2p, xib2n, xib2n, xib2p, dummy |
 | 9 | 28.5 to 29.6 | gate channel of the IB2 row (`vbn`) |
 | 10 | 29.9 to 30.7 | ptap1 rail |
-| 11 | 31.3 to 37.3 | dummy, xrt, dummy, then dummy, xsgp, xsdp, xsdn, xsgn, xrd, xrg, dummy |
-| 12 | 37.3 to 41.3 | gate channel (`vbn`, `vgc`, `vsteer`, `pd`) |
-| 13 | 41.8 to 49.8 | PMOS copies: dummy, then xpcp, xpcn, xpd, xpd, xpcn, xpcp three times, then dummy, each finger w=8u l=2u |
-| 14 | 50.4 to 51.4 | ntap1 rail (`vdd`) |
-| 15 | 52.0 to 54.0 | IB1 row: dummy, then A B B A A X B B A B A with A = xib1p, B = xib1n and X a dummy, then dummy, each finger w=2u l=4u |
-| 16 | 54.0 to 55.4 | gate channel of the IB1 row (`vbp`) |
-| 17 | 59.0 to 75.0 | follower islands with dummy, xfpa, xfna, xfnb, xfpb, dummy |
-| 18 | 75.0 to 76.7 | gate channel of the followers (`inp`, `inn`) |
+| 11 | 31.3 to 38.8 | dummy, xrt, dummy, then the steering group X A B C D D C B A R G G R X |
+| 12 | 38.8 to 41.7 | gate channel (`vbn`, `vgc`, `vsteer`, `pd`) |
+| 13 | 42.2 to 50.2 | PMOS copies: dummy, then xpcp, xpcn, xpd, xpd, xpcn, xpcp three times, then dummy, each finger w=8u l=2u |
+| 14 | 50.8 to 51.8 | ntap1 rail (`vdd`) |
+| 15 | 52.4 to 54.4 | IB1 row: dummy, then A B B A A X B B A B A with A = xib1p, B = xib1n and X a dummy, then dummy, each finger w=2u l=4u |
+| 16 | 54.4 to 55.8 | gate channel of the IB1 row (`vbp`) |
+| 17 | 59.4 to 75.4 | follower islands with dummy, xfpa, xfna, xfnb, xfpb, dummy |
+| 18 | 75.4 to 77.1 | gate channel of the followers (`inp`, `inn`) |
+
+The steering group holds the two steering pairs and the replica pair, each device w=30u l=1u drawn as two units of two 7.5 um fingers (ng=2, 3.28 um apart), which LVS merges back. With A = xsgp, B = xsdp, C = xsdn, D = xsgn, R = xrd and G = xrg the row reads X A B C D D C B A R G G R X, so that the centroids of all four main devices coincide and a linear gradient along the row cancels inside each pair, and the replica pair has a common centroid of its own 19.7 um to the right, at the same finger pitch. The first row, drawn mirror-symmetric as X sgp sdp sdn sgn rd rg X, turned a gradient along the row into a differential shift of the two steering laws. The longer row no longer fits beside the replica sink within the old width, so the cell is 7.9 um wider.
 
 Each follower half (w=32u l=2u) is one pmos of two 16 um fingers. The PMOS copies and the IB1 sources are drawn finger by finger as devices of their own, which Magic extracts and netgen merges back, so that each group can be placed in common centroid. Five fingers each of xib1p and xib1n have no common centroid in one row unless the middle slot is left out, so that slot holds a dummy. Rows 13 to 16 share one n-well tied to `vdd`, and the follower wells keep 3.6 um from it. The dummy follower islands reach the ntap rail through a Metal1 strap left of the IB1 row and a Metal2 track under the islands.
 
@@ -93,15 +95,15 @@ The bias block holds its devices in the lower third and one rhigh array above th
 | 4 | PMOS row in its n-well: the string switches xss, xgst and the other PMOS switches on the left, X xpd xpq X on the right |
 | 5 | ntap1 rail and the hold source xph (w=0.15u l=60u) |
 | 6 | ptap1 rail |
-| 7 | rhigh array of 68 strips of 84.5 um along x on a 0.68 um pitch |
+| 7 | rhigh array of 54 strips of 84.5 um along x on a 0.68 um pitch |
 
-The array holds the 20 units of the `vsteer` string and the 46 units of the `vgc` network, all one unit (w=0.5u l=84.5u), with a dummy strip tied to `vss` at each end. Each resistor of the schematic is a run of adjacent strips joined head to head: from the bottom the `vgc` arm to `vdd` (14 strips), the `vc` arm (4), the arm to `vss` (28), then the `vsteer` string with its 10 strips to `vss`, one between `vsteer` and `vmid` and 9 to `vdd`. The groups are contiguous, not interleaved. Since the `vc` arm lies between the other two, a linear gradient of g per strip moves the network's slope by about -0.2 g and `vsteer` by about -4.5 g (relative). The hold capacitor xch and the `vgc` filter xcg stand over the left half of the array and devices, the reference filter xcfl and the `vsteer` filter xcs over the right half, every bottom plate on `vss`. The height is set by the two filter capacitors stacked, which the array and the device rows fill.
+The array holds the 21 units of the `vmid` string and `vsteer` and the 31 units of the `vgc` network, all one unit (w=0.5u l=84.5u), with a dummy strip tied to `vss` at each end. Each resistor of the schematic is a run of adjacent strips joined head to head: from the bottom the `vgc` arm to `vdd` (14 strips), the `vc` arm (3), the arm to `vss` (14), then the string with its 10 strips to `vss`, the strip xs21 from `vmid` to `vsteer`, and 10 strips to `vdd`. The groups are contiguous, not interleaved. The three strips of the `vc` arm end on the right heads, so `vgc` meets the arm to `vss` there, and a Metal2 line along the gap between strips 17 and 18 carries it back to the left exit, to the jumper from the arm to `vdd` and to the filter capacitor. `vsteer` leaves from the right head of xs21. The hold capacitor xch and the `vgc` filter xcg stand over the left half of the array and devices, the reference filter xcfl and the `vsteer` filter xcs over the right half, every bottom plate on `vss`. The height is set by the two filter capacitors stacked, which the array and the device rows fill.
 
 ## 6 maira_dac
 
 The DAC is one long, flat cell set by its string. From the bottom lie the string, the ptap1 rail, the NMOS row, a gate channel, the PMOS row in one n-well and the ntap1 rail.
 
-The string is 194 rhigh strips (w=0.5u l=4u) in one row on a 0.68 um pitch, the 192 units and a dummy at each end tied to `vss` along its length. The strips are joined head to head, odd nodes at the top and even ones at the bottom. The 16 tap gates stand in one row of columns 3.5 um apart under the middle of the string, each device of w=2.5u in two fingers with the tap on the outer strips and `vc` on the middle one, and each column has the inverter of its tap line beside it. Each tap leaves its head on Metal3, runs on one of three Metal2 tracks over the strips and rises to its column. The pin gate, the two NOR gates and the `en`, `run` and `pin` inverters stand right of the tap gates, drawn as standard cells with one GatPoly link across the channel for each NMOS and PMOS pair. xtop stands over u192 and xbot under u0. About 50 um of the band under the string is empty. Folding the string into two rows would save about a quarter of the area and was not done, to keep one string with its dummies at both ends.
+The string is 194 rhigh strips (w=0.5u l=4u) in one row on a 0.68 um pitch, the 192 units and a dummy at each end tied to `vss` along its length. The strips are joined head to head, odd nodes at the top and even ones at the bottom. The 16 tap gates stand in one row of columns 3.5 um apart under the middle of the string, each device of w=2.5u in two fingers with the tap on the outer strips and `vc` on the middle one, and each column has the inverter of its tap line beside it. Each tap leaves its head on Metal3, runs on one of four Metal2 tracks over the strips and rises to its column. The taps of codes 0 to 3 lie close together at the left end and their jogs overlap, so three tracks no longer carry them. The pin gate, the two NOR gates and the `en`, `run` and `pin` inverters stand right of the tap gates, drawn as standard cells with one GatPoly link across the channel for each NMOS and PMOS pair. xtop stands over u192 and xbot under u0. About 50 um of the band under the string is empty. Folding the string into two rows would save about a quarter of the area and was not done, to keep one string with its dummies at both ends.
 
 ## 7 Matched groups
 
@@ -114,8 +116,11 @@ Each script marks the gate area of every matched device where it places it and p
 | `maira_tc` | IB2 sinks xib2p, xib2n | X A B B A X | 0.00 |
 | `maira_tc` | IB1 sources xib1p, xib1n | A B B A A X B B A B A | 0.00 |
 | `maira_tc` | PMOS copies xpcp, xpcn and diode xpd | C D E E D C three times | 0.00 |
-| `maira_tc` | steering pairs xsgp, xsgn | X sgp sdp sdn sgn rd rg X | 11.22 |
-| `maira_tc` | main pair xsgp against replica xrg | same row | 18.70 |
+| `maira_tc` | steering pair p, xsgp and xsdp | X A B C D D C B A, two units each | 0.00 |
+| `maira_tc` | steering pair n, xsgn and xsdn | same row | 0.00 |
+| `maira_tc` | steering pairs, xsgp and xsgn | same row | 0.00 |
+| `maira_tc` | replica pair, xrg and xrd | R G G R, beside the main pairs | 0.00 |
+| `maira_tc` | main pair xsgp against replica xrg | same row | 19.68 |
 | `maira_cmfb` | error amplifier pair xea, xeb | X A B B A X | 0.00 |
 | `maira_cmfb` | trim sources xtp, xtn | X A B B A X | 0.00 |
 | `maira_cmfb` | sense pair xrsp, xrsn | interdigitated strips | 0.68 |
@@ -125,11 +130,11 @@ Each script marks the gate area of every matched device where it places it and p
 | `maira_cmfb` | loads xela, xelb | side by side in the PMOS row | 5.48 |
 | `maira_bias` | reference diode xnd and copy xnp | X xnd xnp X | 13.48 |
 | `maira_bias` | PMOS diode xpd and copy xpq | X xpd xpq X | 6.00 |
-| `maira_bias` | `vsteer` string, upper and lower arms | contiguous strips | 6.80 |
-| `maira_bias` | `vgc` network, `vc` and `vdd` arms | contiguous strips | 6.12 |
-| `maira_bias` | `vgc` network, `vc` and `vss` arms | contiguous strips | 10.88 |
+| `maira_bias` | `vmid` string, upper and lower arms | contiguous strips | 7.48 |
+| `maira_bias` | `vgc` network, `vc` and `vdd` arms | contiguous strips | 5.78 |
+| `maira_bias` | `vgc` network, `vc` and `vss` arms | contiguous strips | 5.78 |
 
-The steering pairs are symmetric about the middle of the main pairs, and the replica pair lies beside them with the same size and finger pitch. The bleeds, tails and loads of `maira_cmfb` are matched side by side in the same orientation. The two `maira_ti` instances are matched at the top level by mirror placement, which is not drawn yet.
+The four main steering devices share one centroid, and the replica pair lies beside them with the same unit and finger pitch. The bleeds, tails and loads of `maira_cmfb` are matched side by side in the same orientation. The two `maira_ti` instances are matched at the top level by mirror placement, which is not drawn yet.
 
 ## 8 Dummies and ties
 
@@ -142,12 +147,12 @@ Every port is labelled on metal in the top cell of its block at the position lis
 | Block | Pin | Layer | Label at |
 |---|---|---|---|
 | `maira_tc` | vss | Metal1 | (-1.5, 0.39) |
-| `maira_tc` | vdd | Metal1 | (2.0, 50.9) |
+| `maira_tc` | vdd | Metal1 | (2.0, 51.3) |
 | `maira_tc` | vbn | Metal2 | (-1.8, 38.25) |
-| `maira_tc` | vbp | Metal2 | (-1.8, 55.1) |
-| `maira_tc` | vgc, vsteer | Metal2 | (97.8, 38.85), (97.8, 39.45) |
-| `maira_tc` | ap, an | Metal2 | (97.8, 33.6), (97.8, 34.2) |
-| `maira_tc` | inp, inn | Metal2 | (16.2, 75.95), (77.8, 76.55) |
+| `maira_tc` | vbp | Metal2 | (-1.8, 55.5) |
+| `maira_tc` | vgc, vsteer | Metal2 | (111.4, 39.85), (111.4, 40.45) |
+| `maira_tc` | ap, an | Metal2 | (111.4, 33.6), (111.4, 34.2) |
+| `maira_tc` | inp, inn | Metal2 | (16.2, 76.35), (77.8, 76.95) |
 | `maira_ti` | vss, vdd | Metal1 | left end of the bottom rail, ntap rail |
 | `maira_ti` | in, hold, vbq, pdn | Metal2 | left edge |
 | `maira_ti` | out, fb | Metal2 | bottom, Rf heads |
@@ -169,18 +174,18 @@ Every port is labelled on metal in the top cell of its block at the position lis
 
 | Block | drc | lvs | Wiring (fF) | Row | Planted fault, caught by |
 |---|---|---|---|---|---|
-| `maira_tc` | no marker | 27 devices, 10 ports | 462 | `core_share` at least 0.85: 0.907 (fs_hot_low) to 0.925 (tt) | `follower_wells_merged`, lvs |
+| `maira_tc` | no marker | 27 devices, 10 ports | 509 | `core_share` at least 0.85: 0.909 (fs_hot_low) to 0.924 (tt) | `follower_wells_merged`, lvs |
 | `maira_ti` | no marker | 13 devices, 8 ports | 177 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) | `cf_island_in_plate`, lvs |
 | `maira_cmfb` | no marker | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to +1.5 mV (ss_cold) | `cc_plate_on_eo`, lvs |
-| `maira_bias` | no marker | 94 devices, 13 ports | 955 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70007 (tt, ss_cold) to 0.70008 (ff_hot, fs_hot_low) | `vgc_jumper_on_vc`, lvs |
-| `maira_dac` | no marker | 274 devices, 22 ports | 270 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.35 kohm (ss_cold) | `tap_pmos_vc_open`, lvs |
+| `maira_bias` | no marker | 80 devices, 13 ports | 796 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70005 (tt, ss_cold) to 0.70006 (ff_hot, fs_hot_low); `bias_cell_vsteer` 0.49 to 0.51: 0.49979 (fs_hot_low) to 0.49982 (tt, ss_cold) | `vgc_jumper_on_vc`, lvs |
+| `maira_dac` | no marker | 274 devices, 22 ports | 269 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.40 kohm (ss_cold) | `tap_pmos_vc_open`, lvs |
 
 The testbench `benches/tc_core.sp` holds `ap` and `an` 0.45 V below `vdd` and biases the core from 1 uA diodes, so IB1 carries 5 uA rather than the 5.5 uA of the chip, which gives the lower share. `benches/ti_cell.sp` ties `fb` to `in`, loads `out` with 2 pF and feeds `in` an AC current through 1 Mohm, near the load of the steering drains at middle gain. `benches/cmfb_cell.sp` holds `ap` and `an` 0.45 V below `vdd`, drives both outputs together, and finds the output common mode at which trim and bleed cancel.
 
-`benches/bias_cell.sp` feeds `maira_bias` 1 uA and takes the slope of `vgc` against `vc` between 0.25 and 0.75 `vdd`, and `benches/dac.sp` measures the pin gate of `maira_dac` at mid-rail, among its other figures.
+`benches/bias_cell.sp` feeds `maira_bias` 1 uA and takes the slope of `vgc` against `vc` between 0.25 and 0.75 `vdd` and the level of `vsteer`, and `benches/dac.sp` measures the pin gate of `maira_dac` at mid-rail, among its other figures.
 
 The planted faults draw one n-well over the four follower islands of `maira_tc` (which shorts `xp` to `xn` through their ties), put the Metal5 island of `out` inside Cf's bottom plate in `maira_ti` (which shorts `out` to `fb`), land the stack to Cc's plate on the `eo` head of Rz in `maira_cmfb`, land the `vgc` jumper of `maira_bias` on the `vc` head of the array (which shorts `vc` to `vgc`), and leave out the via from the tap 13 PMOS of `maira_dac` to its `vc` bus.
 
-LVS merges series resistors and does not compare their lengths, so a run of strips with one strip too many or too few in `maira_bias` or `maira_dac` would pass it. The strip counts between the nets of `maira_bias` were counted from its extraction (9, 1, 10, 4, 14 and 28), and the slope row holds the `vgc` network's ratio, but no row holds the `vsteer` level of the drawn block. In `maira_dac` the code rows of the main configuration hold the taps.
+LVS merges series resistors and does not compare their lengths, so a run of strips with one strip too many or too few in `maira_bias` or `maira_dac` would pass it. The slope row holds the `vgc` network's ratio and the `vsteer` row the string's (a strip too many or too few moves `vsteer` by about 0.024 `vdd`, against the row's window of 0.01 `vdd` either side). In `maira_dac` the code rows of the main configuration hold the taps.
 
 The kit's rppd model carries the body capacitance of R, 10.8 fF to `vss` at tt for w=1u l=76u (an ac run of the device alone), so the follower sources see it in simulation. Magic also puts the rppd body on a node of its own, which touches no terminal. The n-well to substrate capacitance of the follower islands is not extracted, because the extraction takes wiring capacitance only, and the islands' wells hang on `xp` and `xn`.

@@ -10,3 +10,7 @@ The first layout of the bias block was refused by LVS, and the kit's DRC deck re
 | TM1.b | the top plates of xch and xcg sit 0.25 um and 0.36 um inside their MIM, so MIMs 0.6 um apart left the top plates too close | the two MIMs stand 1.1 um apart, 1.64 um between top plates. Their Metal5 bottom plates merge, both on `vss` |
 
 With the smaller loads the hold timer at ff_hot releases after 81.5 us instead of 87 us (row `hold_release`, at least 75 us, sign-off run), and the `vgc` and `vsteer` filters are faster, so the common-mode excursion after a control step at ff_hot is 93.7 mV and after a code step 73.1 mV (limit 150 mV each).
+
+## Array for the 0.5 vdd gate levels
+
+The `vgc` network became 3, 14 and 14 units and the string 10 and 10 units with `vsteer` hung from `vmid` by one more (design note on the steering offset), so the array shrank from 68 to 54 strips. A run of three strips starts and ends on opposite sides, so the `vc` arm and `vgc` can no longer both exit on the left heads. `vc` keeps its left head, where the planted fault can still land the jumper on it, and `vgc` meets the arm to `vss` on the right heads. A Metal2 line along the gap between strips 17 and 18 carries `vgc` back to the left exit, the jumper from the arm to `vdd` and the filter capacitor. The line runs 85 um over the edges of two strips of its own network. The capacitors still set the height, so the cell is 88.6 um by 70.3 um, 6,232 um2, with the space above the array under them empty (`signoff run signoff/maira_bias.toml`, SIGNOFF PASS, rows `bias_cell_vgc_slope` 0.70005 to 0.70006 and `bias_cell_vsteer` 0.49979 to 0.49982).

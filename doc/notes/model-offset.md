@@ -31,4 +31,16 @@ Three forms were tried on the same ten samples. The first is the bench's own run
 | 2 | as 1, plus a steering-slope term, at ctrl 0.25, 0.625 and 0.75 | 1.89 | 6 |
 | 3 | as 2, least squares at ctrl 0.25, 0.375, 0.625 and 0.75 | 1.97 | 5 |
 
-With the slope term the model comes within 23 mV (19%) of the transistors at ctrl 0.5, but it reads low in 7 of the 10 samples, and a fit that reaches the peak from its flanks magnifies every error of the slope's shape by about four. The operating point itself moves by up to 1.6 mV at ctrl 0.5 with the order in which the control points are run (sample 1 gave 11.70 mV after ctrl 0.75 and 10.12 mV after ctrl 0.375), which is close to the floor of 2 mV. The bench keeps the form of attempt 1, the one that design review item R17 asks for, since neither of the others meets the limit. The row stays unmet.
+With the slope term the model comes within 23 mV (19%) of the transistors at ctrl 0.5, but it reads low in 7 of the 10 samples, and a fit that reaches the peak from its flanks magnifies every error of the slope's shape by about four. The operating point itself moves by up to 1.6 mV at ctrl 0.5 with the order in which the control points are run (sample 1 gave 11.70 mV after ctrl 0.75 and 10.12 mV after ctrl 0.375), which is close to the floor of 2 mV. The bench kept the form of attempt 1, the one that design review item R17 asks for, since neither of the others met the limit, until the fourth form below.
+
+## Steering shift
+
+The fourth form adds the term that the mechanism asks for, a shift of the steering law between the two sides. The model now carries `shift` and `kio`. The p pair's law sits `shift`/2 ahead along `vgc - vsteer` and the n pair's `shift`/2 behind, each with its own common source, and the output gains kio (alpha(x + shift/2) - alpha(x - shift/2)) Rf A / (1 + A + g Rf) beside `vos` and `voff`.
+
+The shift is not fitted at ctrl 0.5. On each sample the bench runs benches/model/shift.sp, which holds `ap` and `an` at the TI input voltages that the compared deck has at ctrl 0.5 and sweeps `vctrl` over 0.2 to 0.8 `vdd`. The steered DC difference between `ap` and `an` is fitted as a alpha + b dalpha/dvgc, with the model's own law, over ctrl 0.25 to 0.45 and 0.55 to 0.75. Only b enters the model, as `shift` = b / `kio` with `kio` at its design value of 3.4 uA, because the a part (followers, mirrors, bleeds, PMOS copies) is already in `vos` and `voff`. b is K I0 times the shift, so the term follows b to first order whatever `kio` is. ngspice hands out the mismatch draws in netlist order, so the sweep's deck places `maira_dac`, `maira_bias` and `maira_tc` first and in the order of spice/maira.spice, and the bench checks on each sample that the follower sources `xp` - `xn` of the two decks agree within 10 uV. They agreed to the printed digits, within 10 nV, on every sample of the sign-off run. `vos` and `voff` are then fitted at ctrl 0.25 and 0.75 to what the shift term leaves.
+
+| Attempt | Form and fit points | Worst figure | Samples outside |
+|---|---|---|---|
+| 4 | as 1, plus the steering shift from the held sweep | 1.575 | 1 |
+
+On the 10 samples of the sign-off run the model's offset at ctrl 0.5 lies within 0.03 mV to 6.5 mV of the transistors' (figures 0.009 to 1.575). Only sample 8 is outside, 18.8 mV against 22.3 mV. The model's offset is smaller in magnitude than the transistors' in every sample, which points to a part of the offset at ctrl 0.5 that neither the shift nor the two end points hold. On the schematic the same form gave 0.003 to 1.25 with 2 of 10 outside (`signoff sim signoff/maira.toml model --schematic --corner tt --samples 10`). The bench keeps this form, the best that it has, and the row stays unmet in signoff/pending with its figure.
