@@ -37,7 +37,7 @@ With the slope term the model comes within 23 mV (19%) of the transistors at ctr
 
 The fourth form adds the term that the mechanism asks for, a shift of the steering law between the two sides. The model now carries `shift` and `kio`. The p pair's law sits `shift`/2 ahead along `vgc - vsteer` and the n pair's `shift`/2 behind, each with its own common source, and the output gains kio (alpha(x + shift/2) - alpha(x - shift/2)) Rf A / (1 + A + g Rf) beside `vos` and `voff`.
 
-The shift is not fitted at ctrl 0.5. On each sample the bench runs benches/model/shift.sp, which holds `ap` and `an` at the TI input voltages that the compared deck has at ctrl 0.5 and sweeps `vctrl` over 0.2 to 0.8 `vdd`. The steered DC difference between `ap` and `an` is fitted as a alpha + b dalpha/dvgc, with the model's own law, over ctrl 0.25 to 0.45 and 0.55 to 0.75. Only b enters the model, as `shift` = b / `kio` with `kio` at its design value of 3.4 uA, because the a part (followers, mirrors, bleeds, PMOS copies) is already in `vos` and `voff`. b is K I0 times the shift, so the term follows b to first order whatever `kio` is. ngspice hands out the mismatch draws in netlist order, so the sweep's deck places `maira_dac`, `maira_bias` and `maira_tc` first and in the order of spice/maira.spice, and the bench checks on each sample that the follower sources `xp` - `xn` of the two decks agree within 10 uV. They agreed to the printed digits, within 10 nV, on every sample of the sign-off run. `vos` and `voff` are then fitted at ctrl 0.25 and 0.75 to what the shift term leaves.
+The shift is not fitted at ctrl 0.5. On each sample the bench runs benches/model/shift.sp, which holds `ap` and `an` at the TI input voltages that the compared deck has at ctrl 0.5 and sweeps `vctrl` over 0.2 to 0.8 `vdd`. The steered DC difference between `ap` and `an` is fitted as a alpha + b dalpha/dvgc, with the model's own law, over ctrl 0.25 to 0.45 and 0.55 to 0.75. Only b enters the model, because the a part (followers, mirrors, bleeds, PMOS copies) is already in `vos` and `voff`. It enters as `shift` = b / `kio`, with `kio` at its design value of 3.4 uA. A first form measured `kio` from the steered difference with a clipped input, but past the clip point the follower loop breaks and the difference kept rising (6.9 uA at 80 mV and 8.5 uA at 200 mV of differential input, shift deck on the schematic at tt and ctrl 0.75 without mismatch, run by hand), so it was dropped. b is K I0 times the shift, so the term follows b to first order whatever `kio` is. ngspice hands out the mismatch draws in netlist order, so the sweep's deck places `maira_dac`, `maira_bias` and `maira_tc` first and in the order of spice/maira.spice, and the bench checks on each sample that the follower sources `xp` - `xn` of the two decks agree within 10 uV. They agreed to the printed digits, within 10 nV, on every sample of the sign-off run. `vos` and `voff` are then fitted at ctrl 0.25 and 0.75 to what the shift term leaves.
 
 | Attempt | Form and fit points | Worst figure | Samples outside |
 |---|---|---|---|
