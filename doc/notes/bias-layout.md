@@ -9,7 +9,7 @@ The first layout of the bias block was refused by LVS, and the kit's DRC deck re
 | gate contact enclosure | the strap that `Mos` draws is only as wide as the gates, too narrow for a contact at l=0.13u | single-finger devices are placed by their gate centre with a strap widened to 0.3 um (`switch` in the script) |
 | TM1.b | the top plates of xch and xcg sit 0.25 um and 0.36 um inside their MIM, so MIMs 0.6 um apart left the top plates too close | the two MIMs stand 1.1 um apart, 1.64 um between top plates. Their Metal5 bottom plates merge, both on `vss` |
 
-With the smaller loads the hold timer at ff_hot releases after 81.5 us instead of 87 us (row `hold_release`, at least 75 us, sign-off run), and the `vgc` and `vsteer` filters are faster, so the common-mode excursion after a control step at ff_hot is 93.7 mV and after a code step 73.1 mV (limit 150 mV each).
+With the smaller loads the hold timer at ff_hot releases after 81.5 us instead of 87 us (row `hold_release`, at least 75 us, sign-off run of the first drawn block), and the `vgc` and `vsteer` filters are faster, so the common-mode excursion after a control step at ff_hot was 93.7 mV and after a code step 73.1 mV in that run (limit 150 mV each). With the larger steering devices they are 128.5 mV and 80.1 mV (design note on the steering offset).
 
 ## Array for the 0.5 vdd gate levels
 
