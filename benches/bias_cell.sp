@@ -17,7 +17,7 @@ iref  vdd   iref  1u
 cref  iref  0     1p
 vpd   pd    0     0
 vvc   vc    0     {vc_share*vdd}
-xdut  vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold pd pdn maira_bias
+xdut  vdd 0 iref vc vbp vbn vbq vsteer vgc hold pd pdn maira_bias
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .include ../spice/maira.spice
 .param vdd=1.2 ctrl=0.375
 .param tramp=50u trelease=60u tcode=600u tpin=900u tedge=2n
@@ -20,11 +21,12 @@
 * The cells are connected as in spice/maira.spice, except that the vctrl pin
 * drives the vgc network directly.
 .subckt maira_nodac vdd vss inp inn outp outn vctrl iref
-xbias vdd vss iref vctrl vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd vss iref vctrl vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
 xtip  vdd vss ap ap outn vbq hold pdn maira_ti
 xtin  vdd vss an an outp vbq hold pdn maira_ti
 xcmfb vdd vss outp outn vmid vbn ap an maira_cmfb
+xvmid vdd vss vbn vbp pdn vmid maira_ref
 xcap  ap   vss  cparasitic c=20f
 xcan  an   vss  cparasitic c=20f
 .ends maira_nodac

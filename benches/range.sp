@@ -10,6 +10,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .include ../spice/maira.spice
 .param vdd=1.2
 

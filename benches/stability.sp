@@ -10,6 +10,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .param vdd=1.2 ctrl=0.75
 
 * ----------------------------------------------------------------------------
@@ -21,11 +22,12 @@
 .subckt maira_loops vdd vss inp inn outp outn vctrl iref ap an fbp fbn sensep sensen
 xdac  vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +     vctrl vc 0 maira_dac
-xbias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd vss iref vc vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 xtc   vdd vss inp inn vgc vsteer vbp vbn ap an maira_tc
 xtip  vdd vss ap fbp outn vbq hold pdn maira_ti
 xtin  vdd vss an fbn outp vbq hold pdn maira_ti
 xcmfb vdd vss sensep sensen vmid vbn ap an maira_cmfb
+xvmid vdd vss vbn vbp pdn vmid maira_ref
 xcap  ap   vss  cparasitic c=20f
 xcan  an   vss  cparasitic c=20f
 xcvc  vc   vss  cparasitic c=20f

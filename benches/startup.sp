@@ -10,6 +10,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .include ../spice/maira.spice
 .param vdd=1.2 ctrl=0.75
 .param tramp=50u tstep=400u ttone=600u

@@ -10,6 +10,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .param vdd=1.2 ctrl=0.5
 
 * ----------------------------------------------------------------------------
@@ -25,7 +26,7 @@ vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
 xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd 0 iref vc vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage
@@ -37,6 +38,7 @@ xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
 xtip  vdd 0 tip tip toutn vbq hold pdn maira_ti
 xtin  vdd 0 tin tin toutp vbq hold pdn maira_ti
 xcmfb vdd 0 toutp toutn vmid vbn tip tin maira_cmfb
+xvmid vdd 0 vbn vbp pdn vmid maira_ref
 vhp   apx   0     0.8
 vhn   anx   0     0.8
 vap   apx   ap    0

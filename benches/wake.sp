@@ -13,6 +13,7 @@
 .include ../spice/maira_tc.spice
 .include ../spice/maira_ti.spice
 .include ../spice/maira_cmfb.spice
+.include ../spice/maira_ref.spice
 .include ../spice/maira.spice
 .param vdd=1.2 ctrl=0.75 mode=0 code=15
 .param tramp=50u twake=150u tedge=100n

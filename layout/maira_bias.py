@@ -297,8 +297,8 @@ for x, y0, y1 in ((X_IR_N, Y_N + 1.0, T_IR),
 #
 #   position  0      1..14       15..17     18..31       32..41       42      43..52      53
 #   strip     dummy  xg4..xg17   xg1..xg3   xg18..xg31   xs20..xs11   xs21    xs10..xs1   dummy
-#   from      -      gt          vc         vgc          vss          vmid    vmid        -
-#   to        -      vgc         vgc        vss          vmid         vsteer  st          -
+#   from      -      gt          vc         vgc          vss          smid    smid        -
+#   to        -      vgc         vgc        vss          smid         vsteer  st          -
 #
 # The three strips of the vc arm end on the right heads, so vgc meets xg18
 # there. A Metal2 line along the array and a Metal1 jumper carry it back to
@@ -329,7 +329,7 @@ for first, last, side in STRINGS:
         side = FLIP[side]
         bridge(position, HEADS[side])
 
-# vgc and vmid junctions
+# vgc and smid junctions
 bridge(17, X_HEAD_R)
 bridge(41, X_HEAD_L)
 bridge(42, X_HEAD_L)
@@ -350,13 +350,11 @@ rect(METAL1, X_JUMP - 0.13, head_y(14) - 0.13, X_HEAD_L, head_y(14) + 0.13)
 rect(METAL1, X_JUMP - 0.13, head_y(14) - 0.13, X_JUMP + 0.13, Y_VGC + 0.13)
 label(METAL2, -1.0, Y_VGC, "vgc")
 
-# Left exits on Metal2
-Y_VC, Y_VMID = head_y(15), head_y(42)
-for y in (Y_VC, Y_VMID):
-    via1(X_HEAD_L, y)
-    hwire(METAL2, -2.2, X_HEAD_L, y)
+# Left exit on Metal2
+Y_VC = head_y(15)
+via1(X_HEAD_L, Y_VC)
+hwire(METAL2, -2.2, X_HEAD_L, Y_VC)
 label(METAL2, -2.0, Y_VC, "vc")
-label(METAL2, -2.0, Y_VMID, "vmid")
 
 # st and gt rise in Metal3 from xss and xgst
 for (_, drain, w), position in ((pmos[3], 52), (pmos[4], 1)):
@@ -398,6 +396,6 @@ for x, y, inner in ((X_ISLAND_L, T_HC, X_CH + 2.0), (X_ISLAND_L, Y_VGC, X_CG + 2
 
 draw.write(OUT)
 draw.centroids([("reference mirror", "xnd", "xnp"), ("PMOS mirror", "xpd", "xpq"),
-                ("vmid string", "xs1..xs10", "xs11..xs20"),
+                ("vsteer string", "xs1..xs10", "xs11..xs20"),
                 ("vgc network, vc and vdd arms", "xg1..xg3", "xg4..xg17"),
                 ("vgc network, vc and vss arms", "xg1..xg3", "xg18..xg31")])

@@ -70,14 +70,14 @@ module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref, en,
     parameter real kio         = 3.4e-6  from (0:inf);
 
     // output level, supply
-    parameter real ocm         = 0.5     from [0:1];
+    parameter real vcm         = 0.6     from (0:inf);
     parameter real rout        = 100     from (0:inf);
     parameter real idd         = 32e-6   from [0:inf);
     parameter real viref       = 0.5     from (0:inf);
     parameter real iref_nom    = 1e-6    from (0:inf);
 
     real vsupply, logic, code_mode, closed, fraction, source, rsource, vc;
-    real vgc, vsteer, d, u1, u2, f1, f2, share, alpha, load, gain, vocm;
+    real vgc, vsteer, d, u1, u2, f1, f2, share, alpha, load, gain;
     real ds, fp1, fp2, fn1, fn2, share_p, share_n, vshift;
 
     analog function real softplus;
@@ -174,9 +174,8 @@ module maira(vdd, vss, inp, inn, outp, outn, vctrl, iref, en,
         I(vod) <+ ddt(V(vod)) / (2.0 * `M_PI * ti_pole2_hz);
 
         // outputs
-        vocm = ocm * vsupply;
-        I(outp, vss) <+ (V(outp, vss) - vocm - V(vod) / 2.0) / rout;
-        I(outn, vss) <+ (V(outn, vss) - vocm + V(vod) / 2.0) / rout;
+        I(outp, vss) <+ (V(outp, vss) - vcm - V(vod) / 2.0) / rout;
+        I(outn, vss) <+ (V(outn, vss) - vcm + V(vod) / 2.0) / rout;
 
         // supply and reference
         I(vdd, vss)  <+ idd;

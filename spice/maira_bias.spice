@@ -2,7 +2,7 @@
 * maira_bias.spice      bias mirrors, control network and power-up hold
 * ============================================================================
 * Sizes note the operating point at tt, 1.2 V, 27 C and ctrl 0.75.
-.subckt maira_bias vdd vss iref vc vbp vbn vbq vmid vsteer vgc hold pd pdn
+.subckt maira_bias vdd vss iref vc vbp vbn vbq vsteer vgc hold pd pdn
 
 * ----------------------------------------------------------------------------
 * Power-down
@@ -36,17 +36,17 @@ xrfl  ir   vbn  vss  rppd w=0.5u l=38u              $ 20 kohm
 xcfl  vbn  vss  cap_cmim w=10u l=10u                $ 0.15 pF, 1.7 MHz with the vbn gates at tt
 
 * ----------------------------------------------------------------------------
-* vmid string and vsteer
+* vsteer string
 * ----------------------------------------------------------------------------
-* Both networks are built from one rhigh unit of 84.5 um (0.274 Mohm at tt),
+* Both rhigh networks are built from one unit of 84.5 um (0.274 Mohm at tt),
 * so that their ratios hold over process and temperature. The string is 20
-* units, 5.5 Mohm and 0.22 uA at 1.2 V, with vmid at its middle (0.5 vdd).
-* vsteer hangs from vmid through one unit that carries no current, so it
+* units, 5.5 Mohm and 0.22 uA at 1.2 V, with smid at its middle (0.5 vdd).
+* vsteer hangs from smid through one unit that carries no current, so it
 * sits at 0.5 vdd too, behind its own filter. The 30 um2 steering devices of
 * maira_tc have a low threshold, so their sources ride high, and vsteer and
 * vgc sit low enough that the replica and the main cascode keep their drain
-* room at fs_hot_low. In power-down the string hangs from vss, so vsteer and
-* vmid go to vss.
+* room at fs_hot_low. In power-down the string hangs from vss, so vsteer
+* goes to vss.
 xss   st   pd   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u $ 2.6 kohm at ss_cold, 0.05% of the string, 4.3 nA off
 xs1   st    s1    vss  rhigh w=0.5u l=84.5u $ ten units, 2.74 Mohm from vdd
 xs2   s1    s2    vss  rhigh w=0.5u l=84.5u $ as xs1
@@ -57,8 +57,8 @@ xs6   s5    s6    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs7   s6    s7    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs8   s7    s8    vss  rhigh w=0.5u l=84.5u $ as xs1
 xs9   s8    s9    vss  rhigh w=0.5u l=84.5u $ as xs1
-xs10  s9    vmid  vss  rhigh w=0.5u l=84.5u $ as xs1
-xs11  vmid  s11   vss  rhigh w=0.5u l=84.5u $ ten units to vss
+xs10  s9    smid  vss  rhigh w=0.5u l=84.5u $ as xs1
+xs11  smid  s11   vss  rhigh w=0.5u l=84.5u $ ten units to vss
 xs12  s11   s12   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs13  s12   s13   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs14  s13   s14   vss  rhigh w=0.5u l=84.5u $ as xs11
@@ -68,7 +68,7 @@ xs17  s16   s17   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs18  s17   s18   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs19  s18   s19   vss  rhigh w=0.5u l=84.5u $ as xs11
 xs20  s19   vss   vss  rhigh w=0.5u l=84.5u $ as xs11
-xs21  vmid  vsteer vss rhigh w=0.5u l=84.5u $ one unit, no current, keeps the vsteer filter off vmid
+xs21  smid  vsteer vss rhigh w=0.5u l=84.5u $ one unit, no current, keeps the vsteer filter off the string
 
 * ----------------------------------------------------------------------------
 * vgc network

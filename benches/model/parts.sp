@@ -29,16 +29,17 @@ vcontrol  control   0         {0.5*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
 xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd 0 iref vc vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 xtip  vdd 0 ap ap outn vbq hold pdn maira_ti
 xtin  vdd 0 an an outp vbq hold pdn maira_ti
 xcmfb vdd 0 outp outn vmid vbn ap an maira_cmfb
+xvmid vdd 0 vbn vbp pdn vmid maira_ref
 iinp      0         ap        dc 0 ac 0
 iinn      0         an        dc 0 ac 0
 cop       outp      0         2p
 con       outn      0         2p
 
-.nodeset v(xbias.hc)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xbias.hc)={vdd} v(outp)=0.6 v(outn)=0.6
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ ciref     iref      0         1p
 vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd 0 iref vc vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 xtc   vdd 0 inp inn vgc vsteer vbp vbn ap an maira_tc
 
 * ----------------------------------------------------------------------------

@@ -19,7 +19,7 @@ vcontrol  control   0         {ctrl*vdd}
 rcontrol  control   vctrl     10k
 * DAC in pin mode ahead of the vgc network, as in the amplifier
 xdac  vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vctrl vc 0 maira_dac
-xbias vdd 0 iref vc vbp vbn vbq vmid vsteer vgc hold 0 pdn maira_bias
+xbias vdd 0 iref vc vbp vbn vbq vsteer vgc hold 0 pdn maira_bias
 
 * ----------------------------------------------------------------------------
 * Transconductor with ap and an held at the TI input voltage
