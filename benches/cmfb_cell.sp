@@ -15,7 +15,7 @@
 vdd   vdd   0     {vdd}
 ibn   vdd   vbn   1u
 xbn   vbn   vbn   0    0    sg13_lv_nmos w=6u l=12u
-vmid  vmid  0     {vdd/2}
+vmid  vmid  0     0.6
 
 * ----------------------------------------------------------------------------
 * TI inputs held, both outputs driven together

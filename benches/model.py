@@ -116,7 +116,8 @@ def parts(folder, header, netlist, vdd):
             .replace("@RF@", fit.device(ti, fit.RESISTORS, ("out", "fb")))
             .replace("@CF@", fit.device(ti, fit.CAPACITORS, ("out", "fb"))))
     log = simulate(folder, "parts", finish(deck, vdd=vdd))
-    values = fit.figures(log, ["r_ohm", "rf_ohm", "cf_farad", "zt_ohm", "pole_hz", "hold_p_v", "hold_n_v"])
+    values = fit.figures(log, ["r_ohm", "rf_ohm", "cf_farad", "zt_ohm", "pole_hz", "hold_p_v", "hold_n_v",
+                              "vcm_v"])
     print(f"* Cf {values['cf_farad']:.4g} F, Rf Cf pole {1 / (2 * math.pi * values['rf_ohm'] * values['cf_farad']):.4g} Hz")
     # The TI pair lags more than its -3 dB point says, so a second pole takes
     # the rest of its phase at 100 kHz. The transconductor's pole is also
@@ -131,6 +132,7 @@ def parts(folder, header, netlist, vdd):
         "pole_hz": values["pole_hz"],
         "ti_pole2_hz": fit.second_pole(ti_lag, values["pole_hz"], PHASE_HZ),
         "ti_gain": fit.ti_gain(values["zt_ohm"], values["rf_ohm"], values["pole_hz"], TONE_HZ),
+        "vcm": values["vcm_v"],
     }, (values["hold_p_v"], values["hold_n_v"])
 
 

@@ -37,6 +37,23 @@ for bench in ac startup tc dacpin dac; do
 done
 
 # ----------------------------------------------------------------------------
+# Fast and cold at the high supply
+# ----------------------------------------------------------------------------
+# The output common mode strayed furthest from 0.6 V here while it followed
+# the supply.
+echo "== startup ff_hot temp=0"
+signoff sim $config startup --corner ff_hot --at temp=0 --out "$out/fast_cold" | grep -v '^Not a sign-off'
+
+# ----------------------------------------------------------------------------
+# vmid reference at every crossing
+# ----------------------------------------------------------------------------
+for crossing in "ff_hot vdd=1.08" "ss_cold temp=85" "ss_cold vdd=1.32" "ff_hot temp=0"; do
+  set -- $crossing
+  echo "== ref_cell $1 $2"
+  signoff sim signoff/maira_ref.toml ref_cell --corner "$1" --at "$2" --out "$out/reference" | grep -v '^Not a sign-off'
+done
+
+# ----------------------------------------------------------------------------
 # Passives against transistors
 # ----------------------------------------------------------------------------
 for pair in "ss_cold wcs bcs" "ff_hot bcs wcs"; do

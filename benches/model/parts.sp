@@ -1,6 +1,6 @@
-* parts.sp: MAIRA resistor, capacitor and TI values for the model
+* parts.sp: MAIRA resistor, capacitor, TI and level values for the model
 * ============================================================================
-* parts.sp              resistor, capacitor and TI values for the model
+* parts.sp              resistor, capacitor, TI and level values for the model
 * ============================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -53,6 +53,8 @@ let hold_p_v = v(ap)
 let hold_n_v = v(an)
 print hold_p_v
 print hold_n_v
+let vcm_v = (v(outp) + v(outn)) / 2
+print vcm_v
 
 ac lin 1 10k 10k
 let cf_farad = -imag(i(vc)) / (2 * pi * 10k)
