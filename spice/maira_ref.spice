@@ -13,10 +13,10 @@
 * units, so only their ratios count: R2/R1 = 10 cancels the Vbe slope and
 * R3 = 5 units sets the level. A fixed level keeps the outputs at 0.6 V at
 * every supply, which the vdd-referred string could not.
-xbp1  bna   bg    vdd  vdd  sg13_lv_pmos w=4u l=8u   $ 0.45 uA, 0.3 V of drain room over Vbe at ss_cold
+xbp1  bna   bg    vdd  vdd  sg13_lv_pmos w=4u l=8u   $ 0.43 uA, 0.36 V of drain room over Vbe at ss_cold
 xbp2  bnb   bg    vdd  vdd  sg13_lv_pmos w=4u l=8u   $ as xbp1
 xbp3  vmid  bg    vdd  vdd  sg13_lv_pmos w=4u l=8u   $ as xbp1, 1% off moves vmid by 6 mV
-xbq1  vss   vss   bna  pnpMPA a=4p p=8u              $ Vbe 0.58 V (85 C) to 0.73 V (0 C)
+xbq1  vss   vss   bna  pnpMPA a=4p p=8u              $ Vbe 0.57 V (85 C) to 0.73 V (0 C)
 xbq2  vss   vss   bnr  pnpMPA a=4p p=8u              $ eight of xbq1, VT ln 8 is 54 mV at 27 C
 xbq3  vss   vss   bnr  pnpMPA a=4p p=8u              $ as xbq2
 xbq4  vss   vss   bnr  pnpMPA a=4p p=8u              $ as xbq2
@@ -55,9 +55,11 @@ xbo5  bo4   vss   vss  rhigh w=0.5u l=84.5u          $ as xbo1
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-* The amplifier's load matches the sources, so its output sits where they
-* need it and it adds no offset of its own. An input offset reaches vmid five
-* times larger (R3/R1).
+* The loads are the size of the sources, so that all five stand in one
+* matched row. At a third of the source current they hold bd about 0.1 V
+* above bg, which leaves bna 1.7 mV to 2.9 mV above bnb over the corners and
+* vmid 9 mV to 14 mV lower. That offset is part of the level that R3 sets. Any
+* input offset reaches vmid five times larger (R3/R1).
 xbia  bd    bnb   bt   vss  sg13_lv_nmos w=2u l=4u   $ 0.12 uA, 8 um2 for offset
 xbib  bg    bna   bt   vss  sg13_lv_nmos w=2u l=4u   $ as xbia
 xbit  bt    vbn   vss  vss  sg13_lv_nmos w=1.5u l=12u $ 0.25 uA copy of the diode
@@ -72,8 +74,8 @@ xbcm  vmid  vss   cap_cmim w=20u l=20u               $ 0.6 pF, 0.8 us filter int
 * The loop also rests with no current, and at 0 C with vmid near 0.26 V and
 * Vbe near 0.52 V, where both sides look like R2 alone. While vmid sits below
 * the threshold of the short xbsn, xbsu pulls bg down. Once vmid is up, xbsn
-* holds bs at vss and the start-up draws only the 20 nA of xbsp.
-xbsp  bs    vbp   vdd  vdd  sg13_lv_pmos w=0.15u l=16u $ about 20 nA
+* holds bs at vss and the start-up draws only the 21 nA to 31 nA of xbsp.
+xbsp  bs    vbp   vdd  vdd  sg13_lv_pmos w=0.15u l=16u $ about 25 nA
 xbsn  bs    vmid  vss  vss  sg13_lv_nmos w=0.5u l=0.13u $ short for a high threshold, off at 0.26 V
 xbsu  bg    bs    bsw  vss  sg13_lv_nmos w=0.15u l=1u  $ start-up pull on bg
 xbsw  bsw   pdn   vss  vss  sg13_lv_nmos w=0.15u l=0.13u $ open in power-down

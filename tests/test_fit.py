@@ -466,6 +466,8 @@ op
 print v(vctrl)
 let vod_dc = v(outp) - v(outn)
 print vod_dc
+let vcm_dc = (v(outp) + v(outn)) / 2
+print vcm_dc
 ac lin 1 10k 10k
 let gain = mag(v(outp) - v(outn))
 print gain
@@ -491,18 +493,18 @@ def response(frequency):
     return np.prod([1 / complex(1, frequency / pole) for pole in poles])
 
 
-def run_model(tmp_path, mode, extra=None):
+def run_model(tmp_path, mode, extra=None, vdd=1.2):
     osdi = tmp_path / "maira.osdi"
     if not osdi.is_file():
         subprocess.run(["openvaf", str(ROOT / "model" / "maira.va"), "-o", str(osdi)], check=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     card = " ".join(f"{name}={value}" for name, value in {**CARD, **(extra or {})}.items())
     deck = MODEL_DECK.replace("@CARD@", card).replace("@OSDI@", str(osdi))
-    deck = deck.replace("mode=0", f"mode={mode}")
+    deck = deck.replace("mode=0", f"mode={mode}").replace("vdd=1.2", f"vdd={vdd}")
     (tmp_path / "model.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=True)
-    return fit.figures(run.stdout, ["v(vctrl)", "vod_dc", "gain", "gain_pole", "phase_pole"])
+    return fit.figures(run.stdout, ["v(vctrl)", "vod_dc", "vcm_dc", "gain", "gain_pole", "phase_pole"])
 
 
 def model_gain(vc, vdd=1.2):
@@ -542,6 +544,12 @@ def test_model_shift_term(tmp_path):
             * CARD["ti_gain"] / (1 + CARD["ti_gain"] + load * CARD["rf"]))
     assert term > 10e-3
     assert values["vod_dc"] == pytest.approx(model_gain(vc) * CARD["vos"] + CARD["voff"] + term, rel=1e-4)
+
+
+def test_model_output_level_does_not_follow_the_supply(tmp_path):
+    for vdd in (1.08, 1.32):
+        values = run_model(tmp_path, 0, {"vcm": 0.61}, vdd=vdd)
+        assert values["vcm_dc"] == pytest.approx(0.61, abs=1e-6)
 
 
 def test_model_code_mode_follows_the_tap(tmp_path):
