@@ -142,6 +142,45 @@ class Drawing:
         self.rect(METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
         self.rect(TOPMETAL1, x - 0.63, y - 0.63, x + 0.63, y + 0.63)
 
+    # ------------------------------------------------------------------------
+    # Single-finger devices
+    # ------------------------------------------------------------------------
+    # The PCells start the gate 0.37 um in on a finger under 0.3 um and 0.34 um
+    # in otherwise. switch places a device by the centre of its gate and draws
+    # the contact beyond the gate end on the side named by gate, with a strap
+    # widened to 0.3 um where l is short and held to 1 um where l is long. It
+    # returns both strip centres and the contact.
+    def switch(self, kind, centre, y, w, l, gate):
+        x = centre - l / 2 - (0.37 if w < 0.3 else 0.34)
+        self.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=1)
+        head = max(min(l, 1.0), 0.30) / 2
+        neck = min(l / 2, head)
+        edge, sign = (y + max(w, 0.3), 1) if gate == "top" else (y, -1)
+        self.rect(GATPOLY, centre - neck, edge, centre + neck, edge + sign * 0.55)
+        self.rect(GATPOLY, centre - head, edge + sign * 0.52, centre + head, edge + sign * 0.90)
+        contact = edge + sign * 0.71
+        self.rect(CONT, centre - 0.08, contact - 0.08, centre + 0.08, contact + 0.08)
+        self.rect(METAL1, centre - head, contact - 0.18, centre + head, contact + 0.18)
+        return x + 0.15, x + l + (0.59 if w < 0.3 else 0.53), contact
+
+    def strip_to(self, strip, y, w, target):
+        """Metal1 from a strip of a device at y to a rail or track."""
+        if target < y:
+            self.rect(METAL1, strip - 0.08, target, strip + 0.08, y + 0.1)
+        else:
+            self.rect(METAL1, strip - 0.08, y + max(w, 0.3) - 0.1, strip + 0.08, target)
+
+    # A strip of 0.3 um or less under a via stays below the 0.09 um2 of M1.d, so
+    # it gets a pad that reaches away from the gate.
+    def drain_stack(self, strip, y, w, gate):
+        """Via stack from the middle of a strip up to Metal3."""
+        if w <= 0.3:
+            bottom = y - 0.06 if gate == "top" else y
+            self.rect(METAL1, strip - 0.145, bottom, strip + 0.145, bottom + 0.36)
+        middle = y + 0.15 if w <= 0.3 else y + w / 2
+        self.stack(METAL1, METAL3, strip, middle)
+        return middle
+
     def label(self, layer, x, y, text):
         self.top.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 

@@ -8,49 +8,7 @@ from kit import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, TOPME
 OUT = "build/gds/maira_bias.gds"
 draw = Drawing("maira_bias")
 rect, hwire, vwire, via1, via2, label, Mos, tap = draw.tools()
-
-
-# ----------------------------------------------------------------------------
-# Single-finger devices
-# ----------------------------------------------------------------------------
-# The PCells start the gate 0.37 um in on a finger under 0.3 um and 0.34 um
-# in otherwise. switch places a device by the centre of its gate and draws
-# the contact beyond the gate end on the side named by gate, with a strap
-# widened to 0.3 um where l is short and held to 1 um where l is long. It
-# returns both strip centres and the contact.
-def switch(kind, centre, y, w, l, gate):
-    x = centre - l / 2 - (0.37 if w < 0.3 else 0.34)
-    draw.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=1)
-    head = max(min(l, 1.0), 0.30) / 2
-    neck = min(l / 2, head)
-    edge, sign = (y + max(w, 0.3), 1) if gate == "top" else (y, -1)
-    rect(GATPOLY, centre - neck, edge, centre + neck, edge + sign * 0.55)
-    rect(GATPOLY, centre - head, edge + sign * 0.52, centre + head, edge + sign * 0.90)
-    contact = edge + sign * 0.71
-    rect(CONT, centre - 0.08, contact - 0.08, centre + 0.08, contact + 0.08)
-    rect(METAL1, centre - head, contact - 0.18, centre + head, contact + 0.18)
-    return x + 0.15, x + l + (0.59 if w < 0.3 else 0.53), contact
-
-
-def strip_to(strip, y, w, target):
-    """Metal1 from a strip of a device at y to a rail or track."""
-    if target < y:
-        rect(METAL1, strip - 0.08, target, strip + 0.08, y + 0.1)
-    else:
-        rect(METAL1, strip - 0.08, y + max(w, 0.3) - 0.1, strip + 0.08, target)
-
-
-# A strip of 0.3 um or less under a via stays below the 0.09 um2 of M1.d, so
-# it gets a pad that reaches away from the gate.
-def drain_stack(strip, y, w, gate):
-    """Via stack from the middle of a strip up to Metal3."""
-    if w <= 0.3:
-        bottom = y - 0.06 if gate == "top" else y
-        rect(METAL1, strip - 0.145, bottom, strip + 0.145, bottom + 0.36)
-    middle = y + 0.15 if w <= 0.3 else y + w / 2
-    draw.stack(METAL1, METAL3, strip, middle)
-    return middle
-
+switch, strip_to, drain_stack = draw.switch, draw.strip_to, draw.drain_stack
 
 # ----------------------------------------------------------------------------
 # Floorplan
