@@ -174,7 +174,7 @@ The drawn core, its extracted netlist and the model were reviewed with runs at t
      - The IB1 source pair and the PMOS copies were drawn mirror-symmetric, 65.7 um apart, not common-centroid.
      - loses margin
      - Both groups are drawn finger by finger in common centroid, the IB1 sources as A B B A A X B B A B A in a row of their own, the copies as C D E E D C three times. The layout script prints every matched group's centroid distance, listed in doc/layout.md: 0.00 um for both. The offset row reads 0.67 mV sigma at tt and 0.71 mV at ss_cold, against 0.70 mV and 0.74 mV before.
-     - row ``offset``, 30 samples at tt and ss_cold; doc/layout.md section 5
+     - row ``offset``, 30 samples at tt and ss_cold; doc/layout.md section 8
    * - R20
      - Documents: the rppd body capacitance was said to be lost in extraction, the crossings left out ss at 1.32 V, the follower overshoot was printed without a row, the output offset at ctrl 0.5 and 0.75 was not in the datasheet, and the n-well capacitance of the follower islands was not said.
      - cosmetic
@@ -213,7 +213,7 @@ The plan for the gain code, power-down and the remaining drawn blocks was review
    * - R24
      - Outside the core the bias, TI and common-mode blocks hold about 7,800 um of 0.5 um rhigh strip, so that with the core, the pseudo-resistor replicas, the DAC string and the switches the whole comes to 0.026 to 0.03 mm2. MIM over devices does not help, since the MIM already fits over the strips. The plan's DAC loading figure was also wrong: 16 mV at mid-string and 31 mV at code 0, not 8 mV.
      - loses margin (a budget that can't be met)
-     - Every leaf block is drawn. The blocks of one VGA, with ``maira_ti`` twice, cover 25,749 um2 (``maira_tc`` 8,807, ``maira_ti`` 2,999, ``maira_cmfb`` 2,983, ``maira_bias`` 6,232, ``maira_dac`` 1,730, after the steering devices grew, R25), inside the 0.03 mm2 budget before the top-level wiring and above the 0.021 mm2 aim. ``maira_bias`` puts its four MIM capacitors over its rhigh array and devices, and its height is set by the two 1.9 pF filters stacked. The DAC's loading is set in the tap positions, computed with the network's load in place.
+     - Every leaf block is drawn. The blocks of one VGA, with ``maira_ti`` twice, cover 29,259 um2 (``maira_tc`` 8,807, ``maira_ti`` 2,999, ``maira_cmfb`` 2,983, ``maira_bias`` 6,232, ``maira_dac`` 1,730, ``maira_ref`` 3,510), inside the 0.03 mm2 budget before the top-level wiring and above the 0.021 mm2 aim. ``maira_bias`` puts its four MIM capacitors over its rhigh array and devices, and its height is set by the two 1.9 pF filters stacked. The DAC's loading is set in the tap positions, computed with the network's load in place.
      - figure ``BLOCK.area_um2`` of ``signoff run signoff/BLOCK.toml`` for each block; datasheet section 11
 
 6 Review of the drawn signal path and of the plan for its repair
@@ -233,7 +233,7 @@ The signal path with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` drawn was rea
    * - R25
      - At ctrl 0.5 each output of a 3-sigma part sat 196 mV to 206 mV from its nominal level. A threshold step between the two devices of one steering pair (7.5 um2 each) shifts its law, which K I0 Rf turns into about 31 mV of output per mV, and the mirror-symmetric row made a gradient along it differential.
      - loses margin
-     - The steering pairs and the replica pair are w=30u l=1u, four times the gate area at the same W/L, drawn X A B C D D C B A R G G R X so that the four main devices share one centroid (doc/layout.md section 7). Each output's 3-sigma shift at ctrl 0.5 is -66.3 mV to 64.2 mV at tt and -82.7 mV to 80.8 mV at ss_cold (at most 120 mV), at the first attempt (design note on the steering offset).
+     - The steering pairs and the replica pair are w=30u l=1u, four times the gate area at the same W/L, drawn X A B C D D C B A R G G R X so that the four main devices share one centroid (doc/layout.md section 8). Each output's 3-sigma shift at ctrl 0.5 is -66.3 mV to 64.2 mV at tt and -82.7 mV to 80.8 mV at ss_cold (at most 120 mV), at the first attempt (design note on the steering offset).
      - row ``offset_mid_swing`` (bench ``offset``, 30 samples, tt and ss_cold); row ``offset_low_swing`` at ctrl 0.25
    * - R26
      - The model had no term for a shift of the steering law between the two sides, which sets the offset at ctrl 0.5, and the bench kept a two-point form 17.6 times over the tolerance.
@@ -270,3 +270,8 @@ The signal path with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` drawn was rea
      - blocks ``model_offset``
      - The held sweep's deck places ``maira_dac``, ``maira_bias`` and ``maira_tc`` first and in the order of spice/maira.spice, and the bench stops with an error unless the follower sources of the two decks agree within 10 uV on the sample. They agreed within 10 nV on every sample. Only b of the fit enters the model, since the a part is already in the input offset.
      - row ``model_offset`` (bench ``model``)
+   * - N2
+     - ``vmid`` was the middle of a string across the supply, so the outputs sat at ``vdd/2``, 0.540 V at fs_hot_low.
+     - blocks ``output_cm``
+     - ``maira_ref``, a bandgap of rhigh ratios, sets ``vmid`` at 0.6 V.
+     - rows ``output_cm``, ``ref_cell_vmid``

@@ -11,7 +11,7 @@ import zlib
 import klayout.lay as lay
 
 BLOCKS = {"maira_tc": (900, 640), "maira_ti": (900, 380), "maira_cmfb": (700, 660),
-          "maira_bias": (800, 650), "maira_dac": (1000, 130)}
+          "maira_bias": (800, 650), "maira_dac": (1000, 130), "maira_ref": (900, 400)}
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 

@@ -1,12 +1,12 @@
 # MAIRA
 
-MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at half the supply. The gain is set from below -4 dB to above 38 dB with a bandwidth that does not depend on it, either by an analog control voltage (pin mode) or by a 4-bit gain code through a resistor-string DAC (code mode). doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 31.9 uA (supply row, tt).
+MAIRA is the variable-gain stage of the bioimpedance read-out channel of a wearable impedance spectroscopy chip. It sits between the fixed-gain LNA and the quadrature demodulator, takes the LNA's differential output at a 0.35 V common mode, and drives 2 pF on each output at a 0.6 V common mode. The gain is set from below -4 dB to above 38 dB with a bandwidth that does not depend on it, either by an analog control voltage (pin mode) or by a 4-bit gain code through a resistor-string DAC (code mode). doc/datasheet.md is its datasheet, and model/maira.va a Verilog-A model of it. It is built on sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 V to 1.32 V, 0 C to 85 C) and draws 33.4 uA (supply row, tt).
 
 The signal path is a transconductance-transimpedance VGA. PMOS super source followers force the input difference across the degeneration resistor R. An NMOS mirror copies each follower's signal current into a cascode steering pair, which passes the share alpha to the input of a class-AB transresistance (TI) amplifier and dumps the rest. Each TI amplifier sets its output through Rf and Cf, so that
 
     Av = 2 alpha Rf / R,    f(-3 dB) = 1 / (2 pi Rf Cf)
 
-A replica steering pair returns the steered DC to each TI input, and a continuous-time common-mode loop holds the outputs at `vdd/2`. In code mode the DAC `maira_dac` switches one of 16 taps of a rhigh string onto the input of the control network in place of the `vctrl` pin. The code is loaded by `maira_ctrl`, synthesisable SystemVerilog that the stock OpenROAD flow hardens into a macro of its own beside the analog cell.
+A replica steering pair returns the steered DC to each TI input, and a continuous-time common-mode loop holds the outputs at `vmid`, 0.6 V at every supply, which a bandgap of its own (`maira_ref`) sets from the ratios of rhigh units. In code mode the DAC `maira_dac` switches one of 16 taps of a rhigh string onto the input of the control network in place of the `vctrl` pin. The code is loaded by `maira_ctrl`, synthesisable SystemVerilog that the stock OpenROAD flow hardens into a macro of its own beside the analog cell.
 
 ## 1 Block diagram
 
@@ -15,8 +15,9 @@ The block diagram below names the blocks. Every block is drawn, and the top leve
 ```
  clk rst_n load mode code[3:0] -> [maira_ctrl: logic, hardened apart] -> en, s0..s15
  vctrl, en, s0..s15, pd -> [maira_dac: pin gate or string tap] -> vc
- vc, pd -> [maira_bias: rhigh networks, power-down] -> vgc, vsteer, vmid, vbp, vbn, vbq, hold, pdn
+ vc, pd -> [maira_bias: rhigh networks, power-down] -> vgc, vsteer, vbp, vbn, vbq, hold, pdn
  iref  ->
+ vbn, vbp, pdn -> [maira_ref: bandgap] -> vmid (0.6 V)
                 vgc  vsteer
                  |     |
  inp --[SSF]-- X+ --R-- X- --[SSF]-- inn          maira_tc (drawn)
@@ -38,7 +39,7 @@ The pins of the top cell `maira` are listed below.
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | inp, inn | input | differential input, common mode 0.35 V |
-| outp, outn | output | differential output, common mode `vdd/2`, 2 pF load each |
+| outp, outn | output | differential output, common mode 0.6 V, 2 pF load each |
 | vctrl | input | gain control, 0.25 `vdd` (minimum gain) to 0.75 `vdd` (maximum gain), 2.74 Mohm to 0.5 `vdd` at tt (model bench of the sign-off run) |
 | iref | input | bias reference, 1 uA into the pin |
 | en | input | mode, from `maira_ctrl`: low for pin mode, high for code mode (1.2 V CMOS) |
@@ -47,7 +48,7 @@ The pins of the top cell `maira` are listed below.
 
 In pin mode the DAC passes `vctrl` to the control network through a transmission gate, and its string is cut at both ends, so the amplifier is the one that the specification signs off. In code mode the gate is open and the closed tap sets the gain. The ports of the logic are listed below. Code and mode are taken together at a rising edge of `clk` while `load` is high, and `en` and every tap line change at the next rising edge, all on the same edge. `rst_n` is asynchronous and clears the register to code 0 in pin mode, with `en` and every tap line low.
 
-While `pd` is high the reference diode is cut from `iref` and `iref` is tied to `vss`, every rhigh string is cut at its supply end, the bias lines sit at the rails that turn their devices off, `hold` is asserted and both outputs are held at `vdd`. The logic is not powered down and keeps its code, and the DAC's string and pin gate stay open until `pd` falls.
+While `pd` is high the reference diode is cut from `iref` and `iref` is tied to `vss`, every rhigh string is cut at its supply end, the bias lines and `vmid` sit at the rails that turn their devices off, `hold` is asserted and both outputs are held at `vdd`. The logic is not powered down and keeps its code, and the DAC's string and pin gate stay open until `pd` falls.
 
 | Port of `maira_ctrl` | Direction | Description |
 |---|---|---|
@@ -61,7 +62,7 @@ While `pd` is high the reference diode is cut from `iref` and `iref` is tied to 
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/maira.toml` with all five drawn blocks extracted (Magic, capacitance only) and the wires between them as estimated loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
+The figures below come from `signoff run signoff/maira.toml` with all six drawn blocks extracted (Magic, capacitance only) and the wires between them as estimated loads, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, slow passives), ff_hot (ff, 1.32 V, 85 C, fast passives) and fs_hot_low (fast NMOS, slow PMOS, 1.08 V, 85 C, slow passives). Each is the worst value over the corners and control points that its row names.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -69,13 +70,14 @@ The figures below come from `signoff run signoff/maira.toml` with all five drawn
 | Minimum gain at 10 kHz | at most 8 dB | -4.5 dB | fs_hot_low |
 | -3 dB bandwidth at ctrl 0.25, 0.5, 0.75 | at least 120 kHz | 147 kHz | ss_cold |
 | Offset sigma at maximum gain, 30 samples | at most 2.5 mV | 0.62 mV | ss_cold |
-| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -84.6 dB | ff_hot |
-| Phase margin of each TI loop | at least 50 deg | 92.4 deg | tt |
-| Phase margin of the common-mode loop | at least 50 deg | 62.2 deg | ff_hot |
+| THD at 400 mVpp, 10 kHz, maximum gain | at most -40 dB | -83.1 dB | ff_hot |
+| Phase margin of each TI loop | at least 50 deg | 92.4 deg | ss_cold |
+| Phase margin of the common-mode loop | at least 50 deg | 61.7 deg | ff_hot |
 | Gain of a tone after power-up | at least 36 dB | 38.4 dB | ff_hot |
-| Output common mode after power-up | 0.57 V to 0.63 V | 0.602 V | tt |
-| Supply current, reference excluded | at most 35 uA | 31.9 uA | tt |
-| Model gain against transistors, five control points | at most 0.5 dB | 0.19 dB | ss_cold |
+| Output common mode after power-up | 0.57 V to 0.63 V | 0.597 V | tt |
+| Output common mode after power-up, every corner | 0.57 V to 0.63 V | 0.612 V | ff_hot |
+| Supply current, reference excluded | at most 35 uA | 33.4 uA | tt |
+| Model gain against transistors, five control points | at most 0.5 dB | 0.18 dB | ss_cold |
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
@@ -85,38 +87,39 @@ The project's own rows are met in the same run, except `model_offset`. They hold
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Each output's 3-sigma shift by offset at ctrl 0.5, 30 samples | at most 120 mV | -82.7 mV | ss_cold |
-| Each output's 3-sigma shift by offset at ctrl 0.25, 30 samples | at most 290 mV | 49.3 mV | ss_cold |
+| Each output's 3-sigma shift by offset at ctrl 0.5, 30 samples | at most 120 mV | -82.6 mV | ss_cold |
+| Each output's 3-sigma shift by offset at ctrl 0.25, 30 samples | at most 290 mV | 48.0 mV | ss_cold |
 | THD at 10 kHz for a 120 mVpp differential input at ctrl 0.25 | at most -40 dB | -43.2 dB | ff_hot |
 | Common-mode overshoot after a 100 nA current step into each TI input | at most 20% | 0% | every corner |
-| Common-mode settling within 1 mV after that step | at most 10 us | 4.45 us | ss_cold |
+| Common-mode settling within 1 mV after that step | at most 10 us | 4.49 us | ss_cold |
 | Drain room of the replica steering device at ctrl 0.75 | at least 20 mV | 54.0 mV | fs_hot_low |
 | Steered share at ctrl 0.75 | at least 0.9 | 0.916 | fs_hot_low |
-| Common-mode excursion after a control step from 0.25 to 0.75 | at most 150 mV | 128.5 mV | ff_hot |
+| Common-mode excursion after a control step from 0.25 to 0.75 | at most 150 mV | 127.6 mV | ff_hot |
+| Supply current after a 5 ms ramp to 1.32 V and 1 ms after a fall to 1.08 V | 20 uA to 45 uA | 44.3 uA | ss_cold |
 | Spread of the output phase at 100 kHz | at most 1 deg | 0.24 deg | ff_hot |
 | Model bandwidth against the transistors | at most 5% | 3.2% | ff_hot |
-| Model phase at 100 kHz against the transistors | at most 2 deg | 0.34 deg | ff_hot |
-| Model output offset at ctrl 0.5, 10 samples (section 3.2) | at most 1 | 1.575, missed | tt |
+| Model phase at 100 kHz against the transistors | at most 2 deg | 0.35 deg | ff_hot |
+| Model output offset at ctrl 0.5, 10 samples (section 3.2) | at most 1 | 1.504, missed | tt |
 
 The rows of the gain code, also the project's own, are met in the same run. The table gives the worst figure of each over the four corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain at code 0 | at most 8 dB | 6.14 dB | fs_hot_low |
-| Gain at code 15 | at least 36 dB | 37.40 dB | ff_hot |
+| Gain at code 0 | at most 8 dB | 6.13 dB | fs_hot_low |
+| Gain at code 15 | at least 36 dB | 37.35 dB | ff_hot |
 | Step between adjacent codes | 0.5 dB to 5 dB | 1.63 dB to 3.50 dB | fs_hot_low, tt |
 | -3 dB bandwidth at codes 0, 8 and 15 | at least 120 kHz | 147 kHz | ss_cold |
-| Supply current in code mode, codes 0 and 15 | at most 35 uA | 32.27 uA | tt |
-| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 80.1 mV | ff_hot |
+| Supply current in code mode, codes 0 and 15 | at most 35 uA | 33.78 uA | tt |
+| Output common-mode excursion, code 0 to 15 and back | at most 150 mV | 77.4 mV | ff_hot |
 | Pin gate of `maira_dac` at mid-rail | at most 20 kohm | 11.4 kohm | ss_cold |
 | Tap gate of `maira_dac` | at most 10 kohm | 7.13 kohm | ss_cold |
 | `maira_dac` supply in pin mode | at most 30 nA | 14.2 nA | ff_hot |
 | `vctrl` pin current in code mode, pin at a rail | at most 5 nA | 3.03 nA | ff_hot |
-| Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.22 dB | ss_cold |
-| Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.036 dB | ff_hot |
+| Model gain against transistors at codes 0, 4, 8, 12, 15 | at most 0.5 dB | 0.17 dB | fs_hot_low |
+| Under the logic: pin-mode gain against the amplifier without the DAC, after reset and after code 15 | at most 0.2 dB | 0.037 dB | ff_hot |
 | Under the logic: pin-mode `vctrl` current against it | at most 1% | 0.38% | ff_hot |
 | Under the logic: tap lines high in pin mode | none | none | every corner |
-| Under the logic: gain after a load of code 15 | at least 36 dB | 37.40 dB | ff_hot |
+| Under the logic: gain after a load of code 15 | at least 36 dB | 37.35 dB | ff_hot |
 | Failed checks of the logic testbench | 0 | 0 | Icarus |
 | Setup slack of `maira_ctrl`, slow corner, 20 ns clock | at least 0 | 11.80 ns | flow |
 | Hold slack of `maira_ctrl`, fast corner | at least 0 | 0.100 ns | flow |
@@ -126,25 +129,26 @@ The power-down rows, also the project's own, are met in the same run, in pin mod
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Supply current in power-down, tt and ss_cold | at most 100 nA | 72.6 nA | tt, code mode |
-| Supply current in power-down, ff_hot and fs_hot_low | at most 500 nA | 255.9 nA | ff_hot, pin mode |
+| Supply current in power-down, tt and ss_cold | at most 100 nA | 73.2 nA | tt, code mode |
+| Supply current in power-down, ff_hot and fs_hot_low | at most 500 nA | 258.6 nA | ff_hot, pin mode |
 | Differential output in power-down | at most 10 mV | under 0.001 mV | every corner |
 | Wake-up until the gain of each period is within 1 dB of final | at most 400 us | 100 us, the shortest the bench reads | every corner |
 | Wake-up until the output common mode is within 30 mV of final | at most 400 us | 100 us | every corner |
 
 The logic is not powered down. Its leakage at the fast Liberty corner is 57.4 nW (flow bench of the same run).
 
-Each drawn block is signed off alone by its own configuration with SIGNOFF PASS, with no DRC marker in the kit's deck (main and extra rules), an LVS match, one row on the extracted block at the four corners, and a planted layout fault caught by LVS. The table gives the figures of those runs. `doc/layout.md` describes the floorplans, and `make layout-png` draws `doc/BLOCK_layout.png` from each GDS.
+Each drawn block is signed off alone by its own configuration with SIGNOFF PASS, with no DRC marker in the kit's deck (main and extra rules), an LVS match, one row on the extracted block at the four corners, and a planted layout fault, caught by LVS or, in `maira_ref`, whose fault shorts one strip of a resistor that LVS does not compare, by its row. The table gives the figures of those runs. `doc/layout.md` describes the floorplans, and `make layout-png` draws `doc/BLOCK_layout.png` from each GDS.
 
 | Block | Area (um2) | LVS | Wiring (fF) | Row on the block alone |
 |---|---|---|---|---|
 | `maira_tc` | 8,807 | 27 devices, 10 ports | 509 | `core_share` at least 0.85: 0.909 (fs_hot_low) to 0.924 (tt) |
 | `maira_ti` | 2,999 | 13 devices, 8 ports | 177 | `ti_bandwidth` at least 120 kHz: 149 kHz (ss_cold) to 361 kHz (ff_hot) |
-| `maira_cmfb` | 2,983 | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.5 mV (ff_hot) to 1.5 mV (ss_cold) |
-| `maira_bias` | 6,232 | 80 devices, 13 ports | 796 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70005 (tt) to 0.70006 (ff_hot); `bias_cell_vsteer` 0.49 to 0.51: 0.49979 (fs_hot_low) to 0.49982 (tt) |
+| `maira_cmfb` | 2,983 | 17 devices, 8 ports | 368 | `cmfb_balance` within 30 mV: -2.3 mV (ff_hot) to 1.5 mV (ss_cold) |
+| `maira_bias` | 6,232 | 80 devices, 12 ports | 796 | `bias_cell_vgc_slope` 0.69 to 0.71: 0.70005 (tt) to 0.70006 (ff_hot); `bias_cell_vsteer` 0.49 to 0.51: 0.49979 (fs_hot_low) to 0.49982 (tt) |
 | `maira_dac` | 1,730 | 274 devices, 22 ports | 269 | `dac_cell_gate` at most 20 kohm: 1.17 kohm (ff_hot) to 11.40 kohm (ss_cold) |
+| `maira_ref` | 3,510 | 50 devices, 6 ports | 449 | `ref_cell_vmid` 0.57 V to 0.63 V: 0.594 V (ss_cold) to 0.609 V (ff_hot) |
 
-The blocks of one VGA, with `maira_ti` twice, cover 25,749 um2 (0.0257 mm2) before the top-level wiring, inside the budget of 0.03 mm2 and above the aim of 0.021 mm2.
+The blocks of one VGA, with `maira_ti` twice, cover 29,259 um2 (0.0293 mm2) before the top-level wiring, inside the budget of 0.03 mm2 by 741 um2 and above the aim of 0.021 mm2.
 
 ### 3.1 Not checked
 
@@ -154,7 +158,7 @@ The wires between the blocks at the top level are estimated loads, since the top
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5 within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. The model now carries a shift of the steering law between the two sides, taken from a held sweep in a deck with the amplifier's instance order, beside an input and an output offset fitted at ctrl 0.25 and 0.75. The row reads 0.009 to 1.575 against 1 in the sign-off run, with one of the 10 samples outside (18.8 mV against 22.3 mV), where the two-point form before it read up to 19.1 with 8 outside. Four forms are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5 within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. The model now carries a shift of the steering law between the two sides, taken from a held sweep in a deck with the amplifier's instance order, beside an input and an output offset fitted at ctrl 0.25 and 0.75. The row reads 0.028 to 1.504 against 1 in the sign-off run, with one of the 10 samples outside (18.6 mV against 21.9 mV), where the two-point form before it read up to 19.1 with 8 outside. Four forms are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so are the stretch noise row and the common-mode excursion after a control step at ff, 1.32 V, 0 C, a crossing outside the sign-off corners where it reads 155.3 mV against 150 mV (`make crossings`).
 
 ## 4 Tools
 

@@ -14,3 +14,7 @@ With the smaller loads the hold timer at ff_hot releases after 81.5 us instead o
 ## Array for the 0.5 vdd gate levels
 
 The `vgc` network became 3, 14 and 14 units and the string 10 and 10 units with `vsteer` hung from `vmid` by one more (design note on the steering offset), so the array shrank from 68 to 54 strips. A run of three strips starts and ends on opposite sides, so the `vc` arm and `vgc` can no longer both exit on the left heads. `vc` keeps its left head, where the planted fault can still land the jumper on it, and `vgc` meets the arm to `vss` on the right heads. A Metal2 line along the gap between strips 17 and 18 carries `vgc` back to the left exit, the jumper from the arm to `vdd` and the filter capacitor. The line runs 85 um over the edges of two strips of its own network. The capacitors still set the height, so the cell is 88.6 um by 70.3 um, 6,232 um2, with the space above the array under them empty (`signoff run signoff/maira_bias.toml`, SIGNOFF PASS, rows `bias_cell_vgc_slope` 0.70005 to 0.70006 and `bias_cell_vsteer` 0.49979 to 0.49982).
+
+## String middle without an exit
+
+`vmid` now comes from `maira_ref` (design note on the output common mode), so the middle of the string is the inner net `smid`, which only `vsteer` hangs from. Its Metal2 exit and label at the left edge were removed and nothing else was moved, so the extraction keeps its devices in the same order and the mismatch samples of the blocks behind it keep their draws (`signoff run signoff/maira_bias.toml`, SIGNOFF PASS, 80 devices and 12 ports, 6,232 um2, 796 fF of wiring).

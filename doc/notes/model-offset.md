@@ -43,4 +43,4 @@ The shift is not fitted at ctrl 0.5. On each sample the bench runs benches/model
 |---|---|---|---|
 | 4 | as 1, plus the steering shift from the held sweep | 1.575 | 1 |
 
-On the 10 samples of the sign-off run the model's offset at ctrl 0.5 lies within 0.03 mV to 6.5 mV of the transistors' (figures 0.009 to 1.575). Only sample 8 is outside, 18.8 mV against 22.3 mV. The model's offset is smaller in magnitude than the transistors' in every sample, which points to a part of the offset at ctrl 0.5 that neither the shift nor the two end points hold. On the schematic the same form gave 0.003 to 1.25 with 2 of 10 outside (`signoff sim signoff/maira.toml model --schematic --corner tt --samples 10`). The bench keeps this form, the best that it has, and the row stays unmet in signoff/pending with its figure.
+On the 10 samples of the sign-off run the model's offset at ctrl 0.5 lies within 0.03 mV to 6.5 mV of the transistors' (figures 0.009 to 1.575). Only sample 8 is outside, 18.8 mV against 22.3 mV. The model's offset is smaller in magnitude than the transistors' in every sample, which points to a part of the offset at ctrl 0.5 that neither the shift nor the two end points hold. On the schematic the same form gave 0.003 to 1.25 with 2 of 10 outside (`signoff sim signoff/maira.toml model --schematic --corner tt --samples 10`). The bench keeps this form, the best that it has, and the row stays unmet in signoff/pending with its figure. With the output common mode held at 0.6 V by `maira_ref`, which the amplifier instantiates after the other blocks so that the samples keep their draws, the same bench reads 0.028 to 1.504, sample 8 18.6 mV against 21.9 mV, and the model is still smaller in magnitude in every sample (within 0.12 mV to 6.7 mV, sign-off run of the six drawn blocks).

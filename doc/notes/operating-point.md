@@ -18,7 +18,7 @@ In the THD bench run on 30 mismatch samples at ss_cold (`make thd-mismatch`), sa
 
 ## A sample that fails every method
 
-With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run on 30 mismatch samples at ss_cold (`make thd-mismatch`) fails its operating point by every method: dynamic and true gmin stepping, source stepping, and the 2 ms transient fallback, which stops with "timestep too small". The other 29 samples run. A first draw with PMOS copies of w=96u l=4u failed the same way in the ac and THD benches at tt and in five of the 120 offset runs, and the drawn copies of w=48u l=2u run every deck of the sign-off run. The failed sample is not mended and stays in doc/runs as a listed miss.
+With `maira_tc`, `maira_ti` and `maira_cmfb` extracted, sample 6 of the THD run on 30 mismatch samples at ss_cold (`make thd-mismatch`) fails its operating point by every method: dynamic and true gmin stepping, source stepping, and the 2 ms transient fallback, which stops with "timestep too small". The other 29 samples run. A first draw with PMOS copies of w=96u l=4u failed the same way in the ac and THD benches at tt and in five of the 120 offset runs, and the drawn copies of w=48u l=2u run every deck of the sign-off run. The failed sample was not mended and stayed in doc/runs as a listed miss. With the output common mode held at 0.6 V by `maira_ref`, about 60 mV above its old level at 1.08 V, the same sample runs (-82.2 dB), and so do all 30 (`make thd-mismatch` after that change).
 
 ## One operating point for each gain code
 
