@@ -51,3 +51,7 @@ The block costs 1.52 uA at tt, which brings the supply row from 31.9 uA to 33.4 
 | `noise` (stretch) at fs_hot_low | 81.2 nV/rtHz | 81.2 nV/rtHz | at most 80 nV/rtHz |
 
 The amplifier's loads have the size of the sources and carry a third of their current, so its output sits about 0.1 V below the loads' gate, which leaves a systematic input offset of 1.7 mV to 2.9 mV over the corners and lowers `vmid` by 9 mV to 14 mV. R3 was chosen with that offset in place. The matched devices of the bandgap are drawn in single rows. The three PMOS sources share one centroid with `xbp3` in the middle, but the amplifier loads stand 36.7 um apart and the input pair 5.5 um, and an offset there reaches `vmid` five times larger (R3/R1). The reference is not run with mismatch, so the spread of `vmid` on a real part is not known.
+
+## Planted faults of the top level
+
+The first whole sign-off run after the change failed its faults check, because the two netlist faults (`dac_pd_tied_low`, `steering_gates_swapped`) patch the `xbias` line of spice/maira.spice, which still named `vmid` in their hunks, and neither hunk applied. Both hunks now carry the new port list. Each patched copy was run once at tt (pdown bench: `pd_current` 1,202 nA against 100 nA; ac bench: `gain_max` -19.4 dB against 36 dB), and the clean-clone CI run caught all five faults.
