@@ -26,6 +26,13 @@ iref      0         iref      1u
 ciref     iref      0         1p
 vcontrol  control   0         pwl(0 0 {tramp} {0.25*vdd} {tstep} {0.25*vdd} {tstep+1u} {ctrl*vdd})
 rcontrol  control   vctrl     10k
+* Time grid: a pulse of no amplitude on a node of its own, whose corners are
+* breakpoints every 20 ns for 84 periods of 60 ns (5.04 us) from the start of
+* the control step, so that no time step there is longer than 20 ns. The
+* common-mode peak comes 1.2 us to 1.6 us after the start of the edge and is
+* 0.4 us wide at half height at ff_hot; the 0.5 us limit of tran read it
+* 30 mV low there. Outside the grid that limit holds.
+vgrid     grid      0         pulse(0 0 {tstep} 20n 20n 20n 60n 84)
 
 * ----------------------------------------------------------------------------
 * Input common mode with the supply, 10 kHz tone after the step

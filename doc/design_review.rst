@@ -275,3 +275,8 @@ The signal path with ``maira_tc``, ``maira_ti`` and ``maira_cmfb`` drawn was rea
      - blocks ``output_cm``
      - ``maira_ref``, a bandgap of rhigh ratios, sets ``vmid`` at 0.6 V.
      - rows ``output_cm``, ``ref_cell_vmid``
+   * - N3
+     - A 0.5 us time step cut the control-step peak: 127.6 mV read, 157.5 mV at ff_hot.
+     - false datasheet claim
+     - Steps of 20 ns or less for 5 us; the row is pending.
+     - row ``ctrl_step_cm`` (bench ``startup``)

@@ -81,9 +81,9 @@ The figures below come from `signoff run signoff/maira.toml` with all six drawn 
 | Gain range (stretch) | at least 40 dB | 45.6 dB | fs_hot_low |
 | Input noise at 10 kHz (stretch) | at most 80 nV/rtHz | 81.2 nV/rtHz, missed | fs_hot_low |
 
-The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the one row that fails is the project's own `model_offset`, which stands in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults, and each was caught in that run: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic.
+The verdict of that run is SIGNOFF OPEN: every row of the specification is met, and the two rows that fail are the project's own `model_offset` and `ctrl_step_cm`, which stand in `signoff/pending` (section 3.2). The stretch noise row is missed by 1.2 nV/rtHz at fs_hot_low, because the PMOS copies of `maira_tc` were made wider for the replica's drain room (design note on the replica drain room). The configuration plants five faults, and each was caught in that run: two in the top level's netlist (the steering gates exchanged, and the DAC's `pd` tied low), one in the layout of `maira_dac` (the pin gate's PMOS driven from `pin`), one in the layout of `maira_ti` and one in the logic.
 
-The project's own rows are met in the same run, except `model_offset`. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device, the spread of the output phase at 100 kHz, the common-mode excursion after a control step, the output shift by offset at minimum and middle gain, the input range at minimum gain, the release time of `hold`, the follower overshoot, the common mode after an input common-mode step and after a current step inside the common-mode loop, the behaviour after a supply ramp and step, and the fitted model against the transistors. The table gives the worst figure of those that the last change moved.
+The project's own rows are met in the same run, except `model_offset` and `ctrl_step_cm`. They hold the output level of the THD run, the gain at 1 kHz against 10 kHz, the steering law of `maira_tc` alone, the drain room of the replica steering device, the spread of the output phase at 100 kHz, the common-mode excursion after a control step, the output shift by offset at minimum and middle gain, the input range at minimum gain, the release time of `hold`, the follower overshoot, the common mode after an input common-mode step and after a current step inside the common-mode loop, the behaviour after a supply ramp and step, and the fitted model against the transistors. The table gives the worst figure of each row that moved when `maira_ref` was added or when the startup bench's time step was made finer.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The project's own rows are met in the same run, except `model_offset`. They hold
 | Common-mode settling within 1 mV after that step | at most 10 us | 4.49 us | ss_cold |
 | Drain room of the replica steering device at ctrl 0.75 | at least 20 mV | 54.0 mV | fs_hot_low |
 | Steered share at ctrl 0.75 | at least 0.9 | 0.916 | fs_hot_low |
-| Common-mode excursion after a control step from 0.25 to 0.75 | at most 150 mV | 127.6 mV | ff_hot |
+| Common-mode excursion after a control step from 0.25 to 0.75, `vctrl` ramped in 1 us | at most 150 mV | 157.5 mV, missed | ff_hot |
 | Supply current after a 5 ms ramp to 1.32 V and 1 ms after a fall to 1.08 V | 20 uA to 45 uA | 44.3 uA | ss_cold |
 | Spread of the output phase at 100 kHz | at most 1 deg | 0.24 deg | ff_hot |
 | Model bandwidth against the transistors | at most 5% | 3.2% | ff_hot |
@@ -158,7 +158,7 @@ The wires between the blocks at the top level are estimated loads, since the top
 
 ### 3.2 Open
 
-`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5 within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. The model now carries a shift of the steering law between the two sides, taken from a held sweep in a deck with the amplifier's instance order, beside an input and an output offset fitted at ctrl 0.25 and 0.75. The row reads 0.028 to 1.504 against 1 in the sign-off run, with one of the 10 samples outside (18.6 mV against 21.9 mV), where the two-point form before it read up to 19.1 with 8 outside. Four forms are recorded in the design notes. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so are the stretch noise row and the common-mode excursion after a control step at ff, 1.32 V, 0 C, a crossing outside the sign-off corners where it reads 155.3 mV against 150 mV (`make crossings`).
+`signoff/pending` lists what is still open, with its figure and reason. The row `model_offset` holds the model's output offset at ctrl 0.5 within 10% of the transistors' or 2 mV on 10 mismatch samples at tt. The model now carries a shift of the steering law between the two sides, taken from a held sweep in a deck with the amplifier's instance order, beside an input and an output offset fitted at ctrl 0.25 and 0.75. The row reads 0.028 to 1.504 against 1 in the sign-off run, with one of the 10 samples outside (18.6 mV against 21.9 mV), where the two-point form before it read up to 19.1 with 8 outside. Four forms are recorded in the design notes. The row `ctrl_step_cm` holds the output common mode within 150 mV of its settled level after a control step from ctrl 0.25 to 0.75, with `vctrl` ramped in 1 us through 10 kohm. With time steps of 20 ns or less through the peak, which is 0.4 us wide at half height, it reads 157.5 mV at ff_hot in the sign-off run and 194.1 mV at ff, 1.32 V, 0 C, a crossing outside the sign-off corners (`make crossings`); no change to the circuit has been tried against it. The settling of the quasi-floating gates after a supply step inside the band is open as well, and so is the stretch noise row.
 
 ## 4 Tools
 

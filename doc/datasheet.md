@@ -110,7 +110,7 @@ Rejection at 10 kHz comes from mismatch, since the circuit is symmetric. The tab
 
 After a 50 us supply ramp the power-up timer releases `hold` 124 us (tt), 181 us (ss_cold), 81 us (ff_hot) and 130 us (fs_hot_low) after the start of the ramp (startup bench of the sign-off run, row `hold_release`, at least 75 us). The drawn hold capacitor has its bottom plate on `vss`, so the timer is about a tenth faster than with the 200 fF of bottom plate that the schematic estimated. A 10 kHz tone then has its full gain, 41.45 dB at tt and 38.35 dB at ff_hot (row `function`), with the outputs at 0.594 V to 0.612 V over the four corners (row `output_cm`).
 
-A control step from ctrl 0.25 to 0.75 moves the output common mode by at most 128 mV (ff_hot), and a 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (startup and stability benches of the sign-off run). The input step barely reaches the common-mode loop, so the stability bench also steps a current of 100 nA into each TI input, inside the loop. The output common mode then moves by 28.0 mV (ff_hot) to 39.2 mV (ss_cold) and returns within 1 mV in 1.77 us to 4.49 us with no overshoot, at ctrl 0.25, 0.5 and 0.75 (rows `cm_loop_overshoot`, at most 20%, and `cm_loop_settle`, at most 10 us). With the zero of the loop's compensation removed the same step overshoots by 38.6% to 47.7% (design note on the common-mode loop step).
+A control step from ctrl 0.25 to 0.75, with `vctrl` ramped in 1 us through 10 kohm, moves the output common mode by 118.9 mV at tt, 72.9 mV at ss_cold, 157.5 mV at ff_hot and 66.6 mV at fs_hot_low, in a peak 0.4 us wide at half height at ff_hot, which the startup bench resolves with time steps of 20 ns or less (startup bench of the sign-off run). At ff_hot this misses the own row `ctrl_step_cm` (at most 150 mV), which stands open in signoff/pending. A 50 mV step of the input common mode settles within 1 mV in 3.4 us at most with no overshoot (stability bench of the sign-off run). The input step barely reaches the common-mode loop, so the stability bench also steps a current of 100 nA into each TI input, inside the loop. The output common mode then moves by 28.0 mV (ff_hot) to 39.2 mV (ss_cold) and returns within 1 mV in 1.77 us to 4.49 us with no overshoot, at ctrl 0.25, 0.5 and 0.75 (rows `cm_loop_overshoot`, at most 20%, and `cm_loop_settle`, at most 10 us). With the zero of the loop's compensation removed the same step overshoots by 38.6% to 47.7% (design note on the common-mode loop step).
 
 The supplystep bench of the sign-off run ramps the supply to 1.32 V in 5 ms and then lets it fall to 1.08 V. At ctrl 0.75 the gain is 41.63 dB after the ramp and 41.16 dB 1 ms after the fall at tt, and at least 38.26 dB at every corner (row `supply_step_gain`, at least 36 dB). The supply current at those two instants lies between 27.8 uA and 44.3 uA at the four corners (row `supply_step_current`, 20 uA to 45 uA). After such a fall the offset of each quasi-floating gate from `vbq` decays to 1/e in 2.2 ms at tt, 4.8 ms at ss_cold, 0.34 ms at ff_hot and 0.54 ms at fs_hot_low, and to within 1 mV in 8.9, 15.7, 0.9 and 2.1 ms (supplystep deck of the sign-off run extended to 30 ms with the gate saved and averaged over 0.1 ms, run by hand). `hold` is released by its timer only, not when the supply moves, so a supply step inside the band is followed by that slow settling of the TI bias.
 
@@ -407,7 +407,7 @@ Figure 14. Layout of maira_ref.
 - The wires between the blocks at the top level are simulated as estimated loads (20 fF each on `ap`, `an` and `vc`). No layout of the whole of MAIRA exists.
 - LVS merges series resistors and does not compare their lengths, so the strip counts of the rhigh arrays of `maira_bias`, `maira_dac` and `maira_ref` are held by rows on their function (the slope of the `vgc` network and the `vsteer` level of the drawn `maira_bias`, the code gains, the `vmid` level of the drawn `maira_ref`).
 - Power-down is not run with mismatch, and the Verilog-A model has no `pd` pin. The logic is not powered down: `maira_ctrl` keeps its code through power-down and leaks as the flow reports (section 6.1).
-- The recorded runs in doc/runs (`make gain-law`, `make thd-level`, `make thd-mismatch`, `make rejection`, `make thd-input` and `make crossings`) are of the present circuits. The crossings do not run the code, code-step, mixed, power-down or wake-up benches. At ff, 1.32 V, 0 C the control-step excursion reads 155.3 mV against the 150 mV of row `ctrl_step_cm`, which holds at the four sign-off corners, and that case is listed in signoff/pending.
+- The recorded runs in doc/runs (`make gain-law`, `make thd-level`, `make thd-mismatch`, `make rejection`, `make thd-input` and `make crossings`) are of the present circuits. The crossings do not run the code, code-step, mixed, power-down or wake-up benches. At ff, 1.32 V, 0 C the control-step excursion reads 194.1 mV, further past the 150 mV of row `ctrl_step_cm` than at ff_hot (section 4.2).
 - Code mode is not run with mismatch. The taps' positions are set at tt only, and their mismatch between rhigh units is not simulated.
 - The logic is simulated from its RTL in the mixed bench, not from the netlist of the flow. The flow's own routing checks count its DRC and antenna violations. The flow's KLayout DRC and LVS of `maira_ctrl` are not run, and no power-down of the logic exists.
 - The extraction is capacitance only. The kit's rppd model carries the body capacitance of R (10.8 fF to `vss` at tt, ac run of the device alone). The n-well to substrate capacitance of the follower islands of `maira_tc`, which hangs on `xp` and `xn`, is not extracted.
