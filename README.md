@@ -215,10 +215,11 @@ The files of the project are listed below.
 
 ## 7 Run record
 
-The last `.ci/run` on a clean clone beside this checkout (`git clone . ../ci-clone`, then `time bash .ci/run` with CI=true and an empty HOME) ran on an 8-core machine with nothing else running. It is listed below.
+The last `.ci/run` on a clean clone beside this checkout (`git clone . ../ci-clone`, then `time bash .ci/run` with CI=true and an empty HOME) ran on an 8-core machine with nothing else running. It is listed below with the one before it.
 
 | Commit | Wall time | CPU time (user and system) | Result |
 |---|---|---|---|
+| c4c518f | 1,753 s | 10,108 s | pytest 199 passed; `signoff/maira.toml` SIGNOFF OPEN (spec 62 of 64, only the pending `ctrl_step_cm` and `model_offset` open, faults 5 of 5 in 465 s); the six block configurations SIGNOFF PASS |
 | a322fd2 | 1,728 s | 10,322 s | pytest 199 passed; `signoff/maira.toml` SIGNOFF OPEN (spec 63 of 64, only the pending `model_offset` open, faults 5 of 5 in 419 s); the six block configurations SIGNOFF PASS |
 
-The specification rows of `signoff/maira.toml` take 1,243 s of the wall time. The CPU time is over the plan's budget of 9,000 s, so a 2-core machine would need about 5,200 s, inside CI's limit of 7,200 s but with less margin than planned. The same run on 2eb9043, before `maira_ref`, took 1,580 s and 9,630 s (its lock check fails against the present lock, which it predates), so the reference's 50 devices in every transistor bench cost about 690 s of CPU, and the budget was already exceeded before them. The spec figures of that run are identical to those that section 3 and the datasheet give (values.csv compared).
+The specification rows of `signoff/maira.toml` take 1,215 s of the wall time. The CPU time is over the plan's budget of 9,000 s, so a 2-core machine would need about 5,100 s, inside CI's limit of 7,200 s but with less margin than planned. The same run on 2eb9043, before `maira_ref`, took 1,580 s and 9,630 s (its lock check fails against the present lock, which it predates), so the reference's 50 devices in every transistor bench cost about 690 s of CPU, and the budget was already exceeded before them. The time grid of the startup bench adds about 4.5 s to each of its runs (22 s against 18 s at ff_hot, signoff sim), less than the spread between the two runs above. The spec figures of the run on c4c518f are identical to those that section 3 and the datasheet give, and differ from those of the run on a322fd2 only in the four `ctrl_step_cm` figures (values.csv compared).
